@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+"""Bit errors and read access of a macro run, from the host's access log and the rdata waveform."""
+import os
+import sys
+from pathlib import Path
+
+ACCESS_NS = 20.0
+SAMPLE_NS = 19.0
+LOW, HIGH = 0.3, 0.7
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_log(path):
+    accesses = []
+    ended = False
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            kind, start = fields[0], float(fields[1])
+            if kind == "E":
+                ended = True
+            elif kind == "R":
+                data = None if fields[3] == "????" else int(fields[3], 16)
+                accesses.append(("R", start, int(fields[2]), data))
+            elif kind in ("W", "X"):
+                accesses.append((kind, start, int(fields[2]), None))
+            else:
+                raise ValueError(kind)
+        except (IndexError, ValueError) as error:
+            raise MeasureError(f"{path}:{number}: unreadable access line {line!r}") from error
+    if not ended:
+        raise MeasureError(f"{path}: the pattern did not run to its end")
+    return accesses
+
+
+def read_table(path):
+    lines = Path(path).read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    names = [name.lower() for name in lines[0].split()]
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, {len(names)} expected")
+        for name, field in zip(names, fields):
+            columns[name].append(float(field))
+    time = columns.pop(names[0])
+    bits = {}
+    for name, values in columns.items():
+        bit = name.replace("v(", "").replace(")", "").replace("rdata", "")
+        bits[int(bit)] = values
+    if sorted(bits) != list(range(16)):
+        raise MeasureError(f"{path}: rdata columns {sorted(bits)}")
+    return [t * 1e9 for t in time], bits
+
+
+def sample(time, values, at):
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"no waveform at {at:.3f} ns")
+    for index in range(1, len(time)):
+        if time[index] >= at:
+            span = time[index] - time[index - 1]
+            share = 0.0 if span == 0 else (at - time[index - 1]) / span
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def crossing(time, values, threshold, after, rising):
+    for index in range(1, len(time)):
+        if time[index] <= after:
+            continue
+        before, now = values[index - 1], values[index]
+        if (rising and before < threshold <= now) or (not rising and before > threshold >= now):
+            share = (threshold - before) / (now - before)
+            return time[index - 1] + share * (time[index] - time[index - 1])
+    return None
+
+
+def level(value, vdd):
+    if value >= HIGH * vdd:
+        return 1
+    if value <= LOW * vdd:
+        return 0
+    return None
+
+
+def judge(accesses, time, bits, vdd):
+    """Returns (bit errors, reads judged, access times in ns of every expected output edge)."""
+    errors, reads, access = 0, 0, []
+    for kind, start, _, data in accesses:
+        if kind != "R" or data is None:
+            continue
+        reads += 1
+        for bit, values in bits.items():
+            expected = (data >> bit) & 1
+            got = level(sample(time, values, start + SAMPLE_NS), vdd)
+            if got != expected:
+                errors += 1
+                continue
+            if level(sample(time, values, start), vdd) == 1 - expected:
+                edge = crossing(time, values, vdd / 2, start, rising=expected == 1)
+                if edge is None or edge > start + ACCESS_NS:
+                    raise MeasureError(f"bit {bit} of the read at {start:.3f} ns settled without a crossing")
+                access.append(edge - start)
+    return errors, reads, access
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    accesses = read_log(folder / "accesses.txt")
+    time, bits = read_table(folder / "rdata.txt")
+    errors, reads, access = judge(accesses, time, bits, vdd)
+    if reads == 0:
+        raise MeasureError("no read was judged")
+    print(f"reads = {reads}")
+    print(f"bit_errors = {errors}")
+    if access:
+        print(f"access_ns = {max(access):.4f}")
+        print(f"access_edges = {len(access)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError, KeyError) as error:
+        print(f"rdata: {error}", file=sys.stderr)
+        sys.exit(1)
