@@ -82,7 +82,7 @@ def write_bench():
     lines = ["Dahwell write: one word written, levels after the well returns",
              STAMP, *includes(), *harness(controls), ".control", "set num_threads=1",
              "save " + " ".join(node(WRITE_ROW, bit) for bit in BITS) + " v(bdc_en) v(xcore.bdc) v(vdd)",
-             f"tran 20p {settle + 1}n"]
+             f"tran 100p {settle + 1}n"]
     for bit in BITS:
         lines.append(f"meas tran level{bit} find {node(WRITE_ROW, bit)} at={settle}n")
     lines += [f"let zeros = vector({len(zeros)})", f"let ones = vector({len(ones)})"]
@@ -117,7 +117,7 @@ def disturb_bench():
     lines = ["Dahwell disturb: a '0' under 64 write-'1' cycles on its bitline",
              STAMP, *includes(), *harness(controls), ".control", "set num_threads=1",
              f"save {victim}",
-             f"tran 20p {last + 1}n",
+             f"tran 100p {last + 1}n",
              f"meas tran before find {victim} at={first}n",
              f"meas tran after find {victim} at={last}n",
              "let zero_shift_mv = 1000*abs(after - before)",

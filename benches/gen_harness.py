@@ -69,10 +69,14 @@ def macro():
     lines += ["* The sparse solver takes about 70 times longer on the whole array.",
               ".option klu", ""]
 
+    lines += ["* The host's pin drivers, the clock inverters and the rdata loads are the accelerator's.",
+              "* They run from their own supply, so the macro's rails carry the macro alone.",
+              "vbench vdd_bench 0 pwl(0 0 {t_ramp} {vdd})", ""]
+
     lines += ["* 200 MHz phase clock through kit inverters",
               "vclk clk_src 0 pulse(0 {vdd} 2.4n 100p 100p 2.4n 5n)",
-              "xclk1 clk_src vss vss vdd vdd clk_b sky130_fd_sc_hd__inv_2",
-              "xclk2 clk_b vss vss vdd vdd clk sky130_fd_sc_hd__inv_4", ""]
+              "xclk1 clk_src vss vss vdd_bench vdd_bench clk_b sky130_fd_sc_hd__inv_2",
+              "xclk2 clk_b vss vss vdd_bench vdd_bench clk sky130_fd_sc_hd__inv_4", ""]
 
     lines += ["* bridges",
               ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12",
@@ -95,8 +99,8 @@ def macro():
 
     lines.append("* host pins through kit inverters")
     for p in HOST_PINS:
-        lines.append(f"xh1_{p} ha_{p} vss vss vdd vdd hb_{p} sky130_fd_sc_hd__inv_1")
-        lines.append(f"xh2_{p} hb_{p} vss vss vdd vdd {p} sky130_fd_sc_hd__inv_2")
+        lines.append(f"xh1_{p} ha_{p} vss vss vdd_bench vdd_bench hb_{p} sky130_fd_sc_hd__inv_1")
+        lines.append(f"xh2_{p} hb_{p} vss vss vdd_bench vdd_bench {p} sky130_fd_sc_hd__inv_2")
     lines.append("")
 
     lines += ["* logic interface", *interface("ca_"), ""]
@@ -104,10 +108,56 @@ def macro():
 
     lines.append("* rdata loads, one kit inverter each")
     for i in BITS:
-        lines.append(f"xload{i} rdata{i} vss vss vdd vdd rdata_b{i} sky130_fd_sc_hd__inv_1")
+        lines.append(f"xload{i} rdata{i} vss vss vdd_bench vdd_bench rdata_b{i} sky130_fd_sc_hd__inv_1")
+    return "\n".join(lines) + "\n"
+
+
+RDATA = " ".join(f"v(rdata{i})" for i in BITS)
+POWER = """let vdd_p = -v(vdd)*i(vvdd)
+let vbb_p = -v(vbb)*i(vvbb)
+let nvpp_p = -v(nvpp)*i(vnvpp)
+meas tran vdd_w avg vdd_p from={start}n to={stop}n
+meas tran vbb_w avg vbb_p from={start}n to={stop}n
+meas tran nvpp_w avg nvpp_p from={start}n to={stop}n
+let vdd_uw = 1e6*vdd_w
+let vbb_uw = 1e6*vbb_w
+let nvpp_uw = 1e6*nvpp_w
+let total_mw = 1e3*(vdd_w + vbb_w + nvpp_w)
+print total_mw vdd_uw vbb_uw nvpp_uw"""
+
+# Accesses start at 72.5 ns and follow each other every 20 ns.
+DECKS = {
+    "march": ("every word written with its own data and read back at 50 MHz", 715, None),
+    "checker": ("words 0, 7, 14 and 15 as a checkerboard and its inverse at 50 MHz", 395, None),
+    "read": ("read access of the farthest word, both data values", 235, None),
+    "reset": ("reset in the middle of a write, every other word read back", 770, None),
+    "power": ("alternating writes and reads at 50 MHz, power from every rail", 435, (92.5, 412.5)),
+}
+
+
+def macro_deck(name):
+    title, stop, window = DECKS[name]
+    lines = [f"Dahwell {name}: {title}", STAMP,
+             ".include \"$ROOT/benches/rails.inc\"",
+             ".include \"$ROOT/benches/macro.inc\"",
+             ".include \"$ROOT/benches/logic_if.spice\"",
+             ".include \"$ROOT/benches/wire_loads.spice\"",
+             ".include \"$ROOT/spice/dahwell_core.spice\"",
+             ".model logic d_cosim simulation=\"ivlng\" delay={logic_ns*1e-9}",
+             f"+ sim_args=[\"$ROOT/build/cosim/macro.vvp\" \"+pattern:$ROOT/benches/patterns/{name}.txt\"]",
+             "", ".control", "set num_threads=1"]
+    if window:
+        lines += ["save v(vdd) v(vbb) v(nvpp) i(vvdd) i(vvbb) i(vnvpp)", f"tran 200p {stop}n",
+                  POWER.format(start=window[0], stop=window[1])]
+    else:
+        lines += [f"save {RDATA}", f"tran 200p {stop}n",
+                  "set wr_singlescale", "set wr_vecnames", f"wrdata rdata.txt {RDATA}"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
     (HERE / "logic_if.spice").write_text(logic_if())
     (HERE / "macro.inc").write_text(macro())
+    for deck in DECKS:
+        (HERE / f"{deck}.sp").write_text(macro_deck(deck))

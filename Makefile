@@ -1,0 +1,50 @@
+# Dahwell build, simulation and sign-off
+PYTHON ?= python3
+CONFIG := signoff/dahwell.toml
+RTL := rtl/dahwell_ctrl.sv
+COSIM := benches/dahwell_host.sv benches/dahwell_cosim.sv
+GENERATED := benches/logic_if.spice benches/macro.inc benches/march.sp benches/checker.sp \
+	benches/read.sp benches/reset.sp benches/power.sp benches/write.sp benches/disturb.sp
+CHAR := $(wildcard char/*.sp)
+
+.PHONY: all cosim generate char sim test pytest signoff pending clean
+
+all: cosim generate
+
+cosim: build/cosim/macro.vvp
+
+build/cosim/macro.vvp: $(RTL) $(COSIM)
+	mkdir -p build/cosim
+	iverilog -g2012 -Wall -o $@ -s dahwell_cosim $(RTL) $(COSIM)
+
+generate: $(GENERATED)
+
+$(filter-out benches/write.sp benches/disturb.sp,$(GENERATED)) &: benches/gen_harness.py
+	$(PYTHON) benches/gen_harness.py
+
+benches/write.sp benches/disturb.sp &: benches/gen_core.py benches/gen_harness.py
+	$(PYTHON) benches/gen_core.py
+
+# gm/ID, capacitance and delay tables behind the device sizes
+char: $(CHAR:.sp=.tbl)
+
+char/%.tbl: char/%.sp
+	ngspice -b $< > build/$(notdir $<).log
+
+sim: all
+	signoff sim $(CONFIG) march --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: all pytest signoff pending
+
+clean:
+	rm -rf build

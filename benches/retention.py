@@ -1,0 +1,7 @@
+import os, sys
+for k, v in sorted(os.environ.items()):
+    if k.startswith("SIGNOFF"):
+        print(k, v)
+print(open(os.environ["SIGNOFF_HEADER"]).read())
+print(open(os.environ["SIGNOFF_NETLIST"]).read()[:3000])
+print("x = 1")

@@ -1,0 +1,75 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, its cause and its fix.
+
+Bit cell and well driver
+------------------------
+
+C_DN too small with a '0'
+   The minimum drain of the write PMOS gave C_DN = 2.1 fF with a '0', below the 2.5 fF budget.
+   Fixed by drawing the storage junction at 4.0 um2 and 8.4 um of p+ (Cjp 2.5 fF at 1.8 V).
+
+Array decks too slow
+   The first array bench passed ten minutes of CPU time. The sparse solver took about 78 ms an
+   iteration on the whole array. Every deck with the array now sets ``.option klu``, about 70 times
+   faster.
+
+Written '0' below ground
+   The well's coupling (Cjp times 0.63 V) is larger than the charge the write wordline injects, so a
+   written '0' lands at -0.15 to -0.34 V. This is kept, since it adds retention margin and the
+   junction stays reverse biased. The write bench lists ``zero_mv`` under ``as_printed`` so that a
+   negative figure is judged as printed.
+
+Well return measured on the power-up ramp
+   ``well_return_ns`` first found the supply ramp. The measure now starts after the access edge.
+
+WWL shifter and write driver
+----------------------------
+
+Slow latch flip
+   Pull-ups of 2 um against pull-downs at L = 2 gave a 2.3 ns WWL fall at tt and 9 ns at ss_cold,
+   because the pull-down holds with 4 V of gate drive. The pull-downs went to L = 4 and the
+   pull-ups to 5 um.
+
+False NVPP current from the p-well junction
+   The kit's pw2dn diode card has rs = 900e-12/area. With its anode at -2.2 V, rounding draws a
+   false 15 to 25 uA a copy in transient, 0.3 to 0.9 mW of false NVPP power for the 16 shifters.
+   The p-well to deep n-well junction is left out of the shifter (about 8 fF a copy, beside 2 pF of
+   NVPP decoupling). The deep n-well to substrate junction stays.
+
+Subcircuit parameters broke the kit models
+   A subcircuit with its own parameters made the kit FETs fail with "Undefined parameter
+   swx_nrds". The blocks use fixed numbers only.
+
+Read path
+---------
+
+Wrong data on a '1' read
+   The isolated RBL sample was lifted about 0.6 V when the latch fired, while VREF behind 10 kohm
+   moved less, so a '1' read as '0'. VREF is now sampled through a matching switch onto its own
+   node.
+
+Slow latch
+   Both sampled inputs rose together by about 0.6 V and starved the input pair (2.3 ns at tt).
+   A 17 fF MOS capacitor on each sample node brought it to 0.68 ns.
+
+Latch over budget at ss_cold
+   The NOR output latch and inverter took three gate delays (1.39 ns at ss_cold). A direct output
+   driver with a keeper, and a two-inverter latch clock, gave 1.05 ns.
+
+Logic and benches
+-----------------
+
+Two Icarus co-simulations in one deck
+   ngspice loads one Icarus simulation a process, and the second d_cosim instance crashed it. The
+   testbench host and the controller share one wrapper.
+
+Co-simulation stalled on wide ports
+   The Icarus shim never returned with an output port wider than 32 bits. The wrapper splits its
+   outputs into three ports of at most 32 bits.
+
+Control buffers held low
+   With any ``.param`` defined, ngspice garbled a logical line longer than about 1,000 characters,
+   and a long port list of the logic interface lost its supply connection. The interface is split
+   into short subcircuits, and the co-simulation's digital nodes have short names.
