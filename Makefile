@@ -4,10 +4,10 @@ CONFIG := signoff/dahwell.toml
 RTL := rtl/dahwell_ctrl.sv
 COSIM := benches/dahwell_host.sv benches/dahwell_cosim.sv
 GENERATED := benches/logic_if.spice benches/macro.inc benches/march.sp benches/checker.sp \
-	benches/read.sp benches/reset.sp benches/power.sp benches/write.sp benches/disturb.sp
+	benches/read.sp benches/reset.sp benches/power.sp benches/waves.sp benches/write.sp benches/disturb.sp
 CHAR := $(wildcard char/*.sp)
 
-.PHONY: all cosim generate char sim test pytest signoff pending clean
+.PHONY: all cosim generate char sim test pytest signoff pending clean waves
 
 all: cosim generate
 
@@ -29,7 +29,7 @@ benches/write.sp benches/disturb.sp &: benches/gen_core.py benches/gen_harness.p
 char: $(CHAR:.sp=.tbl)
 
 char/%.tbl: char/%.sp
-	ngspice -b $< > build/$(notdir $<).log
+	mkdir -p build && ngspice -b $< > build/$(notdir $<).log
 
 sim: all
 	signoff sim $(CONFIG) march --corner tt
@@ -37,14 +37,20 @@ sim: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the pending list is printed whatever the verdict
 signoff: all
-	signoff run $(CONFIG)
+	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: all pytest signoff pending
+test: all pytest signoff
 
 clean:
 	rm -rf build
+
+# waveforms of one write and one read at tt, for the README
+waves: all
+	signoff sim $(CONFIG) waves --corner tt
+	$(PYTHON) doc/plot_waves.py build/signoff/dahwell.sim.waves/spec/waves/tt/waves.txt doc/waves_tt.png

@@ -95,10 +95,13 @@ def write_bench():
               "let one_drop_mv = 1000*(supply - one_v)",
               "let half = supply/2",
               "let near = supply + 0.02",
-              f"meas tran bdc_fall when v(bdc_en)=$&half fall=1 td={START + 10}n",
-              f"meas tran well_back when v(xcore.bdc)=$&near fall=1 td={START + 10}n",
-              "let well_return_ns = 1e9*(well_back - bdc_fall)",
-              "print zero_mv one_v one_drop_mv well_return_ns",
+              "print zero_mv one_v one_drop_mv",
+              f"meas tran well_late find v(xcore.bdc) at={START + 20}n",
+              "let well_residual_mv = 1000*(well_late - supply)",
+              "print well_residual_mv",
+              "* A well that never rose never returns: its return time (in s) is then missing, not zero.",
+              f"meas tran well_return trig v(bdc_en) val=$&half fall=1 td={START + 10}n"
+              f" targ v(xcore.bdc) val=$&near fall=1 td={START + 10}n",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

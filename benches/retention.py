@@ -1,7 +1,585 @@
-import os, sys
-for k, v in sorted(os.environ.items()):
-    if k.startswith("SIGNOFF"):
-        print(k, v)
-print(open(os.environ["SIGNOFF_HEADER"]).read())
-print(open(os.environ["SIGNOFF_NETLIST"]).read()[:3000])
-print("x = 1")
+#!/usr/bin/env python3
+"""Retention of the core: the read trip point from real reads, then a quiet hold of each data value."""
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+
+from gen_core import EDGE, START, Controls  # noqa: E402
+from gen_harness import bus, core, interface  # noqa: E402
+
+BITS = range(16)
+ROWS = range(16)
+TARGET_ROW = 15
+
+# trip search, ns after t = 0
+CLEAR_EDGE = START
+LEVEL_EDGE = START + 20
+READ_EDGE = START + 60
+TRIP_END = READ_EDGE + 20
+WBL_OHMS = "1k"
+
+# holds
+HOLD_EDGE = START
+HOLD_BOUND = 50e-3
+HOLD_STEPS = 1000
+ARM_NS = HOLD_EDGE + 21
+START_LEVEL_NS = HOLD_EDGE + 25
+WELL_BACK_V = 0.02
+
+GMIN = 1e-15
+GMIN_HALF = 5e-16
+
+ERRORS = re.compile(r"error|aborted|timestep too small|singular|no such|not available|failed|cannot|can't find",
+                    re.IGNORECASE)
+
+
+class MeasureError(Exception):
+    pass
+
+
+# reading ngspice output
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two samples")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields under {len(names)} names")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: unreadable sample {' '.join(fields)!r}") from error
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
+
+
+def column(table, name):
+    for key, values in table.items():
+        if key.lower() == name.lower():
+            return values
+    raise MeasureError(f"no vector {name} among {', '.join(table)}")
+
+
+def check_log(lines, what):
+    bad = [line for line in lines if ERRORS.search(line)]
+    if bad:
+        raise MeasureError(f"ngspice failed in {what}: " + " | ".join(bad[:5]))
+
+
+# waveforms
+
+def value_at(times, values, at):
+    if not times or at < times[0] or at > times[-1]:
+        raise MeasureError(f"no sample at {at:.4g} s")
+    for index in range(1, len(times)):
+        if times[index] >= at:
+            t0, t1 = times[index - 1], times[index]
+            v0, v1 = values[index - 1], values[index]
+            return v1 if t1 == t0 else v0 + (v1 - v0) * (at - t0) / (t1 - t0)
+    return values[-1]
+
+
+def first_crossing(times, values, level, rising, after=0.0):
+    """First time after AFTER at which the waveform reaches LEVEL in the given direction."""
+    def beyond(value):
+        return value >= level if rising else value <= level
+
+    start = value_at(times, values, after)
+    if beyond(start):
+        return after
+    previous_t, previous_v = after, start
+    for t, v in zip(times, values):
+        if t <= after:
+            continue
+        if beyond(v):
+            return previous_t + (t - previous_t) * (level - previous_v) / (v - previous_v)
+        previous_t, previous_v = t, v
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V after {after:.4g} s")
+
+
+# trip point
+
+@dataclass
+class Reading:
+    wbl: float    # bench level on the write bitline
+    level: float  # storage node just before the read
+    bit: object   # 0, 1, or None when the output was not at a rail
+
+
+def classify(dout, vdd):
+    if dout < 0.2 * vdd:
+        return 0
+    if dout > 0.8 * vdd:
+        return 1
+    return None
+
+
+def coarse_levels(vdd, count=16):
+    return [vdd * k / (count - 1) for k in range(count)]
+
+
+def trip_limits(readings):
+    """Lowest level at which a rising '0' may read as '1', and highest at which a falling '1' may read as '0'.
+
+    Each column has its own read device and latch offset, so under mismatch the columns can disagree
+    over a small band of levels. A level that read '0' anywhere bounds the '1' from below, one that read
+    '1' anywhere bounds the '0' from above, and an undecided read counts both ways. Each hold is then
+    judged at the edge of that band which comes first for its data.
+    """
+    zeros = [r.level for r in readings if r.bit in (0, None)]
+    ones = [r.level for r in readings if r.bit in (1, None)]
+    if not zeros or not ones:
+        raise MeasureError("every read gave the same data, so the trip point lies outside the levels written")
+    zero_top, one_bottom = max(zeros), min(ones)
+    return min(zero_top, one_bottom), max(zero_top, one_bottom)
+
+
+def check_polarity(readings):
+    ordered = sorted(readings, key=lambda r: r.level)
+    if ordered[0].bit != 0 or ordered[-1].bit != 1:
+        raise MeasureError(f"the lowest level read {ordered[0].bit} and the highest {ordered[-1].bit}, "
+                           "not 0 and 1")
+
+
+def fine_levels(readings, count=16):
+    """Bitline levels spread over the coarse bracket, ends included."""
+    low, high = trip_limits(readings)
+    below = max(r.wbl for r in readings if r.level <= low)
+    above = min(r.wbl for r in readings if r.level >= high)
+    return [below + (above - below) * k / (count - 1) for k in range(count)]
+
+
+def search_trip(read_word, vdd):
+    """Two rounds of one word read at 16 levels: READ_WORD(bitline levels) gives one Reading a column."""
+    coarse = read_word(coarse_levels(vdd))
+    check_polarity(coarse)
+    fine = read_word(fine_levels(coarse))
+    return trip_limits(coarse + fine), coarse + fine
+
+
+# holds
+
+@dataclass
+class Hold:
+    seconds: float
+    crossed: bool  # False: no node crossed, and SECONDS is only a lower bound
+
+
+def worst_of(*holds):
+    crossed = [h.seconds for h in holds if h.crossed]
+    bounds = [h.seconds for h in holds if not h.crossed]
+    if crossed and min(crossed) <= min(bounds, default=float("inf")):
+        return Hold(min(crossed), True)
+    return Hold(min(bounds), False)
+
+
+def hold_time(times, observer, well, supply, limit, rising, well_after):
+    """Time from the well's return to the first crossing of LIMIT, or the length of the hold as a bound."""
+    back = first_crossing(times, well, value_at(times, supply, well_after) + WELL_BACK_V, False, well_after)
+    try:
+        return Hold(first_crossing(times, observer, limit, rising, back) - back, True), back
+    except MeasureError:
+        return Hold(times[-1] - back, False), back
+
+
+# decks
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    logic_ns: float
+    folder: Path
+    header: Path
+    netlist: Path
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            env = os.environ
+            return cls(env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_LOGIC_NS"]),
+                       Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]))
+        except (KeyError, ValueError) as error:
+            raise MeasureError(f"signoff environment incomplete: {error}") from error
+
+
+def ramp_ns():
+    found = re.search(r"t_ramp\s*=\s*([\d.]+)n", (HERE / "rails.inc").read_text())
+    if not found:
+        raise MeasureError("benches/rails.inc gives no t_ramp in ns")
+    return float(found.group(1))
+
+
+def pwl_points(events, standby, corner):
+    """Numeric PWL of a control: standby after the ramp, then each change at its time plus logic_ns.
+
+    Where two accesses meet, the later one's level wins, as in the registered sequencer, so ws stays
+    high from one write into the next.
+    """
+    points = [(0.0, 0.0), (ramp_ns(), standby * corner.vdd)]
+    final = {}
+    for at, new in events:
+        final[at] = new
+    level = standby
+    for at, new in sorted(final.items()):
+        if new == level:
+            continue
+        time = at + corner.logic_ns
+        points += [(time, level * corner.vdd), (time + EDGE, new * corner.vdd)]
+        level = new
+    return points
+
+
+def pwl_text(points):
+    return " ".join(f"{t:g}n {v:.6g}" for t, v in points)
+
+
+def pwl_vector(points):
+    return "[ " + " ".join(f"{t * 1e-9:.6e} {v:.6g}" for t, v in points) + " ]"
+
+
+def controls_sources(controls, names, corner):
+    standby = {"sae_clr": 1, "pre": 1}
+    return [f"v_{name} ca_{name} 0 pwl({pwl_text(pwl_points(controls.events[name], standby.get(name, 0), corner))})"
+            for name in names]
+
+
+def logical_lines(text):
+    groups = []
+    for line in text.splitlines():
+        if line.startswith("+") and groups:
+            groups[-1].append(line)
+        else:
+            groups.append([line])
+    return groups
+
+
+def check_lengths(text):
+    # With a .param defined, ngspice garbles a logical line of over about 1,000 characters.
+    for group in logical_lines(text):
+        if sum(len(line) + 1 for line in group) > 900:
+            raise MeasureError(f"deck line too long: {group[0][:60]}")
+    return text
+
+
+def bench_core(core_text):
+    """The core with its write drivers taken out and the write bitlines brought out as ports."""
+    lines, dropped = [], 0
+    for group in logical_lines(core_text):
+        words = group[0].split()
+        first = words[0].lower() if words else ""
+        if first == ".subckt":
+            lines += [group[0].replace("dahwell_core", "retention_core"), *group[1:], f"+ {bus('wbl')}"]
+        elif first == ".ends":
+            lines.append(".ends retention_core")
+        elif first.startswith("xwd"):
+            dropped += 1
+        else:
+            lines += group
+    if dropped != len(BITS):
+        raise MeasureError(f"expected 16 write drivers in the core, found {dropped}")
+    return "\n".join(lines)
+
+
+def bench_bitcell(netlist_text):
+    """The bit cell with its storage node as a port, for the leakage fixture."""
+    found = re.search(r"^\.subckt dahwell_bitcell (.*?)$(.*?)^\.ends", netlist_text, re.MULTILINE | re.DOTALL)
+    if not found or not re.search(r"\bdn\b", found.group(2)):
+        raise MeasureError("the netlist has no dahwell_bitcell with a node dn")
+    return f".subckt retention_bitcell {found.group(1).strip()} dn{found.group(2)}.ends retention_bitcell"
+
+
+def includes(corner, core_file=True):
+    lines = [f'.include "{corner.header}"', f'.include "{corner.netlist}"',
+             f'.include "{HERE / "rails.inc"}"', f'.include "{HERE / "logic_if.spice"}"',
+             f'.include "{HERE / "wire_loads.spice"}"']
+    if core_file:
+        lines.append(f'.include "{ROOT / "spice" / "dahwell_core.spice"}"')
+    return lines + ["", "* The sparse solver takes far longer on the whole array.", ".option klu", ""]
+
+
+def dn(row, bit):
+    return f"v(xcore.xarray.xr{row:02d}c{bit:02d}.dn)"
+
+
+def trip_controls():
+    controls = Controls()
+    for row in ROWS:
+        controls.write(CLEAR_EDGE, row, 0x0000)
+    controls.write(LEVEL_EDGE, TARGET_ROW, 0x0000)
+    for name, rise, fall in [("rwl%d" % TARGET_ROW, 0, 10), ("rs_en", 0, 10), ("sae_en", 0, 5)]:
+        controls.set(name, READ_EDGE + rise, 1)
+        controls.set(name, READ_EDGE + fall, 0)
+    controls.set("pre", READ_EDGE, 0)
+    controls.set("pre", READ_EDGE + 10, 1)
+    controls.set("sae_clr", READ_EDGE, 0)
+    controls.set("sae_clr", READ_EDGE + 15, 1)
+    return controls
+
+
+def wbl_points(level, corner):
+    on, off = LEVEL_EDGE + corner.logic_ns, LEVEL_EDGE + 20 + corner.logic_ns
+    return [(0.0, 0.0), (on, 0.0), (on + EDGE, level), (off, level), (off + EDGE, 0.0)]
+
+
+def trip_deck(corner):
+    names = ["sae_en", "sae_clr", "rs_en", "pre", "ws", "bdc_en"] + \
+        [f"rwl{i}" for i in ROWS] + [f"wwl{i}" for i in ROWS]
+    core_text = bench_core((ROOT / "spice" / "dahwell_core.spice").read_text())
+    lines = ["Dahwell retention: read trip point, one word written at 16 bitline levels and read",
+             "", *includes(corner, core_file=False), core_text, "",
+             "* write bitlines from the bench through 1 kohm, in place of the write drivers",
+             *[f"v_wbl{i} wbl_src{i} 0 pwl({pwl_text(wbl_points(0.0, corner))})" for i in BITS],
+             *[f"r_wbl{i} wbl_src{i} wbl{i} {WBL_OHMS}" for i in BITS], "",
+             "* controls, sequencer timing", *controls_sources(trip_controls(), names, corner), "",
+             "* 200 MHz phase clock through kit inverters, from one cycle before the read",
+             f"vclk clk_src 0 pulse(0 {{vdd}} {READ_EDGE - 5}n 100p 100p 2.4n 5n)",
+             "xclk1 clk_src vss vss vdd vdd clk_b sky130_fd_sc_hd__inv_2",
+             "xclk2 clk_b vss vss vdd vdd clk sky130_fd_sc_hd__inv_4", "",
+             "* logic interface and core, the write data unused",
+             *[line for line in interface("ca_") if "wdq" not in line and "wdata0" not in line],
+             "xcore", f"+ {bus('wwl_sel')}", f"+ {bus('rwl_sel')}", "+ " + " ".join(["vss"] * 16),
+             f"+ {bus('rdata')}", "+ bdc_en vss pre rs sae vref vdd vss vbb nvpp", f"+ {bus('wbl')} retention_core",
+             "", ".control", "set num_threads=1", ".endc", ".end"]
+    return check_lengths("\n".join(lines) + "\n")
+
+
+def hold_controls(data):
+    controls = Controls()
+    for row in ROWS:
+        controls.write(HOLD_EDGE, row, data, hold_ws=(data == 0))
+    if data == 0:
+        for bit in BITS:
+            controls.set(f"wdq{bit}", HOLD_EDGE + 20, 1)
+    return controls
+
+
+HOLD_SIGNALS = ["sae_en", "sae_clr", "rs_en", "pre", "ws", "bdc_en"] + \
+    [f"wdq{i}" for i in BITS] + [f"rwl{i}" for i in ROWS] + [f"wwl{i}" for i in ROWS]
+CHANGED_SIGNALS = ["ws"] + [f"wdq{i}" for i in BITS]
+
+
+def observers():
+    lines = []
+    for kind in ("max", "min"):
+        for row in ROWS:
+            expression = dn(row, 0)
+            for bit in BITS[1:]:
+                expression = f"{kind}({expression}, {dn(row, bit)})"
+            lines.append(f"b{kind}{row} o{kind}{row} 0 v={expression}")
+        expression = f"v(o{kind}0)"
+        for row in ROWS[1:]:
+            expression = f"{kind}({expression}, v(o{kind}{row}))"
+        lines.append(f"b{kind} o{kind} 0 v={expression}")
+    return lines
+
+
+def hold_deck(corner):
+    lines = ["Dahwell retention: every cell written, then held with its write bitline opposite",
+             "", *includes(corner),
+             "* controls, sequencer timing; the '1' hold alters ws and the data",
+             *controls_sources(hold_controls(0x0000), HOLD_SIGNALS, corner), "",
+             "* no reads, so the clock stays low", "vclk clk 0 0", "",
+             "* logic interface and core", *interface("ca_"), *core(), "",
+             "* highest and lowest storage node, observers only", *observers(),
+             "", ".control", "set num_threads=1", ".endc", ".end"]
+    return check_lengths("\n".join(lines) + "\n")
+
+
+def leak_deck(corner, level):
+    bitcell = bench_bitcell(corner.netlist.read_text())
+    lines = ["Dahwell retention: storage node leakage at the start of the '0' hold",
+             "", f'.include "{corner.header}"', f'.include "{corner.netlist}"', f'.include "{HERE / "rails.inc"}"',
+             "", "* bench copy of the bit cell with its storage node brought out", bitcell, "",
+             "* storage node held at the written '0', write bitline and well at VDD, word lines idle",
+             f"v_dn dn 0 pwl(0 0 {{t_ramp}} {level:.6g})",
+             "xcell vdd vss vdd vss vdd dn retention_bitcell", "",
+             "* Trapezoidal integration rings for ever on a node held by an ideal source, so Gear here.",
+             ".option method=gear",
+             "", ".control", "set num_threads=1", ".endc", ".end"]
+    return check_lengths("\n".join(lines) + "\n")
+
+
+# ngspice in pipe mode, so one parse of the whole array serves several runs
+
+class Session:
+    MARK = "@@retention-done"
+
+    def __init__(self, deck_text, name, folder):
+        self.name = name
+        self.folder = folder
+        deck = folder / f"{name}.sp"
+        deck.write_text(deck_text)
+        self.log = open(folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", deck.name], cwd=folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.run(["set wr_singlescale", "set wr_vecnames"], "loading")
+
+    def run(self, commands, what):
+        self.process.stdin.write("\n".join(commands) + f"\necho {self.MARK}\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == self.MARK:
+                self.log.flush()
+                check_log(lines, f"{self.name}, {what}")
+                return lines
+            lines.append(line.rstrip())
+        self.log.flush()
+        raise MeasureError(f"ngspice ended during {self.name}, {what}: " + " | ".join(lines[-5:]))
+
+    def table(self, vectors, what):
+        path = f"{self.name}_{what}.txt"
+        self.run([f"wrdata {path} " + " ".join(vectors)], what)
+        return read_table(self.folder / path)
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        status = self.process.wait()
+        self.log.close()
+        if status:
+            raise MeasureError(f"ngspice {self.name} exited with {status}")
+
+
+def characterise(corner):
+    session = Session(trip_deck(corner), "retention_trip", corner.folder)
+    nodes = [dn(TARGET_ROW, bit) for bit in BITS]
+    outputs = [f"v(rdata{bit})" for bit in BITS]
+    level_at = (READ_EDGE + corner.logic_ns) * 1e-9
+    sample_at = (TRIP_END - 1) * 1e-9
+    rounds = []
+
+    def read_word(levels):
+        commands = [f"alter @v_wbl{bit}[pwl] = {pwl_vector(wbl_points(level, corner))}"
+                    for bit, level in zip(BITS, levels)]
+        what = f"round{len(rounds) + 1}"
+        session.run(commands + ["save " + " ".join(nodes + outputs + ["v(sae)"]), f"tran 20p {TRIP_END}n 0 0.5n"],
+                    what)
+        table = session.table(nodes + outputs + ["v(sae)"], what)
+        times = column(table, "time")
+        sae = [v for t, v in zip(times, column(table, "v(sae)")) if READ_EDGE * 1e-9 < t < sample_at]
+        if not sae or max(sae) < 0.8 * corner.vdd:
+            raise MeasureError(f"the latch clock did not fire in {what}")
+        readings = [Reading(level, value_at(times, column(table, node), level_at),
+                            classify(value_at(times, column(table, output), sample_at), corner.vdd))
+                    for level, node, output in zip(levels, nodes, outputs)]
+        rounds.append(readings)
+        return readings
+
+    limits, readings = search_trip(read_word, corner.vdd)
+    session.close()
+    return limits, readings
+
+
+def hold(corner, limits):
+    zero_limit, one_limit = limits
+    session = Session(hold_deck(corner), "retention_hold", corner.folder)
+    vectors = ["v(omax)", "v(omin)", "v(xcore.bdc)", "v(vdd)"]
+    well_after = (HOLD_EDGE + 15 + corner.logic_ns) * 1e-9
+    start_at = (START_LEVEL_NS + corner.logic_ns) * 1e-9
+    arm = (ARM_NS + corner.logic_ns) * 1e-9
+    step = HOLD_BOUND / HOLD_STEPS
+    results = {}
+
+    for data, observer, limit, rising, stop in [(0, "omax", zero_limit, True, None),
+                                                (1, "omin", one_limit, False, None)]:
+        if data == 1:
+            controls = hold_controls(0xFFFF)
+            commands = [f"alter @v_{name}[pwl] = {pwl_vector(pwl_points(controls.events[name], 0, corner))}"
+                        for name in CHANGED_SIGNALS]
+            zero = results[0][0]
+            length = (zero.seconds * 1.02 + results[0][1]) if zero.crossed else None
+        else:
+            commands, length = [], None
+        length = length or (start_at + HOLD_BOUND)
+        comparison = "gt" if rising else "lt"
+        commands += ["delete all", "save " + " ".join(vectors),
+                     f"stop when time > {arm:.6e} when v({observer}) {comparison} {limit:.6g}",
+                     f"tran 100p {length:.6e} 0 {step:.3e}"]
+        session.run(commands, f"hold{data}")
+        table = session.table(vectors, f"hold{data}")
+        times = column(table, "time")
+        result, back = hold_time(times, column(table, f"v({observer})"), column(table, "v(xcore.bdc)"),
+                                 column(table, "v(vdd)"), limit, rising, well_after)
+        start_level = value_at(times, column(table, f"v({observer})"), start_at)
+        results[data] = (result, back, start_level)
+    session.close()
+    return results
+
+
+def leakage(corner, level):
+    session = Session(leak_deck(corner, level), "retention_leak", corner.folder)
+    currents = []
+    settings = [GMIN, GMIN_HALF] if corner.name == "tt" else [GMIN]
+    for gmin in settings:
+        what = f"gmin{gmin:g}"
+        session.run([f"option gmin={gmin:g}", "save i(v_dn)", "tran 1n 1u"], what)
+        table = session.table(["i(v_dn)"], what)
+        times, current = column(table, "time"), column(table, "i(v_dn)")
+        earlier = value_at(times, current, 0.8 * times[-1])
+        if abs(current[-1] - earlier) > 0.01 * abs(current[-1]):
+            raise MeasureError(f"storage node current still moving at the end of the leakage run ({what})")
+        currents.append(current[-1])
+    session.close()
+    return currents
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    corner = Corner.from_environment()
+    (zero_limit, one_limit), readings = characterise(corner)
+    for reading in sorted(readings, key=lambda r: r.level):
+        print(f"# read: bitline {reading.wbl:.4f} V, node {1000 * reading.level:.1f} mV, data {reading.bit}")
+
+    results = hold(corner, (zero_limit, one_limit))
+    zero, _, zero_start = results[0]
+    one, _, one_start = results[1]
+    worst = worst_of(zero, one)
+    currents = leakage(corner, zero_start)
+
+    print(f"trip_mv = {500 * (zero_limit + one_limit):.1f}")
+    print(f"trip_band_mv = {1000 * (one_limit - zero_limit):.1f}")
+    print(f"zero_start_mv = {1000 * zero_start:.1f}")
+    print(f"one_start_mv = {1000 * one_start:.1f}")
+    print(f"zero_us = {1e6 * zero.seconds:.1f}")
+    print(f"one_us = {1e6 * one.seconds:.1f}")
+    print(f"worst_us = {1e6 * worst.seconds:.1f}")
+    for name, result in [("zero_us", zero), ("one_us", one), ("worst_us", worst)]:
+        if not result.crossed:
+            print(f"# {name} is a lower bound: no storage node crossed before the hold ended")
+    print(f"leak_fa = {1e15 * currents[0]:.2f}")
+    if len(currents) > 1:
+        print(f"gmin_shift_pct = {100 * abs(currents[1] - currents[0]) / abs(currents[0]):.2f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"retention: {error}", file=sys.stderr)
+        sys.exit(1)
