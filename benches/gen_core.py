@@ -36,9 +36,14 @@ class Controls:
             self.set("ws", edge + 20, 0)
 
     def source(self, name):
+        # Back-to-back accesses set a level twice at one instant (ws falls as the next write raises
+        # it), and the later setting wins.
+        final = {}
+        for at, new in self.events[name]:
+            final[at] = new
         level = STANDBY.get(name, 0)
         points = ["0 0", f"{{t_ramp}} {{{level}*vdd}}"]
-        for at, new in sorted(self.events[name]):
+        for at, new in sorted(final.items()):
             if new == level:
                 continue
             time = f"{at}n+logic_ns*1n"

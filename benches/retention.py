@@ -25,13 +25,12 @@ LEVEL_EDGE = START + 20
 READ_EDGE = START + 60
 TRIP_END = READ_EDGE + 20
 WBL_OHMS = "1k"
+TRIP_STEP = "0.5n"
 
 # holds
 HOLD_EDGE = START
 HOLD_BOUND = 50e-3
 HOLD_STEPS = 1000
-ARM_NS = HOLD_EDGE + 21
-START_LEVEL_NS = HOLD_EDGE + 25
 WELL_BACK_V = 0.02
 
 GMIN = 1e-15
@@ -140,7 +139,8 @@ def trip_limits(readings):
     Each column has its own read device and latch offset, so under mismatch the columns can disagree
     over a small band of levels. A level that read '0' anywhere bounds the '1' from below, one that read
     '1' anywhere bounds the '0' from above, and an undecided read counts both ways. Each hold is then
-    judged at the edge of that band which comes first for its data.
+    judged at the edge of that band which comes first for its data. The hold deck is parsed apart and
+    draws its own mismatch, so the 16 columns stand in for the spread of the array's read paths.
     """
     zeros = [r.level for r in readings if r.bit in (0, None)]
     ones = [r.level for r in readings if r.bit in (1, None)]
@@ -319,17 +319,18 @@ def dn(row, bit):
 
 
 def trip_controls():
+    # Every row takes its '0' in one access, some 40 mV higher than from one-row writes. Those cells
+    # clamp RBL only from a threshold above their level, far above VREF, so the trip point hardly moves.
     controls = Controls()
     for row in ROWS:
         controls.write(CLEAR_EDGE, row, 0x0000)
     controls.write(LEVEL_EDGE, TARGET_ROW, 0x0000)
-    for name, rise, fall in [("rwl%d" % TARGET_ROW, 0, 10), ("rs_en", 0, 10), ("sae_en", 0, 5)]:
-        controls.set(name, READ_EDGE + rise, 1)
-        controls.set(name, READ_EDGE + fall, 0)
-    controls.set("pre", READ_EDGE, 0)
-    controls.set("pre", READ_EDGE + 10, 1)
-    controls.set("sae_clr", READ_EDGE, 0)
-    controls.set("sae_clr", READ_EDGE + 15, 1)
+
+    # read of the target row
+    for name, level, start, stop in [(f"rwl{TARGET_ROW}", 1, 0, 10), ("rs_en", 1, 0, 10), ("sae_en", 1, 0, 5),
+                                     ("pre", 0, 0, 10), ("sae_clr", 0, 0, 15)]:
+        controls.set(name, READ_EDGE + start, level)
+        controls.set(name, READ_EDGE + stop, 1 - level)
     return controls
 
 
@@ -361,43 +362,45 @@ def trip_deck(corner):
 
 
 def hold_controls(data):
+    """Every word written with DATA, then the write bitlines held opposite; also the last access edge.
+
+    The '0' goes into all 16 rows in one access. The word lines rising together lift every storage
+    node, so each '0' lands some 40 mV higher than from a one-row write (fs_cold, 85 C) and its hold
+    can only be shorter. The same lift puts a '1' over 100 mV higher, which would flatter it, so the
+    '1' is written one row an access.
+    """
     controls = Controls()
-    for row in ROWS:
-        controls.write(HOLD_EDGE, row, data, hold_ws=(data == 0))
     if data == 0:
+        for row in ROWS:
+            controls.write(HOLD_EDGE, row, data, hold_ws=True)
         for bit in BITS:
             controls.set(f"wdq{bit}", HOLD_EDGE + 20, 1)
-    return controls
+        return controls, HOLD_EDGE
+    for row in ROWS:
+        controls.write(HOLD_EDGE + 20 * row, row, data)
+    return controls, HOLD_EDGE + 20 * ROWS[-1]
 
 
 HOLD_SIGNALS = ["sae_en", "sae_clr", "rs_en", "pre", "ws", "bdc_en"] + \
     [f"wdq{i}" for i in BITS] + [f"rwl{i}" for i in ROWS] + [f"wwl{i}" for i in ROWS]
-CHANGED_SIGNALS = ["ws"] + [f"wdq{i}" for i in BITS]
 
 
-def observers():
-    lines = []
-    for kind in ("max", "min"):
-        for row in ROWS:
-            expression = dn(row, 0)
-            for bit in BITS[1:]:
-                expression = f"{kind}({expression}, {dn(row, bit)})"
-            lines.append(f"b{kind}{row} o{kind}{row} 0 v={expression}")
-        expression = f"v(o{kind}0)"
-        for row in ROWS[1:]:
-            expression = f"{kind}({expression}, v(o{kind}{row}))"
-        lines.append(f"b{kind} o{kind} 0 v={expression}")
+def envelope(name, nodes, highest):
+    """Control lines that build the running maximum (or minimum) of the nodes, point by point."""
+    sign = "+" if highest else "-"
+    lines = [f"let {name} = {nodes[0]}"]
+    for node in nodes[1:]:
+        lines.append(f"let {name} = 0.5*({name} + {node} {sign} abs({name} - {node}))")
     return lines
 
 
 def hold_deck(corner):
     lines = ["Dahwell retention: every cell written, then held with its write bitline opposite",
              "", *includes(corner),
-             "* controls, sequencer timing; the '1' hold alters ws and the data",
-             *controls_sources(hold_controls(0x0000), HOLD_SIGNALS, corner), "",
+             "* controls, sequencer timing, of the '0' hold; the '1' hold alters them",
+             *controls_sources(hold_controls(0x0000)[0], HOLD_SIGNALS, corner), "",
              "* no reads, so the clock stays low", "vclk clk 0 0", "",
-             "* logic interface and core", *interface("ca_"), *core(), "",
-             "* highest and lowest storage node, observers only", *observers(),
+             "* logic interface and core", *interface("ca_"), *core(),
              "", ".control", "set num_threads=1", ".endc", ".end"]
     return check_lengths("\n".join(lines) + "\n")
 
@@ -439,12 +442,20 @@ class Session:
         for line in self.process.stdout:
             self.log.write(line)
             if line.strip() == self.MARK:
+                self.log.write(f"* {what}: ngspice at {self.cpu():.1f} s of CPU\n")
                 self.log.flush()
                 check_log(lines, f"{self.name}, {what}")
                 return lines
             lines.append(line.rstrip())
         self.log.flush()
         raise MeasureError(f"ngspice ended during {self.name}, {what}: " + " | ".join(lines[-5:]))
+
+    def cpu(self):
+        try:
+            fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+            return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+        except (OSError, IndexError, ValueError):
+            return float("nan")
 
     def table(self, vectors, what):
         path = f"{self.name}_{what}.txt"
@@ -472,7 +483,7 @@ def characterise(corner):
         commands = [f"alter @v_wbl{bit}[pwl] = {pwl_vector(wbl_points(level, corner))}"
                     for bit, level in zip(BITS, levels)]
         what = f"round{len(rounds) + 1}"
-        session.run(commands + ["save " + " ".join(nodes + outputs + ["v(sae)"]), f"tran 20p {TRIP_END}n 0 0.5n"],
+        session.run(commands + ["save " + " ".join(nodes + outputs + ["v(sae)"]), f"tran 20p {TRIP_END}n 0 {TRIP_STEP}"],
                     what)
         table = session.table(nodes + outputs + ["v(sae)"], what)
         times = column(table, "time")
@@ -493,35 +504,39 @@ def characterise(corner):
 def hold(corner, limits):
     zero_limit, one_limit = limits
     session = Session(hold_deck(corner), "retention_hold", corner.folder)
-    vectors = ["v(omax)", "v(omin)", "v(xcore.bdc)", "v(vdd)"]
-    well_after = (HOLD_EDGE + 15 + corner.logic_ns) * 1e-9
-    start_at = (START_LEVEL_NS + corner.logic_ns) * 1e-9
-    arm = (ARM_NS + corner.logic_ns) * 1e-9
+    nodes = [dn(row, bit) for row in ROWS for bit in BITS]
     step = HOLD_BOUND / HOLD_STEPS
     results = {}
 
-    for data, observer, limit, rising, stop in [(0, "omax", zero_limit, True, None),
-                                                (1, "omin", one_limit, False, None)]:
+    for data, limit, rising in [(0, zero_limit, True), (1, one_limit, False)]:
+        controls, last = hold_controls(0xFFFF * data)
+        well_after = (last + 15 + corner.logic_ns) * 1e-9
+        start_at = (last + 25 + corner.logic_ns) * 1e-9
+        arm = (last + 21 + corner.logic_ns) * 1e-9
+        length = start_at + HOLD_BOUND
+        commands = []
         if data == 1:
-            controls = hold_controls(0xFFFF)
-            commands = [f"alter @v_{name}[pwl] = {pwl_vector(pwl_points(controls.events[name], 0, corner))}"
-                        for name in CHANGED_SIGNALS]
+            standby = {"sae_clr": 1, "pre": 1}
+            commands = [f"alter @v_{name}[pwl] = "
+                        f"{pwl_vector(pwl_points(controls.events[name], standby.get(name, 0), corner))}"
+                        for name in HOLD_SIGNALS]
+            # The row needs only the shorter hold, so the '1' may stop once it has outlived the '0'.
             zero = results[0][0]
-            length = (zero.seconds * 1.02 + results[0][1]) if zero.crossed else None
-        else:
-            commands, length = [], None
-        length = length or (start_at + HOLD_BOUND)
+            if zero.crossed:
+                length = start_at + 1.02 * zero.seconds
+        # A stop on every node, not a behavioural observer: with 256 nodes in one expression
+        # the observer's derivatives doubled the time of every Newton step.
         comparison = "gt" if rising else "lt"
-        commands += ["delete all", "save " + " ".join(vectors),
-                     f"stop when time > {arm:.6e} when v({observer}) {comparison} {limit:.6g}",
-                     f"tran 100p {length:.6e} 0 {step:.3e}"]
+        commands += ["delete all", "save " + " ".join(nodes + ["v(xcore.bdc)", "v(vdd)"])]
+        commands += [f"stop when time > {arm:.6e} when {node} {comparison} {limit:.6g}" for node in nodes]
+        commands.append(f"tran 100p {length:.6e} 0 {step:.3e}")
         session.run(commands, f"hold{data}")
-        table = session.table(vectors, f"hold{data}")
-        times = column(table, "time")
-        result, back = hold_time(times, column(table, f"v({observer})"), column(table, "v(xcore.bdc)"),
-                                 column(table, "v(vdd)"), limit, rising, well_after)
-        start_level = value_at(times, column(table, f"v({observer})"), start_at)
-        results[data] = (result, back, start_level)
+        session.run(envelope("worst", nodes, rising), f"hold{data} envelope")
+        table = session.table(["worst", "v(xcore.bdc)", "v(vdd)"], f"hold{data}")
+        times, worst = column(table, "time"), column(table, "worst")
+        result, back = hold_time(times, worst, column(table, "v(xcore.bdc)"), column(table, "v(vdd)"),
+                                 limit, rising, well_after)
+        results[data] = (result, back, value_at(times, worst, start_at))
     session.close()
     return results
 

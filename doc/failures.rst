@@ -58,6 +58,14 @@ Latch over budget at ss_cold
    The NOR output latch and inverter took three gate delays (1.39 ns at ss_cold). A direct output
    driver with a keeper, and a two-inverter latch clock, gave 1.05 ns.
 
+First read wrong at ss_cold
+   The first read after power-up returned all ones at ss_cold in the checkerboard and the march.
+   Each column's VREF sample floated outside reads, its MOS capacitor to VDD lifted it to 1.48 V
+   during the supply ramp, and 16 such nodes could not settle back through VREF's 10 kohm within
+   one read. With both latch inputs near 0.6 V the PMOS pair barely conducted and the latch never
+   resolved. The matching dummy beside the sample clear became a switch to VREF gated by PRE, so
+   the reference sample follows VREF whenever the bitline is precharged.
+
 Logic and benches
 -----------------
 
@@ -68,6 +76,10 @@ Two Icarus co-simulations in one deck
 Co-simulation stalled on wide ports
    The Icarus shim never returned with an output port wider than 32 bits. The wrapper splits its
    outputs into three ports of at most 32 bits.
+
+Overlapping control edges in the core benches
+   Back-to-back writes set ``ws`` low and high at one instant, and the generated PWL went back in
+   time. The generator now keeps the last level set at each instant.
 
 Control buffers held low
    With any ``.param`` defined, ngspice garbled a logical line longer than about 1,000 characters,

@@ -9,8 +9,11 @@ xclr sample pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 
 * reference sample
 * VREF is sampled through a copy of the read select, so the latch's turn-on lifts both
 * inputs alike and VREF itself is off the latch while it fires.
+* The reference sample also follows VREF whenever PRE is high. Left floating between
+* reads, it rose with VDD at power-up and the first read at ss_cold could not bring it
+* back to VREF through the rail's 10 kohm before SAE.
 xrsr reference rs vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ copy of the read select
-xclrr reference vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ off, matches the clear junction
+xsetr reference pre vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ copy of the sample clear
 
 * sample capacitors
 * The input pair's channel forms under both floating gates when the latch fires and lifts
