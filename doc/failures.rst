@@ -66,6 +66,12 @@ First read wrong at ss_cold
    resolved. The matching dummy beside the sample clear became a switch to VREF gated by PRE, so
    the reference sample follows VREF whenever the bitline is precharged.
 
+P-well fault missed by the checkerboard
+   The planted fault that ties the WWL shifters' p-well to VSS was meant for the checkerboard. The
+   forward-biased source junctions pull NVPP toward ground through its 100 ohm, and the weaker
+   wordline still writes a '0' that reads correctly at every corner, so the checkerboard passed.
+   The written '0' lands at 106 to 249 mV (157 mV at tt), so the fault is aimed at written_zero.
+
 Logic and benches
 -----------------
 

@@ -55,24 +55,38 @@ the middle of a write leaves that word undefined, and every other word keeps its
 ## Results
 
 Every figure below comes from the schematic, with the estimated wire loads of
-`benches/wire_loads.spice`, run by `signoff sim signoff/dahwell.toml BENCH --corner tt` on the
-typical corner (tt, 1.8 V, 25 C) unless a column says otherwise. The whole check at every corner is
-`make test`, whose last line is the verdict. Figures not met yet are listed in `signoff/pending`.
+`benches/wire_loads.spice`, in one whole `make test` run on this machine. No layout is drawn yet,
+so rows that the specification holds on the extracted array (read access and retention) are met
+only on the schematic so far. The worst value over the five corners is given (tt, ss_cold, ff_hot,
+sf_cold, fs_cold, with retention and disturb at 85 C), over ten mismatch samples a corner where the
+row has samples. Figures not met yet, and parts not built, are listed in `signoff/pending`.
 
-| Row | Limit | Figure (tt, schematic) | Bench |
-|---|---|---|---|
-| read_access | at most 8 ns | 5.94 ns | `read` |
-| checkerboard | 0 bits | 0 bits | `checker` |
-| written_zero | at most 150 mV | -339 mV (nominal; the row runs 10 mismatch samples) | `write` |
-| retention | at least 100 us at 85 C | see `signoff/pending` | `retention` |
-| disturb | at most 60 mV at 85 C | see `signoff/pending` | `disturb` |
-| power | at most 0.4 mW | 0.260 mW (VDD 42 uW, VBB 205 uW, NVPP 13 uW; logic not included) | `power` |
-| function_typical | 0 bits | 0 bits | `march` |
-| reset_recovery (own row) | 0 bits | see `signoff/pending` | `reset` |
+| Row | Limit | Worst (schematic) | Where | Range | Bench |
+|---|---|---|---|---|---|
+| read_access | at most 8 ns | 6.62 ns | ss_cold | 5.63 to 6.62 ns | `read` |
+| checkerboard | 0 bits | 0 bits | every corner | | `checker` |
+| written_zero | at most 150 mV | -265 mV | fs_cold | -346 to -265 mV | `write` |
+| retention | at least 100 us | 3,344 us | fs_cold, 85 C | 3,344 to 27,560 us | `retention` |
+| disturb | at most 60 mV | 0.77 mV | ff_hot, 85 C | 0.57 to 0.77 mV | `disturb` |
+| power | at most 0.4 mW | 0.262 mW | tt only | | `power` |
+| function_typical | 0 bits | 0 bits | tt | | `march` |
+| function_corners | 0 bits | 0 bits | every corner | | `march` |
+| reset_recovery (own row) | 0 bits | 0 bits | tt | | `reset` |
+| model_agreement | at most 20 % | not measured | | | model not built |
 
-The written '1' lands at 1.48 V at tt (0.32 V below VDD), and the well is back within 20 mV of VDD
-2.4 ns after `bdc_en` falls (`write` bench). The controller is co-simulated RTL, which draws no
-current in ngspice, so the power figure leaves out the logic's budgeted 80 uW.
+Retention is the worst cell of the whole array, from the well's return until its storage node
+crosses the read trip point found by real reads in the same run. The '0' with its write bitline at
+VDD sets it everywhere, and the '1' hold only shows that no '1' crosses first. At 85 C the
+storage node leaks 77 to 437 fA, and halving gmin moves that current by about 1% at tt. The
+written '1' lands 0.26 to 0.36 V below VDD. The well is back within 20 mV of VDD 5 ns after
+`bdc_en` falls at every corner but ss_cold, where it is still up to 36 mV above VDD. That budget
+miss is left for the corner work. Power at tt is VDD 42 uW, VBB 205 uW and
+NVPP 13 uW. The controller is co-simulated RTL, which draws no current in ngspice, so the figure
+leaves out the logic's budgeted 80 uW.
+
+Two planted faults are run in copies of the project: the well driver fed from VDD (the written '0'
+lands at 226 mV at tt) and the WWL shifters' p-well tied to VSS (106 to 249 mV over the corners,
+above the limit at tt, ss_cold and sf_cold). Both are aimed at written_zero.
 
 ![One write and one read at tt](doc/waves_tt.png)
 
@@ -107,14 +121,19 @@ line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that 
 
 ## Bench CPU time
 
-One run of each bench on this machine, schematic, tt, measured with `time`:
+Wall time a run with eight runs side by side on this machine, close to the CPU time, from the
+same `make test` run:
 
-| Bench | Simulated | CPU a run |
-|---|---|---|
-| `read` | 235 ns | 1.6 min |
-| `checker` | 395 ns | see CI |
-| `march` | 715 ns | 7.7 min |
-| `power` | 435 ns | 4.5 min |
-| `write` | 66 ns | 0.2 min |
-| `disturb` | 1,341 ns | see CI |
-| `retention` | see its bench | see CI |
+| Bench | Simulated | Runs in CI | Time a run |
+|---|---|---|---|
+| `read` | 235 ns | 5 | 1.6 min |
+| `checker` | 395 ns | 5 | 3.2 min |
+| `march` | 715 ns | 5 | 8.7 min |
+| `power` | 435 ns | 1 | 4.9 min |
+| `reset` | 770 ns | 1 | 9.1 min |
+| `write` | 66 ns | 50, and 100 in the two faults | 0.3 min |
+| `disturb` | 1,341 ns | 5 | 7.0 min |
+| `retention` | trip search and two holds | 50 | 1.9 min |
+
+The whole `make test` took 39 minutes on 8 cores (260 CPU minutes), of which the faults took 7.
+That is over the 200 CPU minutes planned, so CI on a 2-core machine would take about two hours.
