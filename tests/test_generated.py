@@ -32,4 +32,4 @@ def test_no_port_list_near_the_length_ngspice_garbles():
             else:
                 joined.append(line)
         ports = [line for line in joined if line.lower().startswith((".subckt", "x", "a"))]
-        assert max(len(line) for line in ports) < 900, path.name
+        assert all(len(line) < 900 for line in ports), path.name
