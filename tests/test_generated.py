@@ -24,7 +24,8 @@ def test_core_decks_match_their_generator():
 
 def test_no_port_list_near_the_length_ngspice_garbles():
     # Long PWL source lines survive; long subcircuit and instance lines lose their last nodes.
-    for path in list(BENCHES.glob("*.sp")) + list(BENCHES.glob("*.spice")) + [BENCHES / "macro.inc"]:
+    spice = BENCHES.parent / "spice"
+    for path in [*BENCHES.glob("*.sp"), *BENCHES.glob("*.spice"), BENCHES / "macro.inc", *spice.glob("*.spice")]:
         joined = []
         for line in path.read_text().splitlines():
             if line.startswith("+") and joined:
