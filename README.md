@@ -59,7 +59,7 @@ Every figure below comes from the schematic, with the estimated wire loads of
 so rows that the specification holds on the extracted array (read access and retention) are met
 only on the schematic so far. The worst value over the five corners is given (tt, ss_cold, ff_hot,
 sf_cold, fs_cold, with retention and disturb at 85 C), over ten mismatch samples a corner where the
-row has samples. Figures not met yet, and parts not built, are listed in `signoff/pending`.
+row has samples. The run is CI's `.ci/run` on a clean clone. Figures not met yet, and parts not built, are listed in `signoff/pending`.
 
 | Row | Limit | Worst (schematic) | Where | Range | Bench |
 |---|---|---|---|---|---|
@@ -72,6 +72,7 @@ row has samples. Figures not met yet, and parts not built, are listed in `signof
 | function_typical | 0 bits | 0 bits | tt | | `march` |
 | function_corners | 0 bits | 0 bits | every corner | | `march` |
 | reset_recovery (own row) | 0 bits | 0 bits | tt | | `reset` |
+| gmin_leakage (own row) | at most 5 % | 1.11 % | tt, 85 C | 0.77 to 1.11 % | `retention` |
 | model_agreement | at most 20 % | not measured | | | model not built |
 
 Retention is the worst cell of the whole array, from the well's return until its storage node
@@ -122,7 +123,7 @@ line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that 
 ## Bench CPU time
 
 Wall time a run with eight runs side by side on this machine, close to the CPU time, from the
-same `make test` run:
+same run:
 
 | Bench | Simulated | Runs in CI | Time a run |
 |---|---|---|---|
@@ -135,5 +136,6 @@ same `make test` run:
 | `disturb` | 1,341 ns | 5 | 7.0 min |
 | `retention` | trip search and two holds | 50 | 1.9 min |
 
-The whole `make test` took 39 minutes on 8 cores (260 CPU minutes), of which the faults took 7.
-That is over the 200 CPU minutes planned, so CI on a 2-core machine would take about two hours.
+CI (`.ci/run` on a clean clone, 8 cores) took 30 minutes and 220 CPU minutes, of which the two
+faults took 3 minutes. That is over the 200 CPU minutes planned, so on a 2-core machine CI would
+come close to two hours.
