@@ -55,11 +55,11 @@ the middle of a write leaves that word undefined, and every other word keeps its
 ## Results
 
 Every figure below comes from the schematic, with the estimated wire loads of
-`benches/wire_loads.spice`, in one whole `make test` run on this machine. No layout is drawn yet,
+`benches/wire_loads.spice`, in CI's `.ci/run` on a clean clone of this tree. No layout is drawn yet,
 so rows that the specification holds on the extracted array (read access and retention) are met
 only on the schematic so far. The worst value over the five corners is given (tt, ss_cold, ff_hot,
 sf_cold, fs_cold, with retention and disturb at 85 C), over ten mismatch samples a corner where the
-row has samples. The run is CI's `.ci/run` on a clean clone. Figures not met yet, and parts not built, are listed in `signoff/pending`.
+row has samples. Figures not met yet, and parts not built, are listed in `signoff/pending`.
 
 | Row | Limit | Worst (schematic) | Where | Range | Bench |
 |---|---|---|---|---|---|
@@ -122,8 +122,8 @@ line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that 
 
 ## Bench CPU time
 
-Wall time a run with eight runs side by side on this machine, close to the CPU time, from the
-same run:
+Wall time a run with eight runs side by side on this machine, close to the CPU time, from a whole
+`make test` run of the same benches just before CI's:
 
 | Bench | Simulated | Runs in CI | Time a run |
 |---|---|---|---|
