@@ -35,21 +35,30 @@ class Controls:
         if not hold_ws:
             self.set("ws", edge + 20, 0)
 
-    def source(self, name):
-        # Back-to-back accesses set a level twice at one instant (ws falls as the next write raises
-        # it), and the later setting wins.
+    def changes(self, name):
+        """(time, level before, level after) of each change, from the standby level.
+
+        Back-to-back accesses set a level twice at one instant (ws falls as the next write raises
+        it), and the later setting wins.
+        """
         final = {}
         for at, new in self.events[name]:
             final[at] = new
         level = STANDBY.get(name, 0)
-        points = ["0 0", f"{{t_ramp}} {{{level}*vdd}}"]
+        steps = []
         for at, new in sorted(final.items()):
-            if new == level:
-                continue
+            if new != level:
+                steps.append((at, level, new))
+                level = new
+        return steps
+
+    def source(self, name):
+        level = STANDBY.get(name, 0)
+        points = ["0 0", f"{{t_ramp}} {{{level}*vdd}}"]
+        for at, old, new in self.changes(name):
             time = f"{at}n+logic_ns*1n"
-            points.append(f"{{{time}}} {{{level}*vdd}}")
+            points.append(f"{{{time}}} {{{old}*vdd}}")
             points.append(f"{{{time}+{EDGE}n}} {{{new}*vdd}}")
-            level = new
         return f"v_{name} ca_{name} 0 pwl(" + " ".join(points) + ")"
 
 

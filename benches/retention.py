@@ -12,7 +12,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
-from gen_core import EDGE, START, Controls  # noqa: E402
+from gen_core import EDGE, STANDBY, START, Controls  # noqa: E402
 from gen_harness import bus, core, interface  # noqa: E402
 
 BITS = range(16)
@@ -226,23 +226,12 @@ def ramp_ns():
     return float(found.group(1))
 
 
-def pwl_points(events, standby, corner):
-    """Numeric PWL of a control: standby after the ramp, then each change at its time plus logic_ns.
-
-    Where two accesses meet, the later one's level wins, as in the registered sequencer, so ws stays
-    high from one write into the next.
-    """
-    points = [(0.0, 0.0), (ramp_ns(), standby * corner.vdd)]
-    final = {}
-    for at, new in events:
-        final[at] = new
-    level = standby
-    for at, new in sorted(final.items()):
-        if new == level:
-            continue
+def pwl_points(controls, name, corner):
+    """Numeric PWL of a control: standby after the ramp, then each change at its time plus logic_ns."""
+    points = [(0.0, 0.0), (ramp_ns(), STANDBY.get(name, 0) * corner.vdd)]
+    for at, old, new in controls.changes(name):
         time = at + corner.logic_ns
-        points += [(time, level * corner.vdd), (time + EDGE, new * corner.vdd)]
-        level = new
+        points += [(time, old * corner.vdd), (time + EDGE, new * corner.vdd)]
     return points
 
 
@@ -255,9 +244,7 @@ def pwl_vector(points):
 
 
 def controls_sources(controls, names, corner):
-    standby = {"sae_clr": 1, "pre": 1}
-    return [f"v_{name} ca_{name} 0 pwl({pwl_text(pwl_points(controls.events[name], standby.get(name, 0), corner))})"
-            for name in names]
+    return [f"v_{name} ca_{name} 0 pwl({pwl_text(pwl_points(controls, name, corner))})" for name in names]
 
 
 def logical_lines(text):
@@ -516,9 +503,7 @@ def hold(corner, limits):
         length = start_at + HOLD_BOUND
         commands = []
         if data == 1:
-            standby = {"sae_clr": 1, "pre": 1}
-            commands = [f"alter @v_{name}[pwl] = "
-                        f"{pwl_vector(pwl_points(controls.events[name], standby.get(name, 0), corner))}"
+            commands = [f"alter @v_{name}[pwl] = {pwl_vector(pwl_points(controls, name, corner))}"
                         for name in HOLD_SIGNALS]
             # The row needs only the shorter hold, so the '1' may stop once it has outlived the '0'.
             zero = results[0][0]

@@ -187,7 +187,7 @@ def test_later_access_wins_where_two_meet():
     controls.write(40, 0, 0xFFFF)
     controls.write(60, 1, 0xFFFF)
     corner = retention.Corner("tt", VDD, 0.6, Path("."), Path("h"), Path("n"))
-    points = retention.pwl_points(controls.events["ws"], 0, corner)
+    points = retention.pwl_points(controls, "ws", corner)
     times = [t for t, _ in points]
     assert times == sorted(times)
     assert [v for _, v in points][-2:] == [VDD, 0.0] and len(points) == 6
