@@ -136,6 +136,6 @@ Wall time a run with eight runs side by side on this machine, close to the CPU t
 | `disturb` | 1,341 ns | 5 | 7.0 min |
 | `retention` | trip search and two holds | 50 | 1.9 min |
 
-CI (`.ci/run` on a clean clone, 8 cores) took 30 minutes and 220 CPU minutes, of which the two
-faults took 3 minutes. That is over the 200 CPU minutes planned, so on a 2-core machine CI would
-come close to two hours.
+CI (`.ci/run` on a clean clone, 8 cores) took 24 to 30 minutes and 168 to 220 CPU minutes over two
+runs, of which the two faults took 3 minutes. The upper figure is over the 200 CPU minutes planned,
+so on a 2-core machine CI could come close to two hours.
