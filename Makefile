@@ -28,10 +28,18 @@ benches/write.sp benches/disturb.sp &: benches/gen_core.py benches/gen_harness.p
 # gm/ID, capacitance and delay tables behind the device sizes
 char: $(CHAR:.sp=.tbl)
 
-char/%.tbl: char/%.sp
-	mkdir -p build && ngspice -b $< > build/$(notdir $<).log
+# The decks name the kit through this include, so they follow PDK_ROOT.
+build/char/kit_tt.spice:
+	@test -f "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" || { echo "no SKY130 PDK under PDK_ROOT"; exit 1; }
+	mkdir -p build/char
+	echo '.lib "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" tt' > $@
+
+char/%.tbl: char/%.sp build/char/kit_tt.spice
+	ngspice -b $< > build/char/$(notdir $<).log
 
 sim: all
+	@echo "make sim: the march bench at tt, the whole macro on transistors with the logic co-simulated;"
+	@echo "it takes 10 to 15 minutes on one core and prints the bit errors at the end."
 	signoff sim $(CONFIG) march --corner tt
 
 pytest:
