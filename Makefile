@@ -4,10 +4,11 @@ CONFIG := signoff/dahwell.toml
 RTL := rtl/dahwell_ctrl.sv
 COSIM := benches/dahwell_host.sv benches/dahwell_cosim.sv
 GENERATED := benches/logic_if.spice benches/macro.inc benches/march.sp benches/checker.sp \
-	benches/read.sp benches/reset.sp benches/power.sp benches/waves.sp benches/write.sp benches/disturb.sp
+	benches/read.sp benches/reset.sp benches/power.sp benches/waves.sp benches/write.sp benches/disturb.sp \
+	benches/powerup.sp
 CHAR := $(wildcard char/*.sp)
 
-.PHONY: all cosim generate char sim test pytest signoff pending clean waves
+.PHONY: all cosim generate char sim test pytest signoff pending clean waves crossings
 
 all: cosim generate
 
@@ -19,11 +20,14 @@ build/cosim/macro.vvp: $(RTL) $(COSIM)
 
 generate: $(GENERATED)
 
-$(filter-out benches/write.sp benches/disturb.sp,$(GENERATED)) &: benches/gen_harness.py
+$(filter-out benches/write.sp benches/disturb.sp benches/powerup.sp,$(GENERATED)) &: benches/gen_harness.py
 	$(PYTHON) benches/gen_harness.py
 
 benches/write.sp benches/disturb.sp &: benches/gen_core.py benches/gen_harness.py
 	$(PYTHON) benches/gen_core.py
+
+benches/powerup.sp: benches/gen_powerup.py benches/gen_core.py benches/gen_harness.py
+	$(PYTHON) benches/gen_powerup.py
 
 # gm/ID, capacitance and delay tables behind the device sizes
 char: $(CHAR:.sp=.tbl)
@@ -62,3 +66,8 @@ clean:
 waves: all
 	signoff sim $(CONFIG) waves --corner tt
 	$(PYTHON) doc/plot_waves.py build/signoff/dahwell.sim.waves/spec/waves/tt/waves.txt doc/waves_tt.png
+
+# each block's shortest bench at the crossings of the ranges, and the power-up orders; not part of CI
+crossings: all
+	@echo "make crossings: about 40 CPU minutes, on every core; writes doc/crossings.rst"
+	$(PYTHON) benches/crossings.py

@@ -34,3 +34,8 @@ def test_no_port_list_near_the_length_ngspice_garbles():
                 joined.append(line)
         ports = [line for line in joined if line.lower().startswith((".subckt", "x", "a"))]
         assert all(len(line) < 900 for line in ports), path.name
+
+
+def test_powerup_deck_matches_its_generator():
+    import gen_powerup
+    assert committed("powerup.sp") == gen_powerup.deck()

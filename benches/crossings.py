@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+"""Runs each block's shortest bench at the crossings of the specification's ranges and the power-up
+orders, and writes doc/crossings.rst from what signoff sim printed."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "crossings"
+
+# name, process, vdd, temp, res and cap, what it crosses
+CROSSINGS = [
+    ("ss_cold", "ss", 1.62, -40, "high", "slow process, cold, low supply (a CI corner, repeated here)"),
+    ("ss_hot_lv", "ss", 1.62, 85, "high", "slow process, hot, low supply"),
+    ("ff_hot_lv", "ff", 1.62, 85, "low", "fast process, hot, low supply"),
+    ("ff_cold_hv", "ff", 1.98, -40, "low", "fast process, cold, high supply"),
+    ("tt_rc_high", "tt", 1.80, 25, "high", "typical transistors, resistors and capacitors high"),
+    ("tt_rc_low", "tt", 1.80, 25, "low", "typical transistors, resistors and capacitors low"),
+]
+
+# bench, the figures that go in the tables, the blocks it exercises
+BENCHES = [
+    ("blk_cell", ["zero_mv", "one_v", "well_return_ns", "rbl_zero_mv", "rbl_one_mv"], "array and well driver"),
+    ("blk_wwl", ["wwl_fall_ns", "wwl_rise_ns", "wwl_min_v", "wwl_total_uw", "wbl_settle_one_ns"],
+     "WWL shifter and write driver"),
+    ("blk_read", ["zero_margin_mv", "one_margin_mv", "access_ns", "latch_ns"], "RWL driver and read column"),
+    ("write", ["zero_mv", "one_v", "well_residual_mv"], "core, one write"),
+    ("read", ["access_ns", "bit_errors"], "macro, read access"),
+]
+
+POWERUP_CORNERS = ["tt", "ss_cold", "ff_hot"]
+POWERUP_ORDERS = {0: "all rails together", 1: "VDD last", 2: "VBB last", 3: "NVPP last", 4: "NVPP first"}
+POWERUP_FIGURES = ["wwl_low_mv", "well_offset_mv", "vdd_ua", "vbb_ua", "nvpp_ua"]
+
+ROW_LINE = re.compile(r"^row \w+, .*$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE = re.compile(rf"^(?P<low>{NUMBER})(?:\.\.(?P<high>{NUMBER})\(sigma [^)]*\))?$")
+
+
+class CrossingError(Exception):
+    pass
+
+
+def corner_toml():
+    lines = ['include = "signoff/dahwell.toml"', 'name = "crossings"', ""]
+    for name, process, vdd, temp, rc, _ in CROSSINGS:
+        if name == "ss_cold":
+            continue
+        lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}",
+                  f"temp = {temp}", f'res = "{rc}"', f'cap = "{rc}"',
+                  f"params = {{vbb = {round(1.35 * vdd, 3)}, nvpp = -2.2, logic_ns = {logic_ns(process, vdd, temp)}}}",
+                  ""]
+    return "\n".join(lines)
+
+
+def logic_ns(process, vdd, temp):
+    # the locked corners' budgets: 1.4 ns slow or cold at 1.62 V, 0.6 ns typical, 0.4 ns fast at 1.98 V
+    if process == "ff":
+        return 0.4 if vdd > 1.9 else 0.6
+    if process == "tt":
+        return 0.6
+    return 1.4
+
+
+def parse_value(text):
+    """A figure as signoff sim prints it: one value, or the range over mismatch samples."""
+    match = VALUE.match(text.strip())
+    if not match:
+        raise CrossingError(f"unreadable value {text!r}")
+    low = float(match["low"])
+    high = float(match["high"]) if match["high"] else low
+    return low, high
+
+
+def parse_output(text, benches):
+    """Figures by (bench, corner, condition) and the row verdicts, from signoff sim's output."""
+    figures, rows = {}, []
+    for line in text.splitlines():
+        line = line.strip()
+        if ROW_LINE.match(line):
+            rows.append(line)
+            continue
+        head, sep, body = line.partition(": ")
+        words = head.split()
+        if not sep or len(words) < 2 or words[0] not in benches:
+            continue
+        bench, corner = words[0], words[1]
+        condition = " ".join(word for word in words[2:] if word != "mismatch")
+        values = {}
+        for item in body.split(", "):
+            name, equals, value = item.partition("=")
+            if not equals:
+                raise CrossingError(f"unreadable figure {item!r} in {line!r}")
+            values[name.strip()] = parse_value(value)
+        figures[(bench, corner, condition)] = values
+    return figures, rows
+
+
+def pick(figures, key, names):
+    if key not in figures:
+        raise CrossingError(f"no figures for {' '.join(key).strip()}")
+    missing = [name for name in names if name not in figures[key]]
+    if missing:
+        raise CrossingError(f"{' '.join(key).strip()}: no {', '.join(missing)}")
+    return [figures[key][name] for name in names]
+
+
+def show(value):
+    low, high = value
+    if low == high:
+        return f"{low:.4g}"
+    return f"{low:.4g} to {high:.4g}"
+
+
+def table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    out = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    out += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return out + [rule, ""]
+
+
+def run(benches, corners, extra, log):
+    command = ["signoff", "sim", "-j", str(os.cpu_count() or 2), str(BUILD / "crossings.toml"), *benches,
+               "--corner", ",".join(corners), "--out", str(BUILD / log), *extra]
+    print("make crossings:", " ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (BUILD / f"{log}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise CrossingError(f"signoff sim exited {result.returncode}; see build/crossings/{log}.log")
+    return result.stdout
+
+
+def report(block_texts, powerup_text, source):
+    figures, rows = {}, {}
+    for corner, text in block_texts.items():
+        found, rows[corner] = parse_output(text, [bench for bench, _, _ in BENCHES])
+        figures.update(found)
+    power_figures, _ = parse_output(powerup_text, ["powerup"])
+    lines = ["Crossings", "=========", "",
+             "Each block's shortest bench runs once at the crossings of the specification's ranges that the",
+             "CI corners leave out, and the core powers up with its rails in every order. The tables are",
+             f"written by ``make crossings`` ({source}) and are not part of CI.", ""]
+
+    lines += ["Conditions", "----------", ""]
+    lines += table(["Crossing", "Process", "VDD (V)", "Temp (C)", "R and C", "Meaning"],
+                   [[name, process, vdd, temp, rc, meaning] for name, process, vdd, temp, rc, meaning in CROSSINGS])
+
+    for bench, names, blocks in BENCHES:
+        lines += [f"{bench} ({blocks})", "-" * len(f"{bench} ({blocks})"), ""]
+        body = [[corner, *map(show, pick(figures, (bench, corner, ""), names))] for corner, *_ in CROSSINGS]
+        lines += table(["Crossing", *names], body)
+
+    lines += ["Rows at each crossing", "---------------------", "",
+              "signoff sim judges every row whose bench ran, at the crossing's conditions::", ""]
+    for corner, *_ in CROSSINGS:
+        lines += [f"   {corner}"] + [f"      {row}" for row in rows.get(corner, [])] + [""]
+
+    lines += ["Power-up order", "--------------", "",
+              "The rails ramp in two groups, 0 to 20 ns and 40 to 60 ns, and the figures are read between",
+              "150 and 200 ns. wwl_low_mv is how far the lowest WWL sits below VDD, and well_offset_mv how far",
+              "BD_C sits from VDD. The currents are each rail's settled draw.", ""]
+    body = []
+    for corner in POWERUP_CORNERS:
+        for order, meaning in POWERUP_ORDERS.items():
+            key = ("powerup", corner, f"order={float(order)}")
+            body.append([corner, meaning, *map(show, pick(power_figures, key, POWERUP_FIGURES))])
+    lines += table(["Corner", "Order", *POWERUP_FIGURES], body)
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--source", default="schematic", help="schematic, or extracted array")
+    args = parser.parse_args()
+    BUILD.mkdir(parents=True, exist_ok=True)
+    (BUILD / "crossings.toml").write_text(corner_toml())
+    try:
+        benches = [bench for bench, _, _ in BENCHES]
+        blocks = {name: run(benches, [name], [], name) for name, *_ in CROSSINGS}
+        orders = ",".join(str(order) for order in POWERUP_ORDERS)
+        powerup = run(["powerup"], POWERUP_CORNERS, ["--at", f"order={orders}"], "powerup")
+        text = report(blocks, powerup, args.source)
+    except CrossingError as error:
+        print(f"make crossings: {error}", file=sys.stderr)
+        return 1
+    (ROOT / "doc" / "crossings.rst").write_text(text)
+    print("make crossings: wrote doc/crossings.rst")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,53 @@
+from pathlib import Path
+
+import pytest
+
+import crossings
+from crossings import CrossingError, parse_output, parse_value, pick
+
+CASES = str(Path(__file__).resolve().parent / "cases") + "/"
+
+
+def test_single_value():
+    assert parse_value("-2.2036") == (-2.2036, -2.2036)
+    assert parse_value("4.6578e-08") == (4.6578e-08, 4.6578e-08)
+
+
+def test_range_over_samples_keeps_its_ends_in_order():
+    assert parse_value("-308.72..-302.38(sigma 2.02)") == (-308.72, -302.38)
+
+
+def test_garbled_value_fails():
+    with pytest.raises(CrossingError):
+        parse_value("fast")
+
+
+def test_figures_and_rows():
+    figures, rows = parse_output(open(CASES + "crossings_sim.txt").read(), ["write", "blk_wwl"])
+    assert figures[("write", "ss_hot_lv", "")]["zero_mv"] == (-308.72, -302.38)
+    assert figures[("blk_wwl", "ss_hot_lv", "")]["wwl_rise_ns"] == (3.0664, 3.0664)
+    assert rows == [open(CASES + "crossings_sim.txt").read().splitlines()[2]]
+
+
+def test_condition_of_a_sweep():
+    figures, _ = parse_output("powerup tt order=2.0: vdd_ua=0.0168, nvpp_ua=6.8e-05\n", ["powerup"])
+    assert figures[("powerup", "tt", "order=2.0")]["vdd_ua"] == (0.0168, 0.0168)
+
+
+def test_garbled_output_fails():
+    with pytest.raises(CrossingError):
+        parse_output(open(CASES + "crossings_garbled.txt").read(), ["blk_wwl"])
+
+
+def test_missing_bench_or_figure_fails():
+    figures, _ = parse_output(open(CASES + "crossings_sim.txt").read(), ["write", "blk_wwl"])
+    with pytest.raises(CrossingError):
+        pick(figures, ("blk_read", "ss_hot_lv", ""), ["access_ns"])
+    with pytest.raises(CrossingError):
+        pick(figures, ("blk_wwl", "ss_hot_lv", ""), ["wwl_total_uw"])
+
+
+def test_crossing_rails_follow_the_supply():
+    text = crossings.corner_toml()
+    assert 'name = "ff_hot_lv"' in text and "vbb = 2.187" in text
+    assert 'name = "ff_cold_hv"' in text and "vbb = 2.673" in text
