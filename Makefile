@@ -7,9 +7,9 @@ GENERATED := benches/logic_if.spice benches/macro.inc benches/march.sp benches/c
 	benches/read.sp benches/reset.sp benches/power.sp benches/waves.sp benches/write.sp benches/disturb.sp
 CHAR := $(wildcard char/*.sp)
 
-.PHONY: all cosim generate char sim test pytest signoff pending clean waves
+.PHONY: all cosim generate layout char sim test pytest signoff pending clean waves
 
-all: cosim generate
+all: cosim generate layout
 
 cosim: build/cosim/macro.vvp
 
@@ -25,6 +25,12 @@ $(filter-out benches/write.sp benches/disturb.sp,$(GENERATED)) &: benches/gen_ha
 benches/write.sp benches/disturb.sp &: benches/gen_core.py benches/gen_harness.py
 	$(PYTHON) benches/gen_core.py
 
+# drawn array
+layout: build/gds/dahwell_array.gds
+
+build/gds/dahwell_array.gds: layout/dahwell_array.py
+	$(PYTHON) layout/dahwell_array.py $@
+
 # gm/ID, capacitance and delay tables behind the device sizes
 char: $(CHAR:.sp=.tbl)
 
@@ -37,9 +43,10 @@ sim: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the pending list is printed whatever the verdict
+# every configuration runs, and the pending list is printed whatever the verdict
 signoff: all
-	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	status=0; for config in signoff/dahwell_array.toml $(CONFIG); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pending:
 	@echo "signoff/pending:"

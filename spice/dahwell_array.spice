@@ -15,8 +15,6 @@ xread RBL dn RWL BDC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + BDC VSS
 
-* well to substrate over the 4,000 um^2 array outline, 0.29 pF at 1.8 V
-xwell VSS BDC sky130_fd_pr__model__parasitic__diode_pd2nw area=4000 perim=256
 
 * word 0
 xr00c00 WBL0 RBL0 WWL0 RWL0 BDC dahwell_bitcell
