@@ -84,6 +84,7 @@ box(bitcell, LI, 0.235, 3.155, 0.585, 3.325)
 box(bitcell, MCON, 0.325, 3.155, 0.495, 3.325)
 box(bitcell, MET1, 0.19, 3.11, 0.63, 3.37)
 box(bitcell, VIA1, 0.335, 3.165, 0.485, 3.315)
+box(bitcell, MET2, 0.28, 3.08, 0.54, 3.40)
 
 # RWL contact, onto the row's metal 1
 box(bitcell, LICON, 2.765, 0.51, 2.935, 0.68)
@@ -96,6 +97,7 @@ box(bitcell, LI, 2.675, 1.295, 3.025, 1.465)
 box(bitcell, MCON, 2.765, 1.295, 2.935, 1.465)
 box(bitcell, MET1, 2.63, 1.25, 3.07, 1.51)
 box(bitcell, VIA1, 2.775, 1.305, 2.925, 1.455)
+box(bitcell, MET2, 2.72, 1.22, 2.98, 1.54)
 
 ORIGINS_X = [column * PITCH_X + (column // 4) * TAP_GAP for column in range(COLUMNS)]
 height = ROWS * PITCH_Y
@@ -162,10 +164,11 @@ for row in range(ROWS):
     box(top, MET1, -0.75, y + 0.48, tap_columns[-1] - 0.2, y + 0.71)
     label(top, MET1_LABEL, f"RWL{row}", -0.6, y + 0.595)
 
-# Bitlines on metal 2, ports at the bottom edge toward the column circuits
+# Bitlines on metal 2 at minimum width between the cells' landings, ports at the
+# bottom edge toward the column circuits
 for column, x in enumerate(ORIGINS_X):
-    box(top, MET2, x + 0.28, -2.3, x + 0.54, height - 0.2)
-    box(top, MET2, x + 2.72, -2.3, x + 2.98, height - 0.2)
+    box(top, MET2, x + 0.34, -2.3, x + 0.48, height - 0.29)
+    box(top, MET2, x + 2.78, -2.3, x + 2.92, height - 0.29)
     label(top, MET2_LABEL, f"WBL{column}", x + 0.41, -2.1)
     label(top, MET2_LABEL, f"RBL{column}", x + 2.85, -2.1)
 
