@@ -197,5 +197,5 @@ if __name__ == "__main__":
     output = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else OUTPUT
     output.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library("dahwell", unit=1e-6, precision=1e-9)
-    library.add(top, bitcell)
+    library.add(top, *top.dependencies(True))
     library.write_gds(output)

@@ -2,10 +2,10 @@
 
 .subckt dahwell_bitcell WBL RBL WWL RWL BDC
 * write: L = 1.0 gives 48 fA off current at 85 C against 831 fA at L = 0.5 (pfet_g5v0d10v5.tbl, leakage)
-* storage junction: 4.0 um^2 and 8.4 um of p+ give Cjp = 2.5 fF at 1.8 V (0.47 fF/um^2, 0.078 fF/um), so C_DN = 2.9 fF with a 0
-xwrite dn WWL WBL BDC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.0 ad=4.0 pd=8.4 as=0.25 ps=1.6
+* storage junction: 4.04 um^2 and 8.2 um of p+ as drawn give Cjp = 2.5 fF at 1.8 V (0.47 fF/um^2, 0.078 fF/um), so C_DN = 2.9 fF with a 0
+xwrite dn WWL WBL BDC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.0 ad=4.042 pd=8.2 as=0.1218 ps=1.42
 * read: L = 0.5 for 32 uA/um at Vsg = 1.8 V, and its small gate keeps alpha at 0.08 (0.26 of 3.18 fF, dahwell_bitcell.tbl)
-xread RBL dn RWL BDC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
+xread RBL dn RWL BDC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 .ends dahwell_bitcell
 
 .subckt dahwell_array
@@ -15,6 +15,8 @@ xread RBL dn RWL BDC sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + BDC VSS
 
+* The well's capacitance to the substrate is not a device here: the extraction of the drawn
+* array carries it (0.43 pF), and LVS compares drawn devices only.
 
 * word 0
 xr00c00 WBL0 RBL0 WWL0 RWL0 BDC dahwell_bitcell
