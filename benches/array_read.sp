@@ -110,7 +110,7 @@ xarray
 
 .control
 set num_threads=1
-save v(logic_delay) v(rbl0) v(rbl1) v(rbl3) v(rbl14) v(rbl15)
+save v(xarray.xr15c15.dn) v(logic_delay) v(rbl0) v(rbl1) v(rbl3) v(rbl14) v(rbl15)
 tran 20p 18n
 * The latch fires 5.5 ns after the access edge, and the row select leaves the logic
 * logic_ns after that edge.
@@ -134,6 +134,8 @@ let margins = vector(2)
 let margins[0] = zero_mv - 100
 let margins[1] = 100 - one_mv
 let signal_mv = vecmin(margins)
-print zero_mv one_mv signal_mv
+meas tran stored_zero find v(xarray.xr15c15.dn) at=11n
+let stored_zero_mv = 1000*stored_zero
+print stored_zero_mv zero_mv one_mv signal_mv
 .endc
 .end

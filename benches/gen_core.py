@@ -79,8 +79,9 @@ def includes():
             ".include \"$ROOT/spice/dahwell_core.spice\"", ""]
 
 
+# The array inside the core is the extracted netlist, whose storage nodes are flat nets.
 def node(row, bit):
-    return f"v(xcore.xarray.xr{row:02d}c{bit:02d}.dn)"
+    return f"v(xcore.xarray.xr{row:02d}c{bit:02d}_dn)"
 
 
 WRITE_ROW = 15

@@ -134,8 +134,8 @@ DECKS = {
     "power": ("alternating writes and reads at 50 MHz, power from every rail", 435, (92.5, 412.5)),
     "waves": ("one write and one read of word 15, waveforms for the datasheet", 115, None),
 }
-WAVES = ("v(clk) v(sae) v(xcore.bdc) v(xcore.wwl15) v(xcore.rwl15) v(xcore.xarray.xr15c00.dn)"
-         " v(xcore.xarray.xr15c01.dn) v(xcore.rbl0) v(xcore.rbl1) v(rdata0) v(rdata1)")
+WAVES = ("v(clk) v(sae) v(xcore.bdc) v(xcore.wwl15) v(xcore.rwl15) v(xcore.xarray.xr15c00_dn)"
+         " v(xcore.xarray.xr15c01_dn) v(xcore.rbl0) v(xcore.rbl1) v(rdata0) v(rdata1)")
 
 
 def macro_deck(name):
@@ -150,7 +150,7 @@ def macro_deck(name):
              f"+ sim_args=[\"$ROOT/build/cosim/macro.vvp\" \"+pattern:$ROOT/benches/patterns/{name}.txt\"]",
              "", ".control", "set num_threads=1"]
     if name == "waves":
-        lines += [f"save {WAVES}", f"tran 50p {stop}n", "meas tran zero_level find v(xcore.xarray.xr15c00.dn) at=92n",
+        lines += [f"save {WAVES}", f"tran 50p {stop}n", "meas tran zero_level find v(xcore.xarray.xr15c00_dn) at=92n",
                   "set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {WAVES}"]
     elif window:
         lines += ["save v(vdd) v(vbb) v(nvpp) i(vvdd) i(vvbb) i(vnvpp)", f"tran 200p {stop}n",

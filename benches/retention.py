@@ -301,8 +301,9 @@ def includes(corner, core_file=True):
     return lines + ["", "* The sparse solver takes far longer on the whole array.", ".option klu", ""]
 
 
+# The array inside the core is the extracted netlist, whose storage nodes are flat nets.
 def dn(row, bit):
-    return f"v(xcore.xarray.xr{row:02d}c{bit:02d}.dn)"
+    return f"v(xcore.xarray.xr{row:02d}c{bit:02d}_dn)"
 
 
 def trip_controls():

@@ -9,7 +9,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 TRACES = [
     ("well and word lines", [("v(xcore.bdc)", "BD_C"), ("v(xcore.wwl15)", "WWL15"), ("v(xcore.rwl15)", "RWL15")]),
-    ("storage nodes", [("v(xcore.xarray.xr15c00.dn)", "DN bit 0 ('0')"), ("v(xcore.xarray.xr15c01.dn)", "DN bit 1 ('1')")]),
+    ("storage nodes", [("v(xcore.xarray.xr15c00_dn)", "DN bit 0 ('0')"), ("v(xcore.xarray.xr15c01_dn)", "DN bit 1 ('1')")]),
     ("read bitlines and latch", [("v(xcore.rbl0)", "RBL0"), ("v(xcore.rbl1)", "RBL1"), ("v(sae)", "sae")]),
     ("macro pins", [("v(clk)", "clk"), ("v(rdata0)", "rdata[0]"), ("v(rdata1)", "rdata[1]")]),
 ]
