@@ -7,7 +7,7 @@ GENERATED := benches/logic_if.spice benches/macro.inc benches/march.sp benches/c
 	benches/read.sp benches/reset.sp benches/power.sp benches/waves.sp benches/write.sp benches/disturb.sp
 CHAR := $(wildcard char/*.sp)
 
-.PHONY: all cosim generate layout char sim test pytest signoff pending clean waves
+.PHONY: all cosim generate layout layout-plots char sim test pytest signoff pending clean waves
 
 all: cosim generate layout
 
@@ -30,6 +30,10 @@ layout: build/gds/dahwell_array.gds
 
 build/gds/dahwell_array.gds: layout/dahwell_array.py
 	$(PYTHON) layout/dahwell_array.py $@
+
+# pictures of the array and its cell for the docs, through KLayout's Python module
+layout-plots: layout
+	$${PYTHON_EXE:-python3} layout/plot_layout.py
 
 # gm/ID, capacitance and delay tables behind the device sizes
 char: $(CHAR:.sp=.tbl)

@@ -41,6 +41,6 @@ if __name__ == "__main__":
     outline = layout.top_cell().dbbox()
     cell = layout.cell("dahwell_bitcell").dbbox()
 
-    render(gds, ROOT / "doc/array_layout.png", (outline.left, outline.bottom, outline.right, outline.top), (640, 680))
+    render(gds, ROOT / "doc/array_layout.png", (outline.left, outline.bottom, outline.right, outline.top), (560, 600))
     render(gds, ROOT / "doc/array_cell.png", (cell.left - 0.4, cell.bottom - 0.4, cell.right + 0.4, cell.top + 0.4),
            (480, 500))
