@@ -2,7 +2,8 @@ Dahwell array alone: the top word read into floating bitlines after a body-toggl
 
 * Every word is written at once, '0' in odd columns and '1' in even ones, so each '0'
 * bitline also carries fifteen unselected '0' cells. Word 15 is then read from the
-* far end. Each RBL sees the read column's sample (18 fF through RS) and its 1 fF feed.
+* far end. Each RBL sees the read column's precharge device, its sample (18 fF through RS)
+* and its 1 fF feed.
 
 * rails and the well, VDD to VBB and back through the driver's 100 ohm
 vvdd vdd 0 {vdd}
@@ -67,39 +68,40 @@ rrwl12 0 rwl12 2k
 rrwl13 0 rwl13 2k
 rrwl14 0 rwl14 2k
 
-* bitline loads, 100 Mohm only fixes their level before the read
+* bitline loads, precharged to ground until the read starts
+vpre pre 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
+xpre0 rbl0 pre 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 crbl0 rbl0 0 19f
-rrbl0 rbl0 0 100meg
+xpre1 rbl1 pre 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 crbl1 rbl1 0 19f
-rrbl1 rbl1 0 100meg
+xpre2 rbl2 pre 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 crbl2 rbl2 0 19f
-rrbl2 rbl2 0 100meg
+xpre3 rbl3 pre 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 crbl3 rbl3 0 19f
-rrbl3 rbl3 0 100meg
+xpre4 rbl4 pre 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 crbl4 rbl4 0 19f
-rrbl4 rbl4 0 100meg
+xpre5 rbl5 pre 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 crbl5 rbl5 0 19f
-rrbl5 rbl5 0 100meg
+xpre6 rbl6 pre 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 crbl6 rbl6 0 19f
-rrbl6 rbl6 0 100meg
+xpre7 rbl7 pre 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 crbl7 rbl7 0 19f
-rrbl7 rbl7 0 100meg
+xpre8 rbl8 pre 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 crbl8 rbl8 0 19f
-rrbl8 rbl8 0 100meg
+xpre9 rbl9 pre 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 crbl9 rbl9 0 19f
-rrbl9 rbl9 0 100meg
+xpre10 rbl10 pre 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 crbl10 rbl10 0 19f
-rrbl10 rbl10 0 100meg
+xpre11 rbl11 pre 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 crbl11 rbl11 0 19f
-rrbl11 rbl11 0 100meg
+xpre12 rbl12 pre 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 crbl12 rbl12 0 19f
-rrbl12 rbl12 0 100meg
+xpre13 rbl13 pre 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 crbl13 rbl13 0 19f
-rrbl13 rbl13 0 100meg
+xpre14 rbl14 pre 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 crbl14 rbl14 0 19f
-rrbl14 rbl14 0 100meg
+xpre15 rbl15 pre 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 crbl15 rbl15 0 19f
-rrbl15 rbl15 0 100meg
 
 xarray
 + wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
