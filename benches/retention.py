@@ -394,7 +394,9 @@ def hold_deck(corner):
 
 
 def leak_deck(corner, level):
-    bitcell = bench_bitcell(corner.netlist.read_text())
+    # The extracted array is flat, so the fixture takes the bit cell from the schematic,
+    # whose junctions are the drawn ones.
+    bitcell = bench_bitcell((ROOT / "spice" / "dahwell_array.spice").read_text())
     lines = ["Dahwell retention: storage node leakage at the start of the '0' hold",
              "", f'.include "{corner.header}"', f'.include "{corner.netlist}"', f'.include "{HERE / "rails.inc"}"',
              "", "* bench copy of the bit cell with its storage node brought out", bitcell, "",

@@ -149,8 +149,9 @@ for first in range(0, COLUMNS, 4):
              for row in range(ROWS) for x in ORIGINS_X[first:first + 4]]
     top.add(*gdstk.boolean(implant, holes, "not", layer=PSDM[0], datatype=PSDM[1]))
 
-# Wordlines. WWL is the write gates' poly itself, contacted at the left edge where the
-# shifters sit. RWL carries a whole word's read current on metal 1.
+# Wordlines. WWL is the write gates' poly itself, contacted only at the left edge where
+# the shifters sit: 57 squares of poly (2.7 kohm) against 14 fF is about 20 ps, far
+# below the shifter's edge. RWL carries a whole word's read current on metal 1.
 for row in range(ROWS):
     y = row * PITCH_Y
     box(top, POLY, -0.68, y + 2.1, tap_columns[-1] - 0.1, y + 3.1)
