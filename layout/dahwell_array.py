@@ -107,11 +107,12 @@ for row in range(ROWS):
     for column in range(COLUMNS):
         top.add(gdstk.Reference(bitcell, (ORIGINS_X[column], row * PITCH_Y)))
 
-# Well taps. A tap column follows every four bit columns, so that no p+ lies more than
-# 15 um from an n-tap (LU.3). The row's WWL poly passes between its islands, and a
-# metal 2 strap over the column ties them to the stripes above and below the array.
-tap_columns = [ORIGINS_X[column] + 3.40 for column in range(3, COLUMNS, 4)]
-well_left, well_bottom, well_right, well_top = -0.6, -0.69, tap_columns[-1] + 0.29, height + 0.39
+# Well taps. A tap column stands on each side of every group of four bit columns, so
+# that no p+ lies more than 15 um from an n-tap (LU.3) and the groups see the same
+# surroundings. The row's WWL poly passes between its islands, and a metal 2 strap over
+# the column ties them to the stripes above and below the array.
+tap_columns = [-TAP_GAP] + [ORIGINS_X[column] + 3.40 for column in range(3, COLUMNS, 4)]
+well_left, well_bottom, well_right, well_top = -TAP_GAP, -0.69, tap_columns[-1] + 0.29, height + 0.39
 for x in tap_columns:
     box(top, NSDM, x - 0.125, well_bottom - 0.125, x + 0.415, well_top + 0.125)
     box(top, MET2, x - 0.015, well_bottom - 0.1, x + 0.305, well_top + 0.1)
@@ -154,16 +155,16 @@ for first in range(0, COLUMNS, 4):
 # below the shifter's edge. RWL carries a whole word's read current on metal 1.
 for row in range(ROWS):
     y = row * PITCH_Y
-    box(top, POLY, -0.68, y + 2.1, tap_columns[-1] - 0.1, y + 3.1)
-    box(top, LICON, -0.6, y + 2.515, -0.43, y + 2.685)
-    box(top, NPC, -0.7, y + 2.415, -0.33, y + 2.785)
-    box(top, LI, -0.69, y + 2.515, -0.34, y + 2.685)
-    box(top, MCON, -0.6, y + 2.515, -0.43, y + 2.685)
-    box(top, MET1, -0.75, y + 2.47, -0.28, y + 2.73)
-    label(top, MET1_LABEL, f"WWL{row}", -0.515, y + 2.6)
+    box(top, POLY, -1.08, y + 2.1, tap_columns[-1] - 0.1, y + 3.1)
+    box(top, LICON, -1.0, y + 2.515, -0.83, y + 2.685)
+    box(top, NPC, -1.1, y + 2.415, -0.73, y + 2.785)
+    box(top, LI, -1.09, y + 2.515, -0.74, y + 2.685)
+    box(top, MCON, -1.0, y + 2.515, -0.83, y + 2.685)
+    box(top, MET1, -1.15, y + 2.47, -0.68, y + 2.73)
+    label(top, MET1_LABEL, f"WWL{row}", -0.915, y + 2.6)
 
-    box(top, MET1, -0.75, y + 0.48, tap_columns[-1] - 0.2, y + 0.71)
-    label(top, MET1_LABEL, f"RWL{row}", -0.6, y + 0.595)
+    box(top, MET1, -1.15, y + 0.48, tap_columns[-1] - 0.2, y + 0.71)
+    label(top, MET1_LABEL, f"RWL{row}", -1.0, y + 0.595)
 
 # Bitlines on metal 2 at minimum width between the cells' landings, ports at the
 # bottom edge toward the column circuits
