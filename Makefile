@@ -8,9 +8,9 @@ GENERATED := benches/logic_if.spice benches/macro.inc benches/march.sp benches/c
 	benches/powerup.sp
 CHAR := $(wildcard char/*.sp)
 
-.PHONY: all cosim generate char sim test pytest signoff pending clean waves crossings
+.PHONY: all cosim generate layout layout-plots char sim test pytest signoff pending clean waves crossings
 
-all: cosim generate
+all: cosim generate layout
 
 cosim: build/cosim/macro.vvp
 
@@ -28,6 +28,16 @@ benches/write.sp benches/disturb.sp &: benches/gen_core.py benches/gen_harness.p
 
 benches/powerup.sp: benches/gen_powerup.py benches/gen_core.py benches/gen_harness.py
 	$(PYTHON) benches/gen_powerup.py
+
+# drawn array
+layout: build/gds/dahwell_array.gds
+
+build/gds/dahwell_array.gds: layout/dahwell_array.py
+	$(PYTHON) layout/dahwell_array.py $@
+
+# pictures of the array and its cell for the docs, through KLayout's Python module
+layout-plots: layout
+	$${PYTHON_EXE:-python3} layout/plot_layout.py
 
 # gm/ID, capacitance and delay tables behind the device sizes
 char: $(CHAR:.sp=.tbl)
@@ -49,9 +59,10 @@ sim: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the pending list is printed whatever the verdict
+# every configuration runs, and the pending list is printed whatever the verdict
 signoff: all
-	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	status=0; for config in signoff/dahwell_array.toml $(CONFIG); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pending:
 	@echo "signoff/pending:"
