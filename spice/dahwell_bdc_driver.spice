@@ -3,28 +3,43 @@
 .subckt dahwell_bdc_driver EN BDC VDD VBB VSS
 
 * input inverter at VDD
-xinp enb EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.6 pd=3.2 as=0.6 ps=3.2
-xinn enb EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5 ad=0.6 pd=3.2 as=0.6 ps=3.2
+xinp enb EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xinn enb EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
 
 * level shifter to VBB
-* pull-downs 8x the cross-coupled PMOS in W/L, so they win at sf_cold with only VDD on their gates
-xlsn1 shb EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.0 l=0.5 ad=2.4 pd=9.2 as=2.4 ps=9.2
-xlsn2 sh enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.0 l=0.5 ad=2.4 pd=9.2 as=2.4 ps=9.2
-xlsp1 shb sh VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1.0 ad=0.3 pd=2.2 as=0.3 ps=2.2
-xlsp2 sh shb VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1.0 ad=0.3 pd=2.2 as=0.3 ps=2.2
+* Each pull-up has a series PMOS gated by the VDD-level input. With that input high its Vsg is
+* only VBB - VDD (0.57 to 0.69 V), below |Vt| (0.87 V, pfet table), so the pull-downs meet
+* almost no contention and the pull-ups can be sized for speed.
+xlsn1 shb EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xlsn2 sh enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xlsq1 shb EN lsm1 VBB sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xlsp1 lsm1 sh VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xlsq2 sh enb lsm2 VBB sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xlsp2 lsm2 shb VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
 
-* pull-down gate drive, gd high while EN is high
-* fanout near 6 per stage into the pull-down's 190 fF of gate
-xgd1p gd1 sh VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=2.0 l=0.5 ad=1.2 pd=5.2 as=1.2 ps=5.2
-xgd1n gd1 sh VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5 ad=0.6 pd=3.2 as=0.6 ps=3.2
-xgd2p gd gd1 VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=12.0 l=0.5 ad=7.2 pd=25.2 as=7.2 ps=25.2
-xgd2n gd gd1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.0 l=0.5 ad=3.6 pd=13.2 as=3.6 ps=13.2
+* break-before-make
+* gd = NAND(shb, gu): the pull-down turns on only once EN is low and gu is back at VBB.
+* gu = NAND(sh, gd): the pull-up turns on only once EN is high and gd is up at VBB.
+xgdap gda shb VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xgdaq gda gu VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xgdan gda shb gdm VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xgdam gdm gu VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xguap gua sh VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xguaq gua gd VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xguan gua sh gum VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xguam gum gd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
 
-* pull-up gate drive, gu low while EN is high
-xgu1p gu1 shb VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=2.0 l=0.5 ad=1.2 pd=5.2 as=1.2 ps=5.2
-xgu1n gu1 shb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5 ad=0.6 pd=3.2 as=0.6 ps=3.2
-xgu2p gu gu1 VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=6.0 l=0.5 ad=3.6 pd=13.2 as=3.6 ps=13.2
-xgu2n gu gu1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.0 l=0.5 ad=1.8 pd=7.2 as=1.8 ps=7.2
+* pull-down gate drive, fanout near 5 per stage into the pull-down's 190 fF of gate
+xgd1p gd1 gda VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=3.0 l=0.5 ad=0.87 pd=6.58 as=0.87 ps=6.58
+xgd1n gd1 gda VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 pd=3.58 as=0.435 ps=3.58
+xgd2p gd gd1 VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=12.0 l=0.5 ad=3.48 pd=24.58 as=3.48 ps=24.58
+xgd2n gd gd1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.0 l=0.5 ad=1.74 pd=12.58 as=1.74 ps=12.58
+
+* pull-up gate drive
+xgu1p gu1 gua VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=2.0 l=0.5 ad=0.58 pd=4.58 as=0.58 ps=4.58
+xgu1n gu1 gua VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xgu2p gu gu1 VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=6.0 l=0.5 ad=1.74 pd=12.58 as=1.74 ps=12.58
+xgu2n gu gu1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.0 l=0.5 ad=0.87 pd=6.58 as=0.87 ps=6.58
 
 * output stage, both PMOS in the VBB well
 * pull-up: 40 um at 2.19 V of gate drive (sf_cold) lifts the 1.2 pF well in under 2 ns
