@@ -32,9 +32,11 @@ xdnvpp9 vss nvpp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 vkvdd kvdd 0 {vdd}
 vknvpp knvpp 0 {nvpp}
 
-* supply probes for the shifters and the two write drivers
+* supply probes for the shifters, the selected one alone, and the two write drivers
 vpv vdd vdd_wwl 0
 vpn nvpp nvpp_wwl 0
+vpv0 vdd vdd_sel 0
+vpn0 nvpp nvpp_sel 0
 vpd0 vdd vdd_wd0 0
 vpd1 vdd vdd_wd1 0
 
@@ -52,7 +54,7 @@ vbdc bdc_src 0 pwl(0 0 {t_ramp} {vdd} {tl} {vdd} {tl+0.5n} {vbb} {tl+15n} {vbb} 
 rbdc bdc_src bdc 100
 
 * sixteen shifters on the shared wells, row 0 selected
-xwwl0 sel0 wwl0 vdd_wwl nvpp_wwl vss dahwell_wwl_shifter
+xwwl0 sel0 wwl0 vdd_sel nvpp_sel vss dahwell_wwl_shifter
 xwwl1 vss wwl1 vdd_wwl nvpp_wwl vss dahwell_wwl_shifter
 xwwl2 vss wwl2 vdd_wwl nvpp_wwl vss dahwell_wwl_shifter
 xwwl3 vss wwl3 vdd_wwl nvpp_wwl vss dahwell_wwl_shifter
@@ -143,7 +145,7 @@ xb0c14 wbl0 vdd vss bdc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.122 ad=0.12
 xb0c15 wbl0 vdd vss bdc sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 .save v(kvdd) v(knvpp) v(sel0) v(ws) v(wwl0) v(wwl15) v(wbl0) v(wbl1) v(vdd) v(nvpp) v(bdc)
-.save vpv#branch vpn#branch vpd0#branch vpd1#branch
+.save vpv#branch vpn#branch vpv0#branch vpn0#branch vpd0#branch vpd1#branch
 
 .control
 set num_threads=1
@@ -171,18 +173,19 @@ let dnw_stress_v = vecmax(v(vdd) - v(nvpp))
 let gate_well_v = vecmax(v(bdc) - v(wwl0))
 
 * static current from NVPP, standby before and after the write, and selected
-meas tran ipre avg i(vpn) from=32n to=39n
-meas tran ipost avg i(vpn) from=66n to=70n
+let inv = i(vpn) + i(vpn0)
+meas tran ipre avg inv from=32n to=39n
+meas tran ipost avg inv from=66n to=70n
 let tsel0 = tsel_on + 3e-9
 let tsel1 = tsel_off - 0.1e-9
-meas tran isel avg i(vpn) from=$&tsel0 to=$&tsel1
+meas tran isel avg inv from=$&tsel0 to=$&tsel1
 let nvpp_standby_ua = max(abs(ipre), abs(ipost))*1e6
 let nvpp_selected_ua = abs(isel)*1e6
 
 * one write cycle at 50 MHz, energy up to 25 ns to take in the ws fall
 let tend = t0 + 25e-9
-let pwv = v(vdd)*i(vpv)
-let pwn = v(nvpp)*i(vpn)
+let pwv = v(vdd)*(i(vpv) + i(vpv0))
+let pwn = v(nvpp)*(i(vpn) + i(vpn0))
 let pd1 = v(vdd)*i(vpd1)
 let pd0 = v(vdd)*i(vpd0)
 meas tran ewv integ pwv from=$&t0 to=$&tend
@@ -192,6 +195,22 @@ meas tran ed0 integ pd0 from=$&t0 to=$&tend
 let wwl_vdd_uw = ewv/20e-9*1e6
 let wwl_nvpp_uw = ewn/20e-9*1e6
 let wwl_total_uw = wwl_vdd_uw + wwl_nvpp_uw
+
+* charge of the selected shifter from each rail, per select and per deselect, in fC
+let tsel_a = tsel_on - 0.3e-9
+let tsel_b = tsel_on + 4.5e-9
+let tdes_a = tsel_off - 0.3e-9
+let tdes_b = tsel_off + 4.5e-9
+meas tran qsv integ vpv0#branch from=$&tsel_a to=$&tsel_b
+meas tran qsn integ vpn0#branch from=$&tsel_a to=$&tsel_b
+meas tran qdv integ vpv0#branch from=$&tdes_a to=$&tdes_b
+meas tran qdn integ vpn0#branch from=$&tdes_a to=$&tdes_b
+let select_vdd_fc = qsv*1e15
+let select_nvpp_fc = -qsn*1e15
+let deselect_vdd_fc = qdv*1e15
+let deselect_nvpp_fc = -qdn*1e15
+* one shifter cycle per write, a write every 40 ns with alternating reads and writes
+let shifter_alt_uw = ((qsv + qdv)*vdd_level + (qsn + qdn)*v(knvpp)[0])/40e-9*1e6
 * sixteen columns, half of them writing a 1
 let wd_vdd_uw = 8*(ed1 + ed0)/20e-9*1e6
 let wd_ones_uw = 16*ed1/20e-9*1e6
@@ -213,6 +232,7 @@ print wwl_fall_ns wwl_rise_ns wwl_min_v wwl_idle_min_v
 print dnw_stress_v gate_well_v
 print nvpp_standby_ua nvpp_selected_ua
 print wwl_vdd_uw wwl_nvpp_uw wwl_total_uw wd_vdd_uw wd_ones_uw
+print select_vdd_fc select_nvpp_fc deselect_vdd_fc deselect_nvpp_fc shifter_alt_uw
 print wbl_settle_one_ns wbl_settle_zero_ns wbl_zero_peak_mv
 .endc
 .end

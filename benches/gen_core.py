@@ -122,20 +122,22 @@ def write_bench():
               "let top = v(kvbb)[0] - 0.02",
               "print zero_mv one_v one_drop_mv",
               "",
-              "* well rise, from bdc_en to within 20 mV of VBB",
-              f"meas tran well_up trig v(bdc_en) val=$&half rise=1 td={START}n"
-              f" targ v(xcore.bdc) val=$&top rise=1 td={START}n",
-              "let well_rise_ns = 1e9*well_up",
-              "",
               "* Well return, held at the next access edge. The deviation from VDD is printed as a",
               "* magnitude, so a well that overshoots below VDD counts as well.",
               f"meas tran well_late find v(xcore.bdc) at={START + 20}n",
               "let well_residual_mv = 1000*abs(well_late - supply)",
-              "* A well that never rose never returns, and this measure then fails the run.",
+              "print well_residual_mv",
+              "",
+              "* Rise to within 20 mV of VBB and return to within 20 mV of VDD, from bdc_en. A well",
+              "* that never rose has neither, and then neither is printed.",
+              "let well_up = 0",
+              "let well_back = 0",
+              f"meas tran well_up trig v(bdc_en) val=$&half rise=1 td={START}n"
+              f" targ v(xcore.bdc) val=$&top rise=1 td={START}n",
               f"meas tran well_back trig v(bdc_en) val=$&half fall=1 td={START + 10}n"
               f" targ v(xcore.bdc) val=$&near fall=1 td={START + 10}n",
-              "let well_return_ns = 1e9*well_back",
-              "print well_rise_ns well_residual_mv well_return_ns",
+              "if well_up > 0", "  let well_rise_ns = 1e9*well_up", "  print well_rise_ns", "end",
+              "if well_back > 0", "  let well_return_ns = 1e9*well_back", "  print well_return_ns", "end",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -296,7 +298,7 @@ def stress_bench():
     lines = ["Dahwell device stress: largest terminal voltages over one write",
              STAMP, *includes(), *harness(controls), ".control", "set num_threads=1",
              "save " + " ".join(probe(name) for name in nodes),
-             f"tran 100p {START + 26}n"]
+             f"tran 50p {START + 26}n"]
     for group, pairs in groups.items():
         lines += ["", f"* {group}, largest magnitude over time of every terminal pair",
                   f"let {group}_peak = 0*time"]

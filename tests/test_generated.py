@@ -20,6 +20,7 @@ def test_harness_files_match_their_generator():
 def test_core_decks_match_their_generator():
     assert committed("write.sp") == gen_core.write_bench()
     assert committed("disturb.sp") == gen_core.disturb_bench()
+    assert committed("stress.sp") == gen_core.stress_bench()
 
 
 def test_no_port_list_near_the_length_ngspice_garbles():
