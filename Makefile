@@ -4,7 +4,8 @@ CONFIG := signoff/dahwell.toml
 RTL := rtl/dahwell_ctrl.sv
 COSIM := benches/dahwell_host.sv benches/dahwell_cosim.sv
 GENERATED := benches/logic_if.spice benches/macro.inc benches/march.sp benches/checker.sp \
-	benches/read.sp benches/reset.sp benches/power.sp benches/waves.sp benches/write.sp benches/disturb.sp
+	benches/read.sp benches/reset.sp benches/power.sp benches/waves.sp benches/write.sp benches/disturb.sp \
+	benches/stress.sp
 CHAR := $(wildcard char/*.sp)
 
 .PHONY: all cosim generate char sim test pytest signoff pending clean waves
@@ -19,10 +20,11 @@ build/cosim/macro.vvp: $(RTL) $(COSIM)
 
 generate: $(GENERATED)
 
-$(filter-out benches/write.sp benches/disturb.sp,$(GENERATED)) &: benches/gen_harness.py
+$(filter-out benches/write.sp benches/disturb.sp benches/stress.sp,$(GENERATED)) &: benches/gen_harness.py
 	$(PYTHON) benches/gen_harness.py
 
-benches/write.sp benches/disturb.sp &: benches/gen_core.py benches/gen_harness.py
+benches/write.sp benches/disturb.sp benches/stress.sp &: benches/gen_core.py benches/gen_harness.py \
+	spice/dahwell_core.spice spice/dahwell_array.spice spice/dahwell_bdc_driver.spice spice/dahwell_wwl_shifter.spice
 	$(PYTHON) benches/gen_core.py
 
 # gm/ID, capacitance and delay tables behind the device sizes
