@@ -76,7 +76,16 @@ let vdd_pc = qvdd*1e12
 let well_pc = 1.0*swing_v
 let vbb_uw = qvbb*vbb_level/40e-9*1e6
 
+* static current from VBB, in standby and with the well held up
+let thold0 = ten_rise + 6e-9
+let thold1 = ten_fall - 1e-9
+meas tran istandby avg vpb#branch from=30n to=39n
+meas tran ihold avg vpb#branch from=$&thold0 to=$&thold1
+let vbb_standby_na = istandby*1e9
+let vbb_hold_na = ihold*1e9
+
 print rise_ns return_ns residual_mv swing_v
+print vbb_standby_na vbb_hold_na
 print vbb_pc vdd_pc vbb_uw
 .endc
 .end

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Writes the core benches (write.sp, disturb.sp), whose controls are PWL levels in the sequencer's
-phase timing, fed through the logic interface's kit buffers like the co-simulated logic's outputs."""
+"""Writes the core benches (write.sp, disturb.sp, stress.sp), whose controls are PWL levels in the
+sequencer's phase timing, fed through the logic interface's kit buffers like the co-simulated logic's
+outputs."""
 import re
-from itertools import combinations
 from pathlib import Path
 
 from gen_harness import core, interface
@@ -222,21 +222,17 @@ class Netlist:
 
         TOP is (subcircuit, {port: bench node}) of the outermost instance, as the bench wires it.
         """
-        subckt, wiring = top
-        chain = [(subckt, wiring)]
+        chain = [top]
         for name in path:
-            subckt, wiring = self.instance(subckt, name)
-            chain.append((subckt, wiring))
+            chain.append(self.instance(chain[-1][0], name))
         for depth in range(len(chain) - 1, -1, -1):
-            subckt = chain[depth][0]
+            subckt, wiring = chain[depth]
             if node in ("0", "gnd"):
                 return "0"
             if node not in self.subckts[subckt]["ports"]:
                 return ".".join([TOP_INSTANCE, *path[:depth], node])
-            if depth == 0:
-                return top[1][node]
-            node = chain[depth][1][node]
-        raise AssertionError("unreachable")
+            node = wiring[node]
+        return node
 
 
 TOP_INSTANCE = "xcore"
@@ -245,10 +241,9 @@ PAIRS = [("g", "b"), ("g", "d"), ("g", "s"), ("d", "s"), ("d", "b"), ("s", "b")]
 
 def core_wiring(netlist):
     words = " ".join(line.lstrip("+") for line in core()).split()
-    assert words[0] == TOP_INSTANCE
     ports = netlist.subckts[words[-1]]["ports"]
     nodes = words[1:-1]
-    if len(ports) != len(nodes):
+    if words[0] != TOP_INSTANCE or len(ports) != len(nodes):
         raise ValueError("the bench's core instance does not match dahwell_core's ports")
     return words[-1], dict(zip(ports, nodes))
 
@@ -260,7 +255,11 @@ def stress_pairs(netlist, top, paths):
         subckt = top[0]
         for name in path:
             subckt, _ = netlist.instance(subckt, name)
-        for _, _, terminals in netlist.devices(subckt):
+        devices = netlist.devices(subckt)
+        # an empty group would print a stress of zero
+        if not devices:
+            raise ValueError(f"no MOSFET under {'.'.join(path)}")
+        for _, _, terminals in devices:
             for first, second in PAIRS:
                 a = netlist.resolve(top, path, terminals[first])
                 b = netlist.resolve(top, path, terminals[second])

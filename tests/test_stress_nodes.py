@@ -86,3 +86,9 @@ def test_real_groups_reach_the_stressed_junctions():
     assert ("xcore.bdc", "xcore.wwl15") in cell
     assert ("xcore.bdc", "xcore.wwl0") in cell
     assert any("xcore.xbdc.gd" in pair for pair in groups["driver"])
+
+
+def test_group_without_devices_fails():
+    empty = gen_core.Netlist([CORE, ".subckt inverter a y vdd vss\n.ends inverter\n"])
+    with pytest.raises(ValueError):
+        gen_core.stress_pairs(empty, TOP, [["xinv"]])
