@@ -7,7 +7,7 @@ xpi selb SEL VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2
 * minimum width, 63 uA/um at 1.62 V and -40 C discharges the same gate
 xni selb SEL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
-* late copy of the select for the second pull-up on b
+* late copy of the select for the clamp on b
 * The weak L 1 pull-up delays its rise until node a is near VDD, and its fall is prompt.
 xpd seld selb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xnd seld selb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -15,11 +15,11 @@ xnd seld selb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.122 ad=0.12
 * latch pull-ups
 * W 5 outdrives the 13 uA triode hold of xn1 (nfet table, L 4) and flips the latch by 1.4 ns at sf_cold
 xp1 a selb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-* Node b is held at VDD until a has risen, and is pulled up before a lets go. Left floating,
-* b was lifted 0.85 V above VDD through the gate of xn1 as a rose, 5.03 V to NVPP at ff_hot.
-* xp2 and xp3 in parallel stay on while either SEL or seld is low, half of xp1 each.
-xp2 b SEL VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 as=0.725 ad=0.725 ps=6.08 pd=6.08
-xp3 b seld VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 as=0.725 ad=0.725 ps=6.08 pd=6.08
+* mirror of xp1, on as soon as SEL falls
+xp2 b SEL VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* Holds b at VDD until a has risen. Left floating once xp2 is off, b was lifted 0.85 V above
+* VDD through the gate of xn1 as a rose, 5.03 V to NVPP at ff_hot.
+xp3 b seld VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
 
 * cross-coupled pull-downs in the isolated p-well
 * L 4 gives 30 uA/um in triode at 3.82 V (nfet table), a quarter of L 1, so the pull-ups win on VDD drive
