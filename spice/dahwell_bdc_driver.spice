@@ -35,15 +35,16 @@ xgd1n gd1 gda VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 pd=3.58 
 xgd2p gd gd1 VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=12.0 l=0.5 ad=3.48 pd=24.58 as=3.48 ps=24.58
 xgd2n gd gd1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.0 l=0.5 ad=1.74 pd=12.58 as=1.74 ps=12.58
 
-* pull-up gate drive
+* pull-up gate drive, fanout near 5 into the pull-up's 60 fF of gate
 xgu1p gu1 gua VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=2.0 l=0.5 ad=0.58 pd=4.58 as=0.58 ps=4.58
 xgu1n gu1 gua VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
-xgu2p gu gu1 VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=6.0 l=0.5 ad=1.74 pd=12.58 as=1.74 ps=12.58
-xgu2n gu gu1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.0 l=0.5 ad=0.87 pd=6.58 as=0.87 ps=6.58
+xgu2p gu gu1 VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=0.5 ad=1.305 pd=9.58 as=1.305 ps=9.58
+xgu2n gu gu1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=0.5 ad=0.6525 pd=5.08 as=0.6525 ps=5.08
 
 * output stage, both PMOS in the VBB well
-* pull-up: 40 um at 2.19 V of gate drive (sf_cold) lifts the 1.2 pF well in under 2 ns
-xup BDC gu VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=12 pd=42.4 as=18 ps=63.6
+* pull-up: 30 um lifts the extracted 0.75 pF well to VBB in 3.6 ns at ss_cold, inside the first
+* phase; 40 um was 0.4 ns faster and cost 3 uW of VBB in gate charge (blk_bdc)
+xup BDC gu VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=4 ad=9 pd=33 as=13.5 ps=49.5
 * pull-down: 100 um, about 300 ohm at 0.34 V of overdrive (sf_cold), tau under 0.4 ns into 1.2 pF
 * from 24 uA/um at Vsg = 1.8 V with the body 0.63 V up (pfet_g5v0d10v5.tbl), scaled to the overdrive
 xdn VDD gd BDC VBB sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=30 pd=106 as=36 ps=127
