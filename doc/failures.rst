@@ -24,6 +24,23 @@ Written '0' below ground
 Well return measured on the power-up ramp
    ``well_return_ns`` first found the supply ramp. The measure now starts after the access edge.
 
+Well driver shoot-through
+   ``gu`` came from the level shifter's fast edge and ``gd`` from its slow one, so both output
+   devices conducted for about 1.3 ns at 1.2 mA on each edge. About 2.8 pC a write went from VBB
+   to VDD, and VBB drew 205 uW at tt. The shifter's pull-ups now have series devices on the
+   VDD-level input, and the output gates come from cross-coupled NANDs (break-before-make).
+   VBB fell to 65 uW on the schematic.
+
+Late well return at ss_cold
+   The same overlap held the pull-up on for about 1.2 ns after ``bdc_en`` fell, and BD_C was 11 to
+   36 mV above VDD at the next access edge. The break-before-make drive brought it to 3 to 4 mV on
+   the schematic. On the extracted array the well is 0.75 pF, and the figure is 12.6 to 16.5 mV over ten samples at ss_cold.
+
+VBB over its budget on the extracted array
+   Magic gives the well 0.75 pF (0.43 pF to substrate and the WWL poly over it) against the
+   schematic's diode, and VBB rose to 80.1 uW on the power bench at tt. The pull-up went from
+   40 um to 30 um, which saves its gate charge, and VBB is 76.9 uW.
+
 WWL shifter and write driver
 ----------------------------
 
@@ -41,6 +58,14 @@ False NVPP current from the p-well junction
 Subcircuit parameters broke the kit models
    A subcircuit with its own parameters made the kit FETs fail with "Undefined parameter
    swx_nrds". The blocks use fixed numbers only.
+
+Shifter node above the 5 V limit
+   The stress bench found node b of the WWL shifter at 5.02 V to NVPP at ff_hot. At select,
+   ``xp2`` turns off before ``xp1`` lifts node a, so b floats and is lifted about 0.85 V above VDD
+   through ``xn1``'s gate. Driving ``xp2`` from a delayed select instead left node a floating at
+   deselect (2.78 V at ff_hot), and splitting ``xp2`` slowed the WWL return at sf_cold from 2.37 to
+   3.13 ns. A small clamp ``xp3`` on b, gated by a late copy of the select, holds b until a has
+   risen. The worst shifter device now sees 4.48 V.
 
 Read path
 ---------
@@ -71,6 +96,43 @@ P-well fault missed by the checkerboard
    forward-biased source junctions pull NVPP toward ground through its 100 ohm, and the weaker
    wordline still writes a '0' that reads correctly at every corner, so the checkerboard passed.
    The written '0' lands at 106 to 249 mV (157 mV at tt), so the fault is aimed at written_zero.
+
+Drawn array
+-----------
+
+Bitline via enclosure
+   The bitlines ended 0.075 um past the top row's via, so metal 2 did not enclose it (m2.5). They
+   now end farther out, and every cell has its own via landing.
+
+Cells too far from a well tap
+   With n-taps only around the edge, middle cells were up to 30 um from a tap (LU.3). A tap column
+   now stands beside every group of four columns, as islands between the WWL bands joined by
+   metal 2 straps.
+
+Tap contacts over the stripes
+   The tap column's contacts overlapped the stripes' contacts, and the strap vias lacked 0.085 um
+   of metal 1 (licon.1 to 3, via.5a). The island contacts start clear of the stripes, and metal 1
+   is widened at the vias.
+
+Storage-node probes on the extracted array
+   The write bench on the extracted array stopped at ``v(xcore.xarray.xr15c00.dn)``. The
+   extracted array is flat and its nets are named ``xr15c00_dn``, and signoff translates probes
+   only at a deck's top level. The generators now probe the flat names.
+
+Retention fixture in a flat netlist
+   The retention bench takes the bit cell for its leakage fixture from the simulated netlist, which
+   has no ``dahwell_bitcell`` once the array is extracted. It now reads the bit cell from the
+   schematic file.
+
+Well diode against LVS
+   The array schematic's well-to-substrate diode is a kit parasitic model that no drawn device
+   matches. Magic already extracts the n-well's 0.43 pF to substrate, so moving the diode to the
+   core would count it twice. It was dropped.
+
+Array bench bitlines kicked by the well
+   Bitlines floating on 100 Mohm were kicked to -20 mV when the well returned, which flattered the
+   '1' margin of ``array_read``. The read column's own precharge device now holds them until the
+   read.
 
 Logic and benches
 -----------------
