@@ -4,10 +4,11 @@ CONFIG := signoff/dahwell.toml
 RTL := rtl/dahwell_ctrl.sv
 COSIM := benches/dahwell_host.sv benches/dahwell_cosim.sv
 GENERATED := benches/logic_if.spice benches/macro.inc benches/march.sp benches/checker.sp \
-	benches/read.sp benches/reset.sp benches/power.sp benches/waves.sp benches/write.sp benches/disturb.sp
+	benches/read.sp benches/reset.sp benches/power.sp benches/waves.sp benches/write.sp benches/disturb.sp \
+	benches/march_c.sp benches/patterns/march.txt benches/patterns/march_c.txt
 CHAR := $(wildcard char/*.sp)
 
-.PHONY: all cosim generate char sim test pytest signoff pending clean waves
+.PHONY: all cosim generate char sim test pytest signoff pending clean waves march-c sense
 
 all: cosim generate
 
@@ -54,3 +55,11 @@ clean:
 waves: all
 	signoff sim $(CONFIG) waves --corner tt
 	$(PYTHON) doc/plot_waves.py build/signoff/dahwell.sim.waves/spec/waves/tt/waves.txt doc/waves_tt.png
+
+# March C- on a word background at tt and ss_cold, outside CI
+march-c: all
+	signoff sim $(CONFIG) march_c --corner tt,ss_cold -j 2 --out build/signoff/march_c
+
+# read column offset and VREF margin over 20 mismatch samples at tt and ss_cold
+sense: all
+	signoff sim $(CONFIG) sense --corner tt,ss_cold --samples 20 -j 2 --out build/signoff/sense

@@ -34,3 +34,54 @@ def test_no_port_list_near_the_length_ngspice_garbles():
                 joined.append(line)
         ports = [line for line in joined if line.lower().startswith((".subckt", "x", "a"))]
         assert all(len(line) < 900 for line in ports), path.name
+
+
+def test_march_patterns_match_their_generator():
+    for name in gen_harness.MARCHES:
+        assert committed(f"patterns/{name}.txt") == gen_harness.march_pattern(name)
+
+
+def play(pattern):
+    """Reads of a pattern as (word, expected value), from a model memory."""
+    memory, reads = {}, []
+    for line in pattern.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "W":
+            memory[int(fields[1], 16)] = int(fields[2], 16)
+        elif fields and fields[0] == "R":
+            reads.append((int(fields[1], 16), memory[int(fields[1], 16)]))
+    return reads
+
+
+def test_marches_read_every_cell_with_both_values_in_both_orders():
+    for name, count in (("march", 80), ("march_c", 160)):
+        pattern = gen_harness.march_pattern(name)
+        lines = [line for line in pattern.splitlines() if line[:1] in ("W", "R")]
+        assert len(lines) == count
+        reads = play(pattern)
+        for word in range(16):
+            values = {value for address, value in reads if address == word}
+            ones = 0
+            zeros = 0xffff
+            for value in values:
+                ones |= value
+                zeros &= value
+            assert ones == 0xffff and zeros == 0, (name, word)
+        order = [address for address, _ in reads]
+        assert order[:16] == list(range(16))
+        assert order[-16:] == list(range(15, -1, -1))
+
+
+def test_march_reads_catch_a_stuck_cell():
+    # a cell stuck at its background value fails a read of the inverse
+    reads = play(gen_harness.march_pattern("march"))
+    stuck = [value for address, value in reads if address == 3 and (value >> 5) & 1 != (0x6969 >> 5) & 1]
+    assert stuck
+
+
+def test_macro_decks_outlast_their_patterns():
+    # accesses start at 72.5 ns and take 20 ns each
+    for name, (_, stop, _) in gen_harness.DECKS.items():
+        pattern = (BENCHES / "patterns" / f"{name}.txt").read_text()
+        count = sum(1 for line in pattern.splitlines() if line[:1] in ("W", "R", "X"))
+        assert 72.5 + 20 * count <= stop, name
