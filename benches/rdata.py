@@ -91,8 +91,8 @@ def level(value, vdd):
 
 
 def judge(accesses, time, bits, vdd):
-    """Returns (bit errors, reads judged, access times in ns of every expected output edge)."""
-    errors, reads, access = 0, 0, []
+    """Returns (bit errors, reads judged, access times in ns of every expected output edge by the bit read)."""
+    errors, reads, access = 0, 0, {0: [], 1: []}
     for kind, start, _, data in accesses:
         if kind != "R" or data is None:
             continue
@@ -107,7 +107,7 @@ def judge(accesses, time, bits, vdd):
                 edge = crossing(time, values, vdd / 2, start, rising=expected == 1)
                 if edge is None or edge > start + ACCESS_NS:
                     raise MeasureError(f"bit {bit} of the read at {start:.3f} ns settled without a crossing")
-                access.append(edge - start)
+                access[expected].append(edge - start)
     return errors, reads, access
 
 
@@ -121,9 +121,14 @@ def main():
         raise MeasureError("no read was judged")
     print(f"reads = {reads}")
     print(f"bit_errors = {errors}")
-    if access:
-        print(f"access_ns = {max(access):.4f}")
-        print(f"access_edges = {len(access)}")
+    edges = access[0] + access[1]
+    if edges:
+        print(f"access_ns = {max(edges):.4f}")
+        print(f"access_edges = {len(edges)}")
+    # a '0' read drives rdata low, a '1' read drives it high
+    for bit, name in ((0, "zero"), (1, "one")):
+        if access[bit]:
+            print(f"access_{name}_ns = {max(access[bit]):.4f}")
 
 
 if __name__ == "__main__":

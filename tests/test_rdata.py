@@ -39,7 +39,17 @@ def test_access_time_known_edge():
     time, bit3 = ramp(13.0, 15.0, 0.0, VDD)
     errors, reads, access = rdata.judge([("R", 10.0, 5, 0x0008)], time, word(time, {3: bit3}), VDD)
     assert (errors, reads) == (0, 1)
-    assert access == [pytest.approx(4.0, abs=1e-6)]
+    assert access[1] == [pytest.approx(4.0, abs=1e-6)]
+    assert access[0] == []
+
+
+def test_falling_edge_is_a_zero_read():
+    # bit 2 was high before a read of 0x0000 and falls between 13 and 15 ns
+    time, down = ramp(13.0, 15.0, VDD, 0.0)
+    errors, _, access = rdata.judge([("R", 10.0, 5, 0x0000)], time, word(time, {2: down}), VDD)
+    assert errors == 0
+    assert access[0] == [pytest.approx(4.0, abs=1e-6)]
+    assert access[1] == []
 
 
 def test_worst_access_in_both_orders():
@@ -47,8 +57,8 @@ def test_worst_access_in_both_orders():
     _, late = ramp(15.0, 17.0, 0.0, VDD)
     for first, second in ((early, late), (late, early)):
         _, _, access = rdata.judge([("R", 10.0, 0, 0x0003)], time, word(time, {0: first, 1: second}), VDD)
-        assert max(access) == pytest.approx(6.0, abs=1e-6)
-        assert min(access) == pytest.approx(3.0, abs=1e-6)
+        assert max(access[1]) == pytest.approx(6.0, abs=1e-6)
+        assert min(access[1]) == pytest.approx(3.0, abs=1e-6)
 
 
 def test_wrong_and_undecided_bits_are_errors():
@@ -83,3 +93,27 @@ def test_table_needs_every_bit(tmp_path):
     table.write_text(f"time {names}\n0 " + "0 " * 16 + "\n1e-9 0 0\n")
     with pytest.raises(rdata.MeasureError):
         rdata.read_table(table)
+
+
+def write_run(folder, falling_at, rising_at):
+    """A run with one read of 0x0002 at 10 ns: bit 0 falls and bit 1 rises, at the given times."""
+    time, down = ramp(falling_at - 1.0, falling_at + 1.0, VDD, 0.0)
+    _, up = ramp(rising_at - 1.0, rising_at + 1.0, 0.0, VDD)
+    bits = word(time, {0: down, 1: up})
+    names = " ".join(f"v(rdata{bit})" for bit in range(16))
+    rows = [f"{t * 1e-9:.6e} " + " ".join(f"{bits[bit][k]:.4f}" for bit in range(16)) for k, t in enumerate(time)]
+    (folder / "rdata.txt").write_text(f"time {names}\n" + "\n".join(rows) + "\n")
+    (folder / "accesses.txt").write_text("W 0.000 5 0002\nR 10.000 5 0002\nE 30.000\n")
+
+
+def test_main_reports_each_direction_in_both_orders(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    for falling_at, rising_at in ((16.0, 14.0), (14.0, 16.0)):
+        write_run(tmp_path, falling_at, rising_at)
+        rdata.main()
+        figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(figures["access_ns"]) == pytest.approx(6.0, abs=1e-3)
+        assert float(figures["access_zero_ns"]) == pytest.approx(falling_at - 10.0, abs=1e-3)
+        assert float(figures["access_one_ns"]) == pytest.approx(rising_at - 10.0, abs=1e-3)
+        assert figures["bit_errors"] == "0"
