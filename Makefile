@@ -5,10 +5,10 @@ RTL := rtl/dahwell_ctrl.sv
 COSIM := benches/dahwell_host.sv benches/dahwell_cosim.sv
 GENERATED := benches/logic_if.spice benches/macro.inc benches/march.sp benches/checker.sp \
 	benches/read.sp benches/reset.sp benches/power.sp benches/waves.sp benches/write.sp benches/disturb.sp \
-	benches/powerup.sp benches/stress.sp
+	benches/powerup.sp benches/stress.sp benches/march_c.sp benches/patterns/march.txt benches/patterns/march_c.txt
 CHAR := $(wildcard char/*.sp)
 
-.PHONY: all cosim generate layout layout-plots char sim test pytest signoff pending clean waves crossings
+.PHONY: all cosim generate layout layout-plots char sim test pytest signoff pending clean waves crossings march-c sense
 
 all: cosim generate layout
 
@@ -83,3 +83,11 @@ waves: all
 crossings: all
 	@echo "make crossings: about 40 CPU minutes, on every core; writes doc/crossings.rst"
 	$(PYTHON) benches/crossings.py
+
+# March C- on a word background at tt and ss_cold, outside CI
+march-c: all
+	signoff sim $(CONFIG) march_c --corner tt,ss_cold -j 2 --out build/signoff/march_c
+
+# read column offset and VREF margin over 20 mismatch samples at tt and ss_cold
+sense: all
+	signoff sim $(CONFIG) sense --corner tt,ss_cold --samples 20 -j 2 --out build/signoff/sense
