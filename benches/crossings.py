@@ -23,11 +23,14 @@ CROSSINGS = [
 
 # bench, the figures that go in the tables, the blocks it exercises
 BENCHES = [
-    ("blk_cell", ["zero_mv", "one_v", "well_return_ns", "rbl_zero_mv", "rbl_one_mv"], "array and well driver"),
-    ("blk_wwl", ["wwl_fall_ns", "wwl_rise_ns", "wwl_min_v", "wwl_total_uw", "wbl_settle_one_ns"],
+    ("blk_cell", ["zero_mv", "one_v", "rbl_zero_mv", "rbl_one_mv"], "array cells"),
+    ("blk_bdc", ["rise_ns", "return_ns", "residual_mv", "vbb_uw"], "well driver"),
+    ("blk_wwl", ["wwl_fall_ns", "wwl_rise_ns", "wwl_min_v", "shifter_alt_uw", "wbl_settle_one_ns"],
      "WWL shifter and write driver"),
     ("blk_read", ["zero_margin_mv", "one_margin_mv", "access_ns", "latch_ns"], "RWL driver and read column"),
+    ("sense", ["offset_mv", "margin_mv"], "read column offset and VREF margin"),
     ("write", ["zero_mv", "one_v", "well_residual_mv"], "core, one write"),
+    ("stress", ["cell_v", "shifter_v", "driver_v", "worst_v"], "core, device stress in one write"),
     ("read", ["access_ns", "bit_errors"], "macro, read access"),
 ]
 
@@ -180,7 +183,8 @@ def main():
     (BUILD / "crossings.toml").write_text(corner_toml())
     try:
         benches = [bench for bench, _, _ in BENCHES]
-        blocks = {name: run(benches, [name], [], name) for name, *_ in CROSSINGS}
+        # one run of each bench, a single mismatch sample where its row has samples
+        blocks = {name: run(benches, [name], ["--samples", "1"], name) for name, *_ in CROSSINGS}
         orders = ",".join(str(order) for order in POWERUP_ORDERS)
         powerup = run(["powerup"], POWERUP_CORNERS, ["--at", f"order={orders}"], "powerup")
         text = report(blocks, powerup, args.source)
