@@ -183,8 +183,8 @@ def main():
     (BUILD / "crossings.toml").write_text(corner_toml())
     try:
         benches = [bench for bench, _, _ in BENCHES]
-        # one run of each bench, a single mismatch sample where its row has samples
-        blocks = {name: run(benches, [name], ["--samples", "1"], name) for name, *_ in CROSSINGS}
+        # one run of each bench, two mismatch samples where its row has samples (the least signoff takes)
+        blocks = {name: run(benches, [name], ["--samples", "2"], name) for name, *_ in CROSSINGS}
         orders = ",".join(str(order) for order in POWERUP_ORDERS)
         powerup = run(["powerup"], POWERUP_CORNERS, ["--at", f"order={orders}"], "powerup")
         text = report(blocks, powerup, args.source)
