@@ -78,15 +78,16 @@ eased.
    * - R12
      - The crossings outside CI were not planned.
      - process gap
-     - A ``make crossings`` target.
-     - Not built yet.
+     - A ``make crossings`` target runs each block's shortest bench at the crossings and the
+       power-up orders.
+     - ``make crossings``, recorded in doc/crossings.rst.
    * - S1
      - The drawn array has no configuration that runs DRC, LVS and extraction, so a schematic array
        would pass rows that need the extracted one.
      - blocks read_access, retention
-     - A kind analog configuration for ``dahwell_array``, with ``read`` and ``retention`` including
-       the netlist extracted in the same run.
-     - Not built yet (layout).
+     - The array is drawn, and ``signoff/dahwell_array.toml`` (kind analog) runs DRC, LVS and
+       extraction. Every bench of ``signoff/dahwell.toml`` simulates the extracted array.
+     - ``signoff run`` on both configurations in CI.
    * - S2
      - A gated clock is high only while ``clk`` is, so a gated ``rs`` ends at 2.5 ns and a gated
        ``sae`` pulses twice.
@@ -106,3 +107,74 @@ eased.
      - The decoded selects are registered, so no gate follows a flip-flop. The SDC will constrain
        from the ``clk`` pin with propagated clocks.
      - Flow slack rows once the flow exists.
+   * - S5
+     - The well driver's output pair conducted together for about 1.3 ns on each edge, so VBB drew
+       205 uW at tt against the well driver's 80 uW.
+     - costs power margin
+     - Break-before-make drive of the output pair from cross-coupled NANDs, and a level shifter
+       whose pull-ups are cut off by the VDD-level input. The pull-up went to 30 um once the
+       extracted well was known.
+     - Project row ``vbb_power`` (``power.vbb_uw`` at most 80 uW at tt); ``blk_bdc``.
+   * - S6
+     - BD_C was still 36 mV above VDD at the next access edge at ss_cold, so a read after a write
+       started on a settling well.
+     - costs read margin after a write
+     - The same break-before-make drive releases the pull-up before the pull-down turns on.
+     - Project row ``well_return`` (``write.well_residual_mv`` at most 20 mV at every corner).
+   * - S7
+     - The read bench missed the slowest read. A '0' read right after a write to the same word, with
+       15 unselected '0' cells on each bitline, took 6.73 ns at ss_cold against the bench's
+       6.62 ns.
+     - under-reports read_access
+     - The read pattern writes a '0' background and reads each value right after a write to the
+       same word. ``rdata.py`` prints the worst '0' and '1' access apart.
+     - ``read_access`` at every corner, on the extracted array.
+   * - S8
+     - The WWL shifters were counted at 48 uW against 30 uW.
+     - costs power margin
+     - None needed. The 48 uW assumes a write every 20 ns. At the power bench's rate of one write
+       every 40 ns they take 23 uW at tt, of which about a third is the WWL load and about 40% the
+       swing of the latch nodes through the long hold devices.
+     - ``blk_wwl`` (``shifter_alt_uw``) and ``power.nvpp_uw``.
+   * - S9
+     - The sense offset was untrimmed and not measured, so the margin that VREF = 0.1 V leaves was
+       unknown.
+     - margin unknown
+     - ``benches/sense.sp`` finds the read column's input-referred offset by bisection in one run
+       and prints the margin on the worst '1' and the slowest '0' bitline after a 100 us hold.
+     - Project row ``sense_margin`` at every corner with 5 samples; ``make sense`` with 20 samples
+       at tt and ss_cold.
+   * - S10
+     - The march wrote each word once with one value, so a cell stuck at the value its word held
+       passed ``function_corners``.
+     - function coverage
+     - MATS+ on per-word backgrounds: every cell is written and read with both values, and the
+       words are visited in both address orders.
+     - ``function_typical`` and ``function_corners``; ``make march-c`` runs March C- at tt and
+       ss_cold.
+   * - S11
+     - The char decks named the kit by an absolute path, and ``make sim`` ran for ten minutes
+       without a word.
+     - build breaks elsewhere
+     - The decks include a file that make writes from ``PDK_ROOT``. ``make sim`` says what it runs
+       and how long it takes.
+     - ``make char``.
+   * - S12
+     - Node b of the WWL shifter reached 5.02 V to NVPP at ff_hot, because it floated at select and
+       was lifted through the hold device's gate.
+     - blocks the 5 V device limit
+     - A small clamp on b, gated by a late copy of the select, holds b until a has risen.
+     - Project row ``device_stress`` (``stress.worst_v`` at most 5.0 V at every corner).
+   * - S13
+     - The array schematic's well diode is a kit parasitic model that LVS would look for in the
+       layout, and moving it to the core would count the well twice.
+     - blocks lvs
+     - The diode is dropped. Magic extracts the n-well's 0.43 pF to substrate.
+     - lvs in ``signoff/dahwell_array.toml``; ``write`` (``well_return``).
+   * - S14
+     - Extracted, the write bitline's metal 2 over the storage pad (0.064 fF) kicks an unselected
+       '0' by about 30 mV while WBL is high at ff_hot and 85 C.
+     - costs disturb margin
+     - None yet. The disturb bench samples the '0' before ``ws`` falls, so the figure includes the
+       kick.
+     - ``disturb`` at every corner, 85 C.

@@ -97,6 +97,29 @@ P-well fault missed by the checkerboard
    wordline still writes a '0' that reads correctly at every corner, so the checkerboard passed.
    The written '0' lands at 106 to 249 mV (157 mV at tt), so the fault is aimed at written_zero.
 
+Read bench missed the slowest read
+   Its only reads right after a write had no output edge in the slow ('0') direction, and its
+   bitlines had no '0' background, so the checkerboard's 6.72 ns at ss_cold was above the read
+   bench's 6.62 ns. The read pattern now writes a '0' background and reads each value right after
+   a write to the same word.
+
+March gave each cell one value
+   Each word was written once and read once, so a cell stuck at its word's value passed. The
+   march is now MATS+ on per-word backgrounds.
+
+Sense bisection lost its state
+   Each transient makes a new plot, so the search vectors disappeared, and ``>`` in ngspice's
+   ``let`` is not a comparison (it returned its left operand). The bracket check failed, so the
+   row failed rather than passed. The state is kept in variables, and the comparison uses ``gt``.
+
+Sense hold crawled
+   The 100 us hold ran at a 1 ns maximum step, because the ``tran`` step limits the maximum step.
+   A 500 ns maximum step brought the whole run to 37 s at tt.
+
+March C- past the time limit
+   March C- simulates 3,275 ns and ran past the default 30 minutes at ss_cold without a figure.
+   Its bench entry allows 90 minutes.
+
 Drawn array
 -----------
 
