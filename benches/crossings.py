@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -126,15 +127,34 @@ def table(header, rows):
     return out + [rule, ""]
 
 
-def run(benches, corners, extra, log):
-    command = ["signoff", "sim", "-j", str(os.cpu_count() or 2), str(BUILD / "crossings.toml"), *benches,
-               "--corner", ",".join(corners), "--out", str(BUILD / log), *extra]
-    print("make crossings:", " ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (BUILD / f"{log}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CrossingError(f"signoff sim exited {result.returncode}; see build/crossings/{log}.log")
-    return result.stdout
+def command(benches, corners, extra, log, cores):
+    return ["signoff", "sim", "-j", str(cores), str(BUILD / "crossings.toml"), *benches,
+            "--corner", ",".join(corners), "--out", str(BUILD / log), *extra]
+
+
+def run_all(jobs, cores):
+    """Runs signoff sim once for each job (benches, corners, extra, log), a few at a time."""
+    per_job = 2
+    waiting, running, outputs = list(jobs), [], {}
+    while waiting or running:
+        while waiting and len(running) * per_job < cores:
+            benches, corners, extra, log = waiting.pop(0)
+            line = command(benches, corners, extra, log, per_job)
+            print("make crossings:", " ".join(line), flush=True)
+            handle = open(BUILD / f"{log}.log", "w")
+            running.append((log, subprocess.Popen(line, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT), handle))
+        done = [job for job in running if job[1].poll() is not None]
+        if not done:
+            time.sleep(2)
+            continue
+        running.remove(done[0])
+        log, process, handle = done[0]
+        status = process.returncode
+        handle.close()
+        if status != 0:
+            raise CrossingError(f"signoff sim exited {status}; see build/crossings/{log}.log")
+        outputs[log] = (BUILD / f"{log}.log").read_text()
+    return outputs
 
 
 def report(block_texts, powerup_text, source):
@@ -177,16 +197,21 @@ def report(block_texts, powerup_text, source):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--source", default="schematic", help="schematic, or extracted array")
+    parser.add_argument("--source", default="extracted array, schematic periphery",
+                        help="what the benches simulate, for the report")
     args = parser.parse_args()
     BUILD.mkdir(parents=True, exist_ok=True)
     (BUILD / "crossings.toml").write_text(corner_toml())
     try:
         benches = [bench for bench, _, _ in BENCHES]
-        # one run of each bench, two mismatch samples where its row has samples (the least signoff takes)
-        blocks = {name: run(benches, [name], ["--samples", "2"], name) for name, *_ in CROSSINGS}
         orders = ",".join(str(order) for order in POWERUP_ORDERS)
-        powerup = run(["powerup"], POWERUP_CORNERS, ["--at", f"order={orders}"], "powerup")
+        # one run of each bench, two mismatch samples where its row has samples (the least signoff takes)
+        jobs = [(benches, [name], ["--samples", "2"], name) for name, *_ in CROSSINGS]
+        jobs += [(["powerup"], [corner], ["--at", f"order={orders}"], f"powerup_{corner}")
+                 for corner in POWERUP_CORNERS]
+        outputs = run_all(jobs, os.cpu_count() or 2)
+        blocks = {name: outputs[name] for name, *_ in CROSSINGS}
+        powerup = "\n".join(outputs[f"powerup_{corner}"] for corner in POWERUP_CORNERS)
         text = report(blocks, powerup, args.source)
     except CrossingError as error:
         print(f"make crossings: {error}", file=sys.stderr)
