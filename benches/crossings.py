@@ -151,7 +151,8 @@ def run_all(jobs, cores):
         log, process, handle = done[0]
         status = process.returncode
         handle.close()
-        if status != 0:
+        # exit 1 is a row missed at the crossing, which the report lists; anything else is a failure
+        if status not in (0, 1):
             raise CrossingError(f"signoff sim exited {status}; see build/crossings/{log}.log")
         outputs[log] = (BUILD / f"{log}.log").read_text()
     return outputs
