@@ -51,3 +51,17 @@ def test_crossing_rails_follow_the_supply():
     text = crossings.corner_toml()
     assert 'name = "ff_hot_lv"' in text and "vbb = 2.187" in text
     assert 'name = "ff_cold_hv"' in text and "vbb = 2.673" in text
+
+
+def test_shortened_line_keeps_the_figures_it_printed():
+    line = "blk_wwl ss_cold mismatch: wwl_rise_ns=2.37..2.39(sigma 0.01), wd_ones_uw=68.876..68.936(sigma 0.0422) and 8 more\n"
+    figures, _ = parse_output(line, ["blk_wwl"])
+    assert figures[("blk_wwl", "ss_cold", "")]["wd_ones_uw"] == (68.876, 68.936)
+    with pytest.raises(CrossingError):
+        pick(figures, ("blk_wwl", "ss_cold", ""), ["shifter_alt_uw"])
+
+
+def test_failed_run_is_reported_not_dropped():
+    line = "read ff_cold_hv mismatch: 1 of 2 runs failed: ngspice: exit code -9; see run.log\n"
+    figures, _ = parse_output(line, ["read"])
+    assert pick(figures, ("read", "ff_cold_hv", ""), ["access_ns", "bit_errors"]) == ["failed", "failed"]
