@@ -52,90 +52,175 @@ An access starts at a rising edge of `clk` with `req` and `ready` both high. A u
 high and wait for `ready`, or raise `req` in standby and have it taken at the next edge. A reset in
 the middle of a write leaves that word undefined, and every other word keeps its data.
 
+## Array layout
+
+The 16 x 16 array is drawn by `layout/dahwell_array.py`, a short gdstk script that `make` runs
+into `build/gds/dahwell_array.gds` (GDS is never committed). The bit cell is drawn once and stepped
+in one orientation, so the read devices of a column and the columns against each other see the same
+surroundings. WWL is the write devices' poly, contacted at the left edge, RWL runs on metal 1, and
+WBL and RBL on metal 2. The storage junction is a 2.0 um by 2.0 um p+ pad (4.04 um2, 8.2 um of
+edge), and the schematic carries exactly these junction sizes. An n-tap column stands beside every
+group of four columns, strapped in metal 2 to n-tap stripes above and below the array, and substrate
+taps for VSS run along three sides. There is no dummy ring yet.
+
+| | Size | Area |
+|---|---|---|
+| Bit cell | 3.40 um x 3.69 um | 12.55 um2 |
+| Array (`dahwell_array.area_um2` from lvs) | | 3,768.9 um2, 14.72 um2 a bit |
+
+![The drawn array](doc/array_layout.png) ![One bit cell](doc/array_cell.png)
+
+`signoff/dahwell_array.toml` checks the array alone: DRC in Magic and KLayout, LVS in netgen against
+`spice/dahwell_array.spice`, extraction of capacitance, and the `read_signal` row on the extracted
+array (`benches/array_read.sp`, the far word's bitline signal when the latch fires, at least 50 mV
+on each side of VREF). The planted `bitline_via` fault drops one RBL via and is caught by LVS. Every
+bench of `signoff/dahwell.toml` simulates the array as extracted by Magic, with the periphery as
+schematics and 1 fF of estimated wire on each line between the periphery and the array's edge.
+
+The extraction compares with the schematic's estimates as follows (Magic, capacitance only, and an
+AC run at tt in standby for C_DN):
+
+| Net | Extracted | Schematic estimate |
+|---|---|---|
+| RBL | 8.7 fF (9.9 fF beside a tap strap) | 5 fF |
+| WBL | 8.5 to 9.0 fF | 5 fF |
+| WWL | 14.2 fF, 10.4 fF of it poly over the well | 7 fF |
+| RWL | 8.3 to 8.7 fF | 7 fF |
+| BD_C | 754 fF, 431 fF of it well to substrate | 0.29 pF diode and 20 fF |
+| C_DN with a '0' | 3.39 fF | 2.90 fF |
+
+The well-to-substrate diode of the first schematic is gone, because Magic extracts the n-well's
+capacitance to substrate and no drawn device matches a parasitic diode model. The write bitline's
+metal 2 passes over the storage pad (0.064 fF), which shows up in the disturb figure.
+
 ## Results
 
-Every figure below comes from the schematic, with the estimated wire loads of
-`benches/wire_loads.spice`, in CI's `.ci/run` on a clean clone of this tree. No layout is drawn yet,
-so rows that the specification holds on the extracted array (read access and retention) are met
-only on the schematic so far. The worst value over the five corners is given (tt, ss_cold, ff_hot,
-sf_cold, fs_cold, with retention and disturb at 85 C), over ten mismatch samples a corner where the
-row has samples. Figures not met yet, and parts not built, are listed in `signoff/pending`.
+The figures below come from one `.ci/run` on a clean clone of this tree, with 8 cores. Every bench
+simulates the array as extracted by Magic from the drawn layout (capacitance only), with the
+periphery as schematics and the short feeds from the periphery to the array's edge estimated. The
+worst value over the five corners is given (tt, ss_cold, ff_hot, sf_cold, fs_cold, with retention
+and disturb at 85 C), over ten mismatch samples a corner where the row has samples. Figures not met
+yet, and parts not built, are listed in `signoff/pending`.
 
-| Row | Limit | Worst (schematic) | Where | Range | Bench |
+| Row | Limit | Worst | Where | Range over corners | Bench |
 |---|---|---|---|---|---|
-| read_access | at most 8 ns | 6.62 ns | ss_cold | 5.63 to 6.62 ns | `read` |
+| read_access | at most 8 ns | 6.73 ns | ss_cold | 5.61 to 6.73 ns | `read` |
 | checkerboard | 0 bits | 0 bits | every corner | | `checker` |
-| written_zero | at most 150 mV | -265 mV | fs_cold | -346 to -265 mV | `write` |
-| retention | at least 100 us | 3,344 us | fs_cold, 85 C | 3,344 to 27,560 us | `retention` |
-| disturb | at most 60 mV | 0.77 mV | ff_hot, 85 C | 0.57 to 0.77 mV | `disturb` |
-| power | at most 0.4 mW | 0.262 mW | tt only | | `power` |
+| written_zero | at most 150 mV | -242 mV | fs_cold | -316 to -242 mV | `write` |
+| retention | at least 100 us | 3,129 us | fs_cold, 85 C | 3,129 to 22,665 us | `retention` |
+| disturb | at most 60 mV | 31.6 mV | ff_hot, 85 C | 23.2 to 31.6 mV | `disturb` |
+| power | at most 0.4 mW | 0.235 mW | tt only | | `power` |
 | function_typical | 0 bits | 0 bits | tt | | `march` |
 | function_corners | 0 bits | 0 bits | every corner | | `march` |
-| reset_recovery (own row) | 0 bits | 0 bits | tt | | `reset` |
-| gmin_leakage (own row) | at most 5 % | 1.11 % | tt, 85 C | 0.77 to 1.11 % | `retention` |
 | model_agreement | at most 20 % | not measured | | | model not built |
+| reset_recovery (own row) | 0 bits | 0 bits | tt | | `reset` |
+| gmin_leakage (own row) | at most 5 % | 1.06 % | tt, 85 C | | `retention` |
+| well_return (own row) | at most 20 mV | 16.5 mV | ss_cold | 0.02 to 16.5 mV | `write` |
+| vbb_power (own row) | at most 80 uW | 76.9 uW | tt only | | `power` |
+| device_stress (own row) | at most 5.0 V | 4.87 V | ff_hot | 4.39 to 4.87 V | `stress` |
+| sense_margin (own row) | at least 0 mV | 75.6 mV | sf_cold | | `sense` |
+| read_signal (array, own row) | at least 50 mV | 100.7 mV | ss_cold | 100.7 to 102.7 mV | `array_read` |
 
 Retention is the worst cell of the whole array, from the well's return until its storage node
 crosses the read trip point found by real reads in the same run. The '0' with its write bitline at
-VDD sets it everywhere, and the '1' hold only shows that no '1' crosses first. At 85 C the
-storage node leaks 77 to 437 fA, and halving gmin moves that current by about 1% at tt. The
-written '1' lands 0.26 to 0.36 V below VDD. The well is back within 20 mV of VDD 5 ns after
-`bdc_en` falls at every corner but ss_cold, where it is still up to 36 mV above VDD. That budget
-miss is left for the corner work. Power at tt is VDD 42 uW, VBB 205 uW and
-NVPP 13 uW. The controller is co-simulated RTL, which draws no current in ngspice, so the figure
-leaves out the logic's budgeted 80 uW.
+VDD sets it at every corner. At 85 C the storage node leaks at most 435 fA (fs_cold), and halving
+gmin moves that current by about 1% at tt. The written '1' lands 0.30 to 0.40 V below VDD.
 
-Two planted faults are run in copies of the project: the well driver fed from VDD (the written '0'
-lands at 226 mV at tt) and the WWL shifters' p-well tied to VSS (106 to 249 mV over the corners,
-above the limit at tt, ss_cold and sf_cold). Both are aimed at written_zero.
+The read bench reads each value right after a write to the same word, on a '0' background, which
+is the slowest read found at ss_cold, sf_cold and fs_cold. At tt and ff_hot the checkerboard's
+slowest read is 18 ps and 29 ps later than the read bench's (5.89 ns against 5.87 ns, and 5.64 ns
+against 5.61 ns), so read_access there is not yet the worst read of any bench. Both are far inside
+the 8 ns limit.
+
+BD_C returns to within 20 mV of VDD by the next access edge at every CI corner. At the slow, hot,
+low-supply crossing (ss, 1.62 V, 85 C) it is still 29.4 mV above VDD, which is listed in
+`signoff/pending`. Power at tt is VDD 144 uW, VBB 77 uW and NVPP 14 uW. The controller is
+co-simulated RTL, which draws no current in ngspice, so the figure leaves out the logic's budgeted
+80 uW.
+
+The disturb figure is taken while the last write's bitline is still high, so it includes the
+reversible kick of WBL's metal 2 over the storage pad, which is most of it (1.98 V times 0.064 fF over 3.9 fF is about 32 mV).
+
+Three faults are planted in copies of the project: the well driver fed from VDD (the written '0'
+lands at 213 mV at tt) and the WWL shifters' p-well tied to VSS, both aimed at written_zero, and a
+bitline via dropped from the layout, which LVS catches.
 
 ![One write and one read at tt](doc/waves_tt.png)
 
-The plot shows a write of 0x5A5A to word 15 and its read at tt (`make waves`). BD_C rises to VBB,
-WWL15 falls to NVPP in the second phase, and when the well returns, the '0' on bit 0 is coupled
-below ground. In the read, RBL0 of the '0' cell charges while RBL1 of the '1' cell stays near
-ground, and `rdata` changes after `sae` rises.
+The plot shows a write of 0x5A5A to word 15 and its read at tt (`make waves`), from the schematic
+array before it was drawn. BD_C rises to VBB, WWL15 falls to NVPP in the second phase, and when
+the well returns, the '0' on bit 0 is coupled below ground. In the read, RBL0 of the '0' cell
+charges while RBL1 of the '1' cell stays near ground, and `rdata` changes after `sae` rises.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings of the specification's
+ranges (slow process at -40 C and 85 C with 1.62 V, fast process at 85 C with 1.62 V and at -40 C
+with 1.98 V, and the kit's resistors and capacitors high and low at tt) and powers the core up
+with its rails in five orders. The results are in doc/crossings.rst. Every block works at every
+crossing, and every rail order reaches standby with every WWL and the well at VDD. The one miss
+is the well return at ss, 1.62 V and 85 C. One mismatch sample of the read bench at ff, 1.98 V and
+-40 C was killed by the kernel for lack of memory while CI ran beside it; its nominal run met
+5.62 ns. March C- (`make march-c`) has not run to completion yet.
 
 ## Using it
 
 Two commands cover the project:
 
 ```
-make sim     # builds the co-simulation and runs the march at tt, printing its figures
+make sim     # builds everything and runs the march at tt, printing its bit errors (10 to 15 minutes)
 make test    # what CI runs: build, unit tests, signoff run on every configuration, pending list
 ```
 
 `make test` needs `signoff`, the project's sign-off command, installed on the machine. Only a last
 line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is in
 `signoff/pending`. The other tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 with
-`libvvp`, Python 3 with pytest, and the SKY130 PDK under `$PDK_ROOT`.
+`libvvp`, Magic, netgen and KLayout (run by `signoff`), Python 3 with pytest and gdstk, and the
+SKY130 PDK under `$PDK_ROOT`.
+
+Runs outside CI:
+
+| Target | What it does |
+|---|---|
+| `make crossings` | each block's shortest bench at the crossings and the power-up orders, writes doc/crossings.rst (about 100 CPU minutes) |
+| `make march-c` | March C- on a word background at tt and ss_cold (about 50 CPU minutes a corner) |
+| `make sense` | the read column's offset and VREF margin over 20 mismatch samples at tt and ss_cold |
+| `make char` | the gm/ID, capacitance and delay tables in char/ |
+| `make layout-plots` | the array and bit-cell pictures in doc/, through KLayout |
+| `make waves` | the write and read waveforms in doc/ (needs matplotlib) |
 
 | Folder | Holds |
 |---|---|
 | `spice/` | one leaf block a file, and `dahwell_core.spice`, which instantiates them |
 | `rtl/` | `dahwell_ctrl.sv`, the decoder and write-back sequencer |
+| `layout/` | the gdstk script of the array and its picture script |
 | `benches/` | ngspice decks, their generators, the bench rails, loads, logic interface and the d_cosim wrapper |
 | `char/` | gm/ID, capacitance and delay decks and the tables they write |
-| `signoff/` | the copy of the locked limits, `dahwell.toml` and `pending` |
+| `signoff/` | the copy of the locked limits, `dahwell.toml`, `dahwell_array.toml` and `pending` |
 | `tests/` | unit tests of the measurement code, `cases/` and `faults/` |
-| `doc/` | design review, failures and plots |
+| `doc/` | design review, failures, crossings and plots |
 
 ## Bench CPU time
 
-Wall time a run with eight runs side by side on this machine, close to the CPU time, from a whole
-`make test` run of the same benches just before CI's:
+Wall time a run in the clean-clone CI run above, from each run folder's first and last file. For
+its first 40 minutes that run shared the machine with `make crossings`, so the early benches
+(`read`, `checker`, `disturb`, `power`) show up to twice their time on a quiet machine.
 
 | Bench | Simulated | Runs in CI | Time a run |
 |---|---|---|---|
-| `read` | 235 ns | 5 | 1.6 min |
-| `checker` | 395 ns | 5 | 3.2 min |
-| `march` | 715 ns | 5 | 8.7 min |
-| `power` | 435 ns | 1 | 4.9 min |
-| `reset` | 770 ns | 1 | 9.1 min |
-| `write` | 66 ns | 50, and 100 in the two faults | 0.3 min |
-| `disturb` | 1,341 ns | 5 | 7.0 min |
-| `retention` | trip search and two holds | 50 | 1.9 min |
+| `read` | 475 ns | 5 | 15 min (about 5 min on a quiet machine) |
+| `checker` | 395 ns | 5 | 12 min |
+| `march` | 1,675 ns | 5 | 33 min |
+| `power` | 435 ns | 1 | 9 min |
+| `reset` | 770 ns | 1 | 14 min |
+| `write` | 66 ns | 50, and 100 in the two faults | 0.9 min |
+| `disturb` | 1,341 ns | 5 | 13 min |
+| `retention` | trip search and two holds | 50 | 3.5 min (3.3 min of CPU) |
+| `sense` | 100 us hold and a bisection | 25 | 0.8 min |
+| `stress` | 66 ns | 5 | 0.9 min |
+| `array_read` | one write and a read | 3 | under 1 min |
 
-CI (`.ci/run` on a clean clone, 8 cores) took 24 to 30 minutes and 168 to 220 CPU minutes over two
-runs, of which the two faults took 3 minutes. The upper figure is over the 200 CPU minutes planned,
-so on a 2-core machine CI could come close to two hours.
+ngspice spends 20 to 80 s of every run expanding the kit's subcircuits and parameters before it
+simulates, so short benches are mostly that. CI took about 105 minutes of wall time on 8 cores. That is
+over the 30 minutes aimed at, mostly because the MATS+ march runs about 25 minutes of CPU a corner,
+and on a 2-core machine CI would not fit in two hours.
