@@ -221,6 +221,6 @@ its first 40 minutes that run shared the machine with `make crossings`, so the e
 | `array_read` | one write and a read | 3 | under 1 min |
 
 ngspice spends 20 to 80 s of every run expanding the kit's subcircuits and parameters before it
-simulates, so short benches are mostly that. CI took about 105 minutes of wall time on 8 cores. That is
+simulates, so short benches are mostly that. CI took 100 minutes of wall time (573 CPU minutes) on 8 cores. That is
 over the 30 minutes aimed at, mostly because the MATS+ march runs about 25 minutes of CPU a corner,
 and on a 2-core machine CI would not fit in two hours.
