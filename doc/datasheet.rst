@@ -1,0 +1,151 @@
+Dahwell datasheet
+=================
+
+Dahwell is a 16-word by 16-bit gain-cell eDRAM macro on SKY130. Each bit is an all-PMOS 2T cell
+(a long write device and a small read device, both pfet_g5v0d10v5) in one common n-well, BD_C. A
+write boosts the well to VBB = 1.35 VDD, pulls the selected write wordline to NVPP = -2.2 V and
+back, and returns the well to VDD, which couples the written level down and holds the unselected
+cells off while their bitlines move. Reads are non-destructive. The macro needs no refresh for at
+least 100 us at 85 C after a write, and a refresh controller is left to the system.
+
+The macro runs from a 200 MHz phase clock. An access takes four 5 ns phases, so accesses follow
+each other at 50 MHz.
+
+Ports
+-----
+
+=================  =========  ==============  ===========================================================
+Port               Direction  Level           Function
+=================  =========  ==============  ===========================================================
+``clk``            in         VDD             200 MHz phase clock
+``rst_n``          in         VDD             asynchronous reset, active low; the core goes to standby
+``req``            in         VDD             access request, taken at a rising ``clk`` edge with ``ready`` high
+``we``             in         VDD             write enable, taken with ``req``
+``addr[3:0]``      in         VDD             word address, taken with ``req``
+``wdata[15:0]``    in         VDD             write data, taken with ``req``
+``rdata[15:0]``    out        VDD             read data, held until the next read
+``ready``          out        VDD             high in standby and in the last phase of an access
+``VDD``, ``VSS``   supply     1.62 to 1.98 V  logic, periphery, and the well in standby
+``VBB``            supply     1.35 VDD        boosted well rail, used only by the well driver
+``NVPP``           supply     -2.2 V          negative write-wordline rail and the shifters' p-well
+``VREF``           in         0.1 V           sense reference, one value at every corner
+=================  =========  ==============  ===========================================================
+
+Operation
+---------
+
+An access starts at a rising edge of ``clk`` when ``req`` and ``ready`` are both high. ``we``,
+``addr`` and ``wdata`` are registered at the same edge. The user can hold ``req`` high and wait for
+``ready``, or raise it in standby and have it taken at the next edge. ``ready`` is high in the
+fourth phase, so back-to-back accesses run at one every four clocks.
+
+The phases of one access, counted from the edge that takes ``req`` (t = 0):
+
+=========  ==========  ====================================  ======================================
+Phase      Time        Read                                  Write
+=========  ==========  ====================================  ======================================
+P0         0 to 5 ns   RBL precharge released, RWL and RS    BD_C rises to VBB, WBL takes the data
+                       rise, the bitline of a '0' charges
+P1         5 to 10 ns  RS ends and the latch fires at the    WWL falls to NVPP, the cell takes WBL
+                       5 ns edge, ``rdata`` valid by 8 ns
+P2         10 to 15 ns RWL falls, precharge returns          WWL returns to VDD
+P3         15 to 20 ns ``rdata`` held, ``ready`` high        BD_C returns to VDD and couples the
+                                                             stored level down, ``ready`` high
+=========  ==========  ====================================  ======================================
+
+::
+
+   t (ns)   0     5     10    15    20
+   clk      /‾‾\__/‾‾\__/‾‾\__/‾‾\__/
+   ready    \_________________/‾‾‾‾‾‾
+   BD_C     _/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______   write, VDD to VBB
+   WWL      ‾‾‾‾‾‾\_____/‾‾‾‾‾‾‾‾‾‾‾‾   write, VDD to NVPP
+   RWL      _/‾‾‾‾‾‾‾‾‾‾\____________   read, ground to VDD
+
+The core's controls follow each edge by the controller's clock-to-output delay, and the well and
+wordlines settle within their phase (doc/waves_tt.png shows one write and one read at tt).
+
+In standby every WWL is at VDD, every RWL, RBL and WBL at ground, and BD_C at VDD. A reset in the
+middle of a write leaves that word undefined, and every other word keeps its data
+(``reset_recovery``, one transistor run at tt).
+
+Timing at the pins
+~~~~~~~~~~~~~~~~~~
+
+Read access is measured from the ``clk`` edge that starts the access, at the macro pin, to
+``rdata`` crossing VDD/2. The slowest read of the ``read`` bench is 6.73 ns at ss_cold, against
+8 ns. The setup and hold of ``req``, ``we``, ``addr`` and ``wdata`` and the delay from ``clk`` to
+``ready`` are set by the controller's flip-flops. They are not given here yet, because the
+controller has not yet been through the place-and-route flow that would time them.
+
+Supplies
+--------
+
+The bench rails are ideal sources behind a series resistance: VDD 1 ohm, VBB and NVPP 100 ohm each,
+and VREF 10 kohm. VBB feeds only the well driver, and NVPP only the WWL shifters and their p-well.
+
+=======  ===================================  ===============================
+Rail     At 50 MHz, alternating R and W, tt   Standby, after power-up
+=======  ===================================  ===============================
+VDD      144 uW (80 uA)                       17 nA at tt, 5.4 uA at ff_hot
+VBB      77 uW (32 uA)                        under 1 nA at tt and ff_hot
+NVPP     14 uW (6.4 uA)                       0.07 nA at tt, 4.5 nA at ff_hot
+=======  ===================================  ===============================
+
+The active figures are from the ``power`` bench in the clean-clone CI run that the README names
+(extracted array, schematic periphery). They leave out the controller, which runs as co-simulated
+RTL in that bench and draws no current. The standby figures are each rail's settled draw in the
+``powerup`` bench (``make crossings``), core only.
+
+The rails can ramp in any order. With each of VDD, VBB and NVPP last in turn, with NVPP first, and
+with all together, the core reaches standby with every WWL and the well at VDD at tt, ss_cold and
+ff_hot (doc/crossings.rst).
+
+Results
+-------
+
+Each figure is the worst over the five corners (tt, ss_cold, ff_hot, sf_cold and fs_cold, with
+retention and disturb at 85 C), over ten mismatch samples a corner where the row has samples. The
+source of every figure is the extracted array with the periphery as schematics, from the
+clean-clone CI run that the README names.
+
+==================  ================  ==========  =============  =====================
+Row                 Limit             Worst       At             Bench
+==================  ================  ==========  =============  =====================
+read_access         at most 8 ns      6.73 ns     ss_cold        ``read``
+checkerboard        0 bits            0 bits      every corner   ``checker``
+written_zero        at most 150 mV    -242 mV     fs_cold        ``write``
+retention           at least 100 us   3,129 us    fs_cold, 85 C  ``retention``
+disturb             at most 60 mV     31.6 mV     ff_hot, 85 C   ``disturb``
+power               at most 0.4 mW    0.235 mW    tt             ``power``
+function_corners    0 bits            0 bits      every corner   ``march`` (MATS+)
+model_agreement     at most 20 %      not built                  ``model``
+==================  ================  ==========  =============  =====================
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings of the specification's ranges that the
+CI corners leave out (doc/crossings.rst, ``make crossings``, extracted array). Every block works at
+every crossing. The one miss is the well's return at ss, 1.62 V and 85 C, where BD_C is still
+29.4 mV above VDD at the next access edge against the 20 mV of the ``well_return`` row.
+
+Planted faults
+--------------
+
+Each fault is a patch applied to a copy of the project by the sign-off run.
+
+==================  =========================================================  ===================
+Fault               Slip                                                       Caught by
+==================  =========================================================  ===================
+well_supply_vdd     the well driver fed from VDD in place of VBB               written_zero
+pwell_vss           the WWL shifters' p-well tied to VSS in place of NVPP      written_zero
+bitline_via         one read-bitline via left out of the array layout          LVS of the array
+==================  =========================================================  ===================
+
+Not met
+-------
+
+Every row not met and every part not built is listed in ``signoff/pending`` with its reason, and
+CI prints that list. The retention model, the controller's self-checking bench, reset test and
+place-and-route flow, and the logic's share of the power are not built yet.
