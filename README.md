@@ -221,6 +221,7 @@ its first 40 minutes that run shared the machine with `make crossings`, so the e
 | `array_read` | one write and a read | 3 | under 1 min |
 
 ngspice spends 20 to 80 s of every run expanding the kit's subcircuits and parameters before it
-simulates, so short benches are mostly that. CI took 100 minutes of wall time (573 CPU minutes) on 8 cores. That is
-over the 30 minutes aimed at, mostly because the MATS+ march runs about 25 minutes of CPU a corner,
+simulates, so short benches are mostly that. CI took 100 minutes of wall time (573 CPU minutes) on 8 cores in that run, and 71 minutes
+in a later clean-clone run of the same benches with three single-process jobs beside it
+(sign-off of the macro 65 minutes, its two faults 6.5 minutes). That is over the 30 minutes aimed at, mostly because the MATS+ march runs about 25 minutes of CPU a corner,
 and on a 2-core machine CI would not fit in two hours.
