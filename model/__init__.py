@@ -1,0 +1,1 @@
+"""Retention model of the Dahwell gain cell."""
