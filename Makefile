@@ -8,7 +8,8 @@ GENERATED := benches/logic_if.spice benches/macro.inc benches/march.sp benches/c
 	benches/powerup.sp benches/stress.sp benches/march_c.sp benches/patterns/march.txt benches/patterns/march_c.txt
 CHAR := $(wildcard char/*.sp)
 
-.PHONY: all cosim generate layout layout-plots char sim test pytest signoff pending clean waves crossings march-c sense
+.PHONY: all cosim generate layout layout-plots char sim test pytest signoff pending clean waves crossings march-c sense \
+	logic flow
 
 all: cosim generate layout
 
@@ -29,6 +30,16 @@ benches/write.sp benches/disturb.sp benches/stress.sp &: benches/gen_core.py ben
 
 benches/powerup.sp: benches/gen_powerup.py benches/gen_core.py benches/gen_harness.py
 	$(PYTHON) benches/gen_powerup.py
+
+# controller: self-checking bench and reset test in Icarus, then the stock OpenROAD flow
+logic:
+	$(PYTHON) benches/logic.py build/logic
+
+# routed gate netlist in build/flow/dahwell_ctrl.v, figures in summary.txt and ports.txt
+flow: build/flow/summary.txt
+
+build/flow/summary.txt: $(RTL) flow/config.mk flow/dahwell_ctrl.sdc flow/report.tcl flow/run.sh
+	sh flow/run.sh build/flow
 
 # drawn array
 layout: build/gds/dahwell_array.gds

@@ -18,3 +18,7 @@ export SETUP_SLACK_MARGIN = 0.05
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60
 export TNS_END_PERCENT = 100
+
+# Each core control drives a kit buffer inside the macro, so only inputs get port buffers.
+export BUFFER_PORTS_ARGS = -inputs
+

@@ -6,15 +6,20 @@ set logic_ns 1.4
 
 create_clock -name clk -period $period [get_ports clk]
 set_propagated_clock [all_clocks]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_4 -pin Y [get_ports clk]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # host side: inputs change at the falling edge and are held 0.3 ns past the taking edge
-set inputs [list [get_ports rst_n] [get_ports req] [get_ports we] [get_ports {addr[*]}] [get_ports {wdata[*]}]]
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y $inputs
+set inputs [list [get_ports req] [get_ports we] [get_ports {addr[*]}] [get_ports {wdata[*]}]]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [concat $inputs [get_ports rst_n]]
 set_input_delay -clock clk -max [expr {$period / 2.0}] $inputs
 set_input_delay -clock clk -min 0.3 $inputs
+
+# Reset is asserted at any time but released only at a falling edge, so recovery and removal
+# are both timed from there.
+set_input_delay -clock clk [expr {$period / 2.0}] [get_ports rst_n]
 
 # core side: each control feeds a kit buffer (buf_4 or buf_8)
 set controls [list [get_ports {wwl_sel[*]}] [get_ports {rwl_sel[*]}] [get_ports {wdata_q[*]}] \

@@ -1,9 +1,11 @@
 #!/bin/sh
-# Stock OpenROAD-flow-scripts run of dahwell_ctrl in build/flow, then its sign-off figures
+# Stock OpenROAD-flow-scripts run of dahwell_ctrl, then its sign-off figures and port timing.
+# Usage: flow/run.sh [WORK_DIR], build/flow by default.
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=$root/build/flow
+work=${1:-$root/build/flow}
+case $work in /*) ;; *) work=$(pwd)/$work ;; esac
 results=$work/results/sky130hd/dahwell_ctrl/base
 lib_dir=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
@@ -14,17 +16,20 @@ test -f "$lib_dir/sky130_fd_sc_hd__ss_n40C_1v60.lib" || { echo "flow: no sky130_
 rm -rf "$work"
 mkdir -p "$work"
 
-# one thread, since the flow shares the machine with ngspice runs
+# two cores, since the flow shares the machine with ngspice runs
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" DAHWELL_ROOT="$root" \
-    WORK_HOME="$work" NUM_CORES=1 > "$work/flow.log" 2>&1 \
+    WORK_HOME="$work" NUM_CORES=2 > "$work/flow.log" 2>&1 \
     || { tail -40 "$work/flow.log" >&2; echo "flow: OpenROAD flow failed, see $work/flow.log" >&2; exit 1; }
 
+# routed gate netlist and the detailed router's results
 cp "$results/6_final.v" "$work/dahwell_ctrl.v"
 cp "$work/reports/sky130hd/dahwell_ctrl/base/5_route_drc.rpt" "$work/route_drc.rpt"
+cp "$work/logs/sky130hd/dahwell_ctrl/base/5_2_route.log" "$work/route.log"
 
-RESULTS_DIR=$results FLOW_SUMMARY=$work/summary.txt SDC_FILE=$root/flow/dahwell_ctrl.sdc \
+RESULTS_DIR=$results FLOW_SUMMARY=$work/summary.txt FLOW_PORTS=$work/ports.txt \
+    SDC_FILE=$root/flow/dahwell_ctrl.sdc \
     SLOW_LIB_FILES=$lib_dir/sky130_fd_sc_hd__ss_n40C_1v60.lib \
     FAST_LIB_FILES=$lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib \
     openroad -no_init -threads 1 -exit "$root/flow/report.tcl" > "$work/report.log" 2>&1 \
     || { tail -20 "$work/report.log" >&2; echo "flow: report failed" >&2; exit 1; }
-cat "$work/summary.txt"
+cat "$work/summary.txt" "$work/ports.txt"

@@ -1,8 +1,9 @@
 // Row decoder and write-back sequencer of the Dahwell core.
 // An access is taken at a rising clk edge with req and ready both high, and then runs four 5 ns
 // phases (P0 to P3) from a two-bit phase counter. Every core control is a flip-flop output whose
-// next value is decoded from the next phase and the latched request, so no gate follows a
-// flip-flop on the way to the core. ready is high in standby and in P3, when the next req is taken.
+// next value is decoded from the next phase and the latched request, so at most an inverter
+// follows a flip-flop on the way to the core. ready is high in standby and in P3, when the next
+// req is taken.
 `timescale 1ns / 1ps
 
 module dahwell_ctrl (
@@ -32,6 +33,7 @@ module dahwell_ctrl (
   logic [3:0] addr_q, addr_next;
   logic [15:0] wdata_next;
   logic       start;
+  logic       pre_n, sae_clr_n;
 
   // access start and phase count
   assign ready = !busy || phase == P3;
@@ -55,6 +57,11 @@ module dahwell_ctrl (
     end
   end
 
+  // Every register resets to 0. pre and sae_clr are kept inverted because a set flip-flop
+  // (dfstp) is 0.5 ns slower from clk at the slow corner and misses the 1.4 ns control budget.
+  assign pre     = !pre_n;
+  assign sae_clr = !sae_clr_n;
+
   // phase table, registered
   logic        read_next, write_next;
   logic [15:0] row_next;
@@ -65,37 +72,37 @@ module dahwell_ctrl (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      busy    <= 1'b0;
-      phase   <= P0;
-      we_q    <= 1'b0;
-      addr_q  <= 4'd0;
-      wdata_q <= 16'd0;
-      wwl_sel <= 16'd0;
-      rwl_sel <= 16'd0;
-      bdc_en  <= 1'b0;
-      ws      <= 1'b0;
-      pre     <= 1'b1;
-      rs_en   <= 1'b0;
-      sae_en  <= 1'b0;
-      sae_clr <= 1'b1;
+      busy      <= 1'b0;
+      phase     <= P0;
+      we_q      <= 1'b0;
+      addr_q    <= 4'd0;
+      wdata_q   <= 16'd0;
+      wwl_sel   <= 16'd0;
+      rwl_sel   <= 16'd0;
+      bdc_en    <= 1'b0;
+      ws        <= 1'b0;
+      pre_n     <= 1'b0;
+      rs_en     <= 1'b0;
+      sae_en    <= 1'b0;
+      sae_clr_n <= 1'b0;
     end else begin
-      busy    <= busy_next;
-      phase   <= phase_next;
-      we_q    <= we_next;
-      addr_q  <= addr_next;
-      wdata_q <= wdata_next;
+      busy      <= busy_next;
+      phase     <= phase_next;
+      we_q      <= we_next;
+      addr_q    <= addr_next;
+      wdata_q   <= wdata_next;
 
       // read: P0 and P1 drive the word line, the latch fires at the P1 edge
-      rwl_sel <= (read_next && (phase_next == P0 || phase_next == P1)) ? row_next : 16'd0;
-      pre     <= !(read_next && (phase_next == P0 || phase_next == P1));
-      rs_en   <= read_next && (phase_next == P0 || phase_next == P1);
-      sae_en  <= read_next && phase_next == P0;
-      sae_clr <= !(read_next && phase_next != P3);
+      rwl_sel   <= (read_next && (phase_next == P0 || phase_next == P1)) ? row_next : 16'd0;
+      pre_n     <= read_next && (phase_next == P0 || phase_next == P1);
+      rs_en     <= read_next && (phase_next == P0 || phase_next == P1);
+      sae_en    <= read_next && phase_next == P0;
+      sae_clr_n <= read_next && phase_next != P3;
 
       // write: well up for P0 to P2, word line at NVPP in P1 only
-      wwl_sel <= (write_next && phase_next == P1) ? row_next : 16'd0;
-      bdc_en  <= write_next && phase_next != P3;
-      ws      <= write_next;
+      wwl_sel   <= (write_next && phase_next == P1) ? row_next : 16'd0;
+      bdc_en    <= write_next && phase_next != P3;
+      ws        <= write_next;
     end
   end
 
