@@ -19,6 +19,8 @@ module dahwell_core_model #(
     input  logic        sae_en_ff,
     input  logic        sae_clr_ff,
     output logic [15:0] rdata,
+    output integer      senses,
+    output integer      order_checks,
     output integer      failures
 );
 
@@ -61,6 +63,7 @@ module dahwell_core_model #(
 
   // sense at sae's rise: one word on RBL, precharge off and rs up
   always @(posedge sae) begin
+    senses++;
     selected_rwl = -1;
     for (int i = 0; i < 16; i++)
       if (rwl_sel[i] === 1'b1) selected_rwl = (selected_rwl == -1) ? i : -2;
@@ -78,6 +81,8 @@ module dahwell_core_model #(
 
   initial begin
     failures = 0;
+    senses   = 0;
+    order_checks = 0;
     bdc_rise = -1.0e9;
     wwl_fall = -1.0e9;
     rs_rise  = 1.0e9;
@@ -97,6 +102,7 @@ module dahwell_core_model #(
 
   // WWL falls to NVPP a whole phase after BD_C rises
   always @(posedge wwl_any) if (rst_n) begin
+    order_checks++;
     if (bdc_en !== 1'b1 || $realtime - bdc_rise < PHASE_NS - 0.001)
       fail($sformatf("WWL falls %0.3f ns after BD_C rose (well %b)", $realtime - bdc_rise, bdc_en));
   end
@@ -104,12 +110,14 @@ module dahwell_core_model #(
   // and is back at VDD a whole phase before BD_C returns
   always @(negedge bdc_en) if (rst_n) begin
     #0;
+    order_checks++;
     if (wwl_any !== 1'b0 || $realtime - wwl_fall < PHASE_NS - 0.001)
       fail($sformatf("BD_C returns %0.3f ns after the WWL came back (WWL %b)", $realtime - wwl_fall, wwl_any));
   end
 
   always @(wwl_sel or rwl_sel) if (rst_n) begin
     #0;
+    order_checks++;
     if (wwl_sel !== 16'd0 && rwl_sel !== 16'd0)
       fail($sformatf("WWL %h and RWL %h at once", wwl_sel, rwl_sel));
     if (!$onehot0(wwl_sel)) fail($sformatf("WWL select %h", wwl_sel));
@@ -119,8 +127,9 @@ module dahwell_core_model #(
   // rs must be up a phase, less the slow corner's logic budget, before sae fires the latch.
   // sae itself ends rs, so a fall in this same time step still counts as up.
   always @(posedge sae) if (rst_n) begin
+    order_checks++;
     if (rs_rise > $realtime || (rs_fall > rs_rise && rs_fall < $realtime)
-        || $realtime - rs_rise < PHASE_NS - BUDGET_NS)
+        || $realtime - rs_rise < PHASE_NS - BUDGET_NS - 0.001)
       fail($sformatf("sae with rs up for %0.3f ns", $realtime - rs_rise));
   end
 

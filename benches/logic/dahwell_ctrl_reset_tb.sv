@@ -33,8 +33,9 @@ module dahwell_ctrl_reset_tb;
     samples = 0;
     rst_n = 1'bx; req = 1'bx; we = 1'bx; addr = 4'bx; wdata = 16'bx;
 
-    // reset asserted with every input unknown
+    // reset asserted with every input unknown, sampled once before any clock edge
     #1 rst_n = 1'b0;
+    #0.1 sample("at reset, before a clock edge");
     repeat (4) @(negedge clk) sample("in reset");
 
     // released with req low, the rest still unknown

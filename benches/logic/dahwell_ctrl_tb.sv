@@ -2,9 +2,12 @@
 // behavioural core, every read checked against the last data written to its word.
 `timescale 1ns / 1ps
 
-module dahwell_ctrl_tb;
+module dahwell_ctrl_tb #(
+    parameter real LOGIC_NS = 0.6
+);
 
   localparam real PHASE_NS = 5.0;
+  localparam real READ_ACCESS_NS = 8.0;
 
   logic        clk = 1'b0;
   logic        rst_n, req, we;
@@ -13,26 +16,28 @@ module dahwell_ctrl_tb;
   logic        ready;
   logic [15:0] wwl_sel, rwl_sel, wdata_q, rdata;
   logic        bdc_en, ws, pre, rs_en, sae_en, sae_clr;
-  integer      core_failures;
+  integer      core_failures, senses, order_checks;
 
   always #(PHASE_NS / 2.0) clk = !clk;
 
   dahwell_ctrl ctrl (.*);
 
-  dahwell_core_model core (
-      .clk        (clk),
-      .rst_n      (rst_n),
-      .wwl_sel_ff (wwl_sel),
-      .rwl_sel_ff (rwl_sel),
-      .wdata_q_ff (wdata_q),
-      .bdc_en_ff  (bdc_en),
-      .ws_ff      (ws),
-      .pre_ff     (pre),
-      .rs_en_ff   (rs_en),
-      .sae_en_ff  (sae_en),
-      .sae_clr_ff (sae_clr),
-      .rdata      (rdata),
-      .failures   (core_failures)
+  dahwell_core_model #(.LOGIC_NS(LOGIC_NS)) core (
+      .clk          (clk),
+      .rst_n        (rst_n),
+      .wwl_sel_ff   (wwl_sel),
+      .rwl_sel_ff   (rwl_sel),
+      .wdata_q_ff   (wdata_q),
+      .bdc_en_ff    (bdc_en),
+      .ws_ff        (ws),
+      .pre_ff       (pre),
+      .rs_en_ff     (rs_en),
+      .sae_en_ff    (sae_en),
+      .sae_clr_ff   (sae_clr),
+      .rdata        (rdata),
+      .senses       (senses),
+      .order_checks (order_checks),
+      .failures     (core_failures)
   );
 
   // scoreboard
@@ -46,21 +51,42 @@ module dahwell_ctrl_tb;
     $display("FAIL %0.3f ns: %s", $realtime, what);
   endtask
 
-  // a read's data is checked in P3, after sae and before the next read can latch
+  // A read's data is checked at the specification's read access time after the taking edge. Exactly
+  // one sense must fall inside, so that a read that never fires can't pass on the last one's data.
   task automatic check_read(input logic [3:0] where, input realtime taken, input integer epoch);
     logic [15:0] want;
     bit          defined;
+    integer      senses_before;
     want    = expected[where];
     defined = known[where];
-    #(3.5 * PHASE_NS);
+    senses_before = senses;
+    #(READ_ACCESS_NS);
     if (epoch != reset_epoch || !defined) begin
       reads_skipped++;
     end else begin
       reads_checked++;
+      if (senses != senses_before + 1)
+        fail($sformatf("read of word %0d taken at %0.3f ns sensed %0d times", where, taken, senses - senses_before));
       if (rdata !== want)
         fail($sformatf("read of word %0d taken at %0.3f ns gave %h, written %h", where, taken, rdata, want));
     end
   endtask
+
+  // ready must drop for P0 to P2 of every access taken and be back for P3
+  integer edges_since_start;
+
+  always @(posedge clk) begin
+    if (rst_n !== 1'b1) begin
+      edges_since_start = 0;
+    end else begin
+      if (edges_since_start > 0) begin
+        if (ready !== (edges_since_start == 4))
+          fail($sformatf("ready %b %0d edges after an access was taken", ready, edges_since_start));
+        edges_since_start = edges_since_start == 4 ? 0 : edges_since_start + 1;
+      end
+      if (req === 1'b1 && ready === 1'b1) edges_since_start = 1;
+    end
+  end
 
   // Drive a request and wait for the edge that takes it. With hold set, req stays high so the
   // next request rides through this access and is taken in its last phase.
@@ -172,11 +198,13 @@ module dahwell_ctrl_tb;
     idle(8);
 
     if (reads_checked < accesses / 4) fail($sformatf("only %0d reads checked", reads_checked));
+    if (order_checks < 2 * writes) fail($sformatf("only %0d order checks", order_checks));
     failures += core_failures;
     $display("writes = %0d", writes);
     $display("reads_checked = %0d", reads_checked);
     $display("reads_skipped = %0d", reads_skipped);
     $display("resets = %0d", resets);
+    $display("order_checks = %0d", order_checks);
     $display("failures = %0d", failures);
     $finish;
   end
