@@ -6,6 +6,8 @@ set logic_ns 1.4
 
 create_clock -name clk -period $period [get_ports clk]
 set_propagated_clock [all_clocks]
+
+# clock and inputs come through kit inverters, as in the macro benches
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_4 -pin Y [get_ports clk]
 
 set_timing_derate -early 0.95

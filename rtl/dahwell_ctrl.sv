@@ -58,7 +58,8 @@ module dahwell_ctrl (
   end
 
   // Every register resets to 0. pre and sae_clr are kept inverted because a set flip-flop
-  // (dfstp) is 0.5 ns slower from clk at the slow corner and misses the 1.4 ns control budget.
+  // (dfstp) is 0.5 ns slower from clk than a reset one at the slow corner, against a 1.4 ns
+  // budget from clk to every core control.
   assign pre     = !pre_n;
   assign sae_clr = !sae_clr_n;
 
