@@ -176,3 +176,21 @@ Control buffers held low
    With any ``.param`` defined, ngspice garbled a logical line longer than about 1,000 characters,
    and a long port list of the logic interface lost its supply connection. The interface is split
    into short subcircuits, and the co-simulation's digital nodes have short names.
+
+Core controls late at the slow Liberty corner
+   The routed controller must hand every core control over within logic_ns of the clk pin, 1.4 ns
+   at the slow corner (ss, -40 C, 1.60 V). The first flow run gave -0.746 ns of setup slack, where
+   ``sae_clr`` took 0.62 ns of clock tree, 1.31 ns in a set flip-flop and 0.21 ns in an output
+   buffer. With ``pre`` and ``sae_clr`` held inverted in reset flip-flops and an inverter, inputs
+   alone given port buffers, and clk driven by inv_4 as in the macro benches, it is -0.339 ns
+   (``pre`` at 1.739 ns). Clock-tree settings (cluster size 64, diameter 100, wire unit 100 and
+   200 um, clkbuf_4 and clkbuf_8, 60 % utilisation) gave -0.34 to -0.67 ns, because the tree
+   stops at 15 sinks a leaf and 61 flip-flops always get two levels. One hand-placed clkbuf_16
+   gave 0.63 ns of latency and no gain. A reset flip-flop takes 0.74 ns there, so 1.6 to 1.75 ns
+   is what the flip-flop and tree reach. This is still open. Taking the core's own clock edges
+   (the latch clock gate) from the controller's tree would cancel the tree's delay.
+
+Lenient read check in the logic bench
+   The first bench checked a read's data whenever the latch fired, so a read that sensed a phase
+   late, or never, still passed. Each read is now checked 8 ns after the edge that takes it, with
+   exactly one sense in that window, and ``ready`` must be low from P0 to P2.
