@@ -8,7 +8,7 @@ GENERATED := benches/logic_if.spice benches/macro.inc benches/march.sp benches/c
 	benches/powerup.sp benches/stress.sp benches/march_c.sp benches/patterns/march.txt benches/patterns/march_c.txt
 CHAR := $(wildcard char/*.sp)
 
-.PHONY: all cosim generate layout layout-plots char sim test pytest signoff pending clean waves crossings march-c sense
+.PHONY: all cosim generate layout layout-plots char sim test pytest signoff pending clean waves crossings march-c sense model
 
 all: cosim generate layout
 
@@ -91,3 +91,10 @@ march-c: all
 # read column offset and VREF margin over 20 mismatch samples at tt and ss_cold
 sense: all
 	signoff sim $(CONFIG) sense --corner tt,ss_cold --samples 20 -j 2 --out build/signoff/sense
+
+# retention model against the transistor hold at every corner, 85 C, and its plots (needs matplotlib)
+model: all
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot,sf_cold,fs_cold -j 2 --out build/signoff/model
+	for corner in tt fs_cold; do \
+		$(PYTHON) doc/plot_model.py build/signoff/model/spec/model/$${corner}_temp_85/model_plot.txt \
+			doc/model_$$corner.png "model, $$corner at 85 C (make model)" || exit 1; done

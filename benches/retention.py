@@ -31,6 +31,8 @@ TRIP_STEP = "0.5n"
 HOLD_EDGE = START
 HOLD_BOUND = 50e-3
 HOLD_STEPS = 1000
+# kept with the well in each hold's table, so that the last write's edges can be read back
+WRITE_LINE = f"v(xcore.wwl{TARGET_ROW})"
 WELL_BACK_V = 0.02
 
 GMIN = 1e-15
@@ -491,7 +493,9 @@ def characterise(corner):
     return limits, readings
 
 
-def hold(corner, limits):
+def hold(corner, limits, extreme=None):
+    """Both holds; with a dict EXTREME, also the storage net nearest its limit at each hold's end
+    and its level at the start of the hold."""
     zero_limit, one_limit = limits
     session = Session(hold_deck(corner), "retention_hold", corner.folder)
     nodes = [dn(row, bit) for row in ROWS for bit in BITS]
@@ -515,16 +519,23 @@ def hold(corner, limits):
         # A stop on every node, not a behavioural observer: with 256 nodes in one expression
         # the observer's derivatives doubled the time of every Newton step.
         comparison = "gt" if rising else "lt"
-        commands += ["delete all", "save " + " ".join(nodes + ["v(xcore.bdc)", "v(vdd)"])]
+        commands += ["delete all", "save " + " ".join(nodes + ["v(xcore.bdc)", "v(vdd)", WRITE_LINE])]
         commands += [f"stop when time > {arm:.6e} when {node} {comparison} {limit:.6g}" for node in nodes]
         commands.append(f"tran 100p {length:.6e} 0 {step:.3e}")
         session.run(commands, f"hold{data}")
         session.run(envelope("worst", nodes, rising), f"hold{data} envelope")
-        table = session.table(["worst", "v(xcore.bdc)", "v(vdd)"], f"hold{data}")
+        table = session.table(["worst", "v(xcore.bdc)", "v(vdd)", WRITE_LINE], f"hold{data}")
         times, worst = column(table, "time"), column(table, "worst")
         result, back = hold_time(times, worst, column(table, "v(xcore.bdc)"), column(table, "v(vdd)"),
                                  limit, rising, well_after)
         results[data] = (result, back, value_at(times, worst, start_at))
+        if extreme is not None:
+            path = corner.folder / f"retention_hold_hold{data}_nodes.txt"
+            levels = session.table(nodes, f"hold{data}_nodes")
+            path.unlink()
+            pick = max if rising else min
+            node = pick(nodes, key=lambda name: column(levels, name)[-1])
+            extreme[data] = (node, value_at(column(levels, "time"), column(levels, node), start_at))
     session.close()
     return results
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Model plots for the datasheet from the model bench's model_plot.txt."""
+import math
 import sys
 
 import matplotlib
@@ -8,54 +9,56 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 
 def load(path):
-    population, transistor, fit, runs = [], [], [], []
+    sections = {"population_us": [], "transistor_us": [], "written_mv": [], "fit": [], "run": []}
+    sizes = {"population_us": 2, "transistor_us": 1, "written_mv": 1, "fit": 2, "run": 2}
     for number, line in enumerate(open(path), 1):
         fields = line.split()
         if not fields:
             continue
+        if fields[0] not in sections or len(fields) != sizes[fields[0]] + 1:
+            sys.exit(f"{path}:{number}: unreadable line")
         try:
-            if fields[0] == "population_us":
-                population.append(float(fields[1]))
-            elif fields[0] == "transistor_us":
-                transistor.append(float(fields[1]))
-            elif fields[0] == "fit":
-                fit.append((float(fields[1]), float(fields[2])))
-            elif fields[0] == "run":
-                runs.append((float(fields[1]), float(fields[2])))
-            else:
-                raise ValueError(fields[0])
-        except (ValueError, IndexError) as error:
+            values = [float(field) for field in fields[1:]]
+        except ValueError as error:
             sys.exit(f"{path}:{number}: unreadable line ({error})")
-    if not population or not transistor or not fit or not runs:
-        sys.exit(f"{path}: a section is missing")
-    return population, transistor, fit, runs
+        sections[fields[0]].append(values if len(values) > 1 else values[0])
+    missing = [name for name, values in sections.items() if not values]
+    if missing:
+        sys.exit(f"{path}: no {', '.join(missing)}")
+    return sections
 
 
-def main(source, target):
-    population, transistor, fit, runs = load(source)
-    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
+def main(source, target, title):
+    data = load(source)
+    figure, (left, middle, right) = plt.subplots(1, 3, figsize=(10, 3.2))
 
     # retention over the population
-    finite = sorted(t for t in population if t != float("inf"))
-    left.semilogx(finite, [(k + 0.5) / len(population) for k in range(len(finite))], label="model population")
-    for t in transistor:
-        left.axvline(t, color="tab:red", linestyle="--", label="transistors, nominal cell")
+    finite = [(t, f) for t, f in data["population_us"] if math.isfinite(t)]
+    left.loglog([t for t, _ in finite], [f for _, f in finite], label="model population")
+    for t in data["transistor_us"]:
+        left.axvline(t, color="tab:red", linestyle="--", label="transistors, nominal array")
     left.set_xlabel("retention at 85 C (us)")
     left.set_ylabel("cumulative fraction")
     left.legend(fontsize=7)
 
     # leakage against temperature
-    right.semilogy([t for t, _ in fit], [abs(i) * 1e15 for _, i in fit], label="model fit (Arrhenius)")
-    right.semilogy([t for t, _ in runs], [abs(i) * 1e15 for _, i in runs], "o", label="block runs")
-    right.set_xlabel("temperature (C)")
-    right.set_ylabel("leakage into the written '0' (fA)")
-    right.legend(fontsize=7)
+    middle.semilogy([t for t, _ in data["fit"]], [abs(i) * 1e15 for _, i in data["fit"]], label="model (Arrhenius)")
+    middle.semilogy([t for t, _ in data["run"]], [abs(i) * 1e15 for _, i in data["run"]], "o", label="block runs")
+    middle.set_xlabel("temperature (C)")
+    middle.set_ylabel("leakage into the written '0' (fA)")
+    middle.legend(fontsize=7)
 
+    # written levels over mismatch and kT/C
+    right.hist(data["written_mv"], bins=30)
+    right.set_xlabel("modelled written level (mV)")
+    right.set_ylabel("cells")
+
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
-    figure.savefig(target, dpi=90)
+    figure.savefig(target, dpi=80)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_model.py model_plot.txt out.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 4:
+        sys.exit("usage: plot_model.py model_plot.txt out.png title")
+    main(*sys.argv[1:])

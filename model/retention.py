@@ -1,9 +1,10 @@
 """Retention of a gain cell from its block-run parameters."""
 import math
-import random
 import re
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy
 
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
@@ -26,18 +27,20 @@ class Curve:
             raise ModelError("a curve needs at least two levels, one value each")
         if any(b <= a for a, b in zip(self.levels, self.levels[1:])):
             raise ModelError("curve levels must rise")
+        if any(not math.isfinite(v) for v in self.values):
+            raise ModelError("a curve value is not a number")
 
     def __call__(self, level):
-        levels, values = self.levels, self.values
-        if level <= levels[0]:
-            return values[0]
-        if level >= levels[-1]:
-            return values[-1]
-        for index in range(1, len(levels)):
-            if level <= levels[index]:
-                v0, v1 = levels[index - 1], levels[index]
-                return values[index - 1] + (values[index] - values[index - 1]) * (level - v0) / (v1 - v0)
-        return values[-1]
+        return float(numpy.interp(level, self.levels, self.values))
+
+    def mean(self, low, high):
+        """Average over a level interval, for a charge step across it."""
+        if high < low:
+            low, high = high, low
+        if high - low < 1e-6:
+            return self(low)
+        grid = numpy.linspace(low, high, 41)
+        return float(numpy.trapezoid(numpy.interp(grid, self.levels, self.values), grid) / (high - low))
 
 
 @dataclass
@@ -53,12 +56,19 @@ class Leakage:
     temp_hot: float
     temp_cool: float
 
+    def __post_init__(self):
+        if not (len(self.levels) == len(self.current_hot) == len(self.current_cool)):
+            raise ModelError("leakage needs one current a level at each temperature")
+        if self.temp_hot == self.temp_cool:
+            raise ModelError("leakage needs two different temperatures")
+
     def activation_ev(self, index):
         ratio = abs(self.current_hot[index]) / abs(self.current_cool[index])
         inverse = 1 / (self.temp_cool + KELVIN) - 1 / (self.temp_hot + KELVIN)
         return BOLTZMANN / ELECTRON * math.log(ratio) / inverse
 
-    def at(self, level, temp):
+    def curve(self, temp):
+        """Signed current against level at TEMP, as (levels, currents)."""
         # A level where the node sits at its bitline's potential carries no current, and ln|I|
         # has no value there, so such levels are left out of the fit.
         levels, currents = [], []
@@ -71,9 +81,12 @@ class Leakage:
             currents.append(hot * scale)
         if len(levels) < 2:
             raise ModelError("fewer than two levels with leakage")
-        log_curve = Curve(levels, [math.log(abs(c)) for c in currents])
-        sign = Curve(levels, currents)(level)
-        return math.copysign(math.exp(log_curve(level)), sign)
+        return levels, currents
+
+    def at(self, level, temp):
+        levels, currents = self.curve(temp)
+        magnitude = math.exp(numpy.interp(level, levels, [math.log(abs(c)) for c in currents]))
+        return math.copysign(magnitude, numpy.interp(level, levels, currents))
 
 
 # retention integral
@@ -106,11 +119,11 @@ def worst(zero, one):
 
 @dataclass
 class Write:
-    swing: float          # VBB_real - VDD, V
-    ratio_well: float     # C(DN, BD_C) / C_DN
+    swing: float          # BD_C's real drop at the well's return, V
+    ratio_well: float     # C(DN, BD_C) / C_DN over that drop
     injected: float       # charge into DN at the WWL rise, C
-    capacitance: float    # C_DN at the written level, F
-    start: float          # level on DN before the WWL rise, V
+    capacitance: float    # C_DN across the injection step, F
+    start: float          # level on DN while WWL is low, the bitline's level, V
 
     def level(self):
         return self.start + self.injected / self.capacitance - self.ratio_well * self.swing
@@ -130,41 +143,71 @@ def kit_mismatch(pdk_root, device="pfet_g5v0d10v5"):
 
 
 def threshold_sigma(coefficient, width_um, length_um):
+    # delvto = sw_mm_vth0 * mismatch_factor * AGAUSS / sqrt(l w mult), with mismatch_factor = 1
     return coefficient / math.sqrt(width_um * length_um)
 
 
 def percentile(values, fraction):
     """Nearest-rank percentile of VALUES at FRACTION (0 to 1)."""
-    if not values:
+    if len(values) == 0:
         raise ModelError("empty population")
-    ordered = sorted(values)
+    ordered = numpy.sort(numpy.asarray(values, dtype=float))
     rank = max(1, math.ceil(fraction * len(ordered)))
-    return ordered[rank - 1]
+    return float(ordered[rank - 1])
 
 
 @dataclass
 class Cell:
     capacitance: object      # Curve of C_DN against level, F
-    leakage: object          # callable level -> current, A, at the hold temperature
+    leakage: object          # Curve of signed current against level, A, at the hold temperature
     written: float
     trip: float
+
+
+def hold_time(cell, written, trip, scale=1.0, step=1e-3):
+    """Retention of CELL from WRITTEN to TRIP, its leakage scaled by SCALE; arrays allowed.
+
+    The integral of C/I is taken once on a fine grid over the whole level range, so each cell of a
+    population costs two interpolations. Beyond a level where the current stops driving the node
+    toward the trip point, the integral is infinite.
+    """
+    written, trip, scale = (numpy.asarray(x, dtype=float) for x in (written, trip, scale))
+    low = min(float(numpy.min(written)), float(numpy.min(trip)))
+    high = max(float(numpy.max(written)), float(numpy.max(trip)))
+    grid = numpy.arange(low - step, high + 2 * step, step)
+    middle = 0.5 * (grid[1:] + grid[:-1])
+    current = numpy.array([cell.leakage(v) for v in middle])
+    capacitance = numpy.array([cell.capacitance(v) for v in middle])
+    direction = numpy.sign(numpy.mean(trip - written)) or 1.0
+    flow = current * direction
+    with numpy.errstate(divide="ignore"):
+        piece = numpy.where(flow > 0, capacitance * step / numpy.where(flow > 0, flow, 1.0), numpy.inf)
+    # cumulative from the bottom for a rising node, from the top for a falling one
+    if direction > 0:
+        integral = numpy.concatenate([[0.0], numpy.cumsum(piece)])
+    else:
+        integral = numpy.concatenate([numpy.cumsum(piece[::-1])[::-1], [0.0]])
+    index_start = numpy.clip(numpy.rint((written - grid[0]) / step).astype(int), 0, len(grid) - 1)
+    index_stop = numpy.clip(numpy.rint((trip - grid[0]) / step).astype(int), 0, len(grid) - 1)
+    with numpy.errstate(invalid="ignore"):
+        seconds = numpy.abs(integral[index_stop] - integral[index_start]) / scale
+    blocked = ~numpy.isfinite(integral[index_stop]) | ~numpy.isfinite(integral[index_start])
+    past = (trip - written) * direction < 0
+    seconds = numpy.where(blocked, numpy.inf, numpy.where(past, 0.0, seconds))
+    return seconds
 
 
 def population(cell, slope_per_v, level_per_v, trip_per_v, sigma_write, sigma_read, temp, count, seed):
     """Retention of COUNT cells with drawn threshold offsets and kT/C on the written level.
 
-    A write-device offset dVt scales leakage by exp(slope dVt) and moves the written level by
-    level_per_v dVt; a read-device offset moves the trip point by trip_per_v dVt.
+    A write-device offset dVt (|Vt| up) scales leakage by exp(slope dVt) and moves the written level
+    by level_per_v dVt. A read-device offset moves the trip point by trip_per_v dVt.
     """
-    generator = random.Random(seed)
+    generator = numpy.random.default_rng(seed)
     noise = math.sqrt(BOLTZMANN * (temp + KELVIN) / cell.capacitance(cell.written))
-    times = []
-    for _ in range(count):
-        write_offset = generator.gauss(0, sigma_write)
-        read_offset = generator.gauss(0, sigma_read)
-        scale = math.exp(slope_per_v * write_offset)
-        written = cell.written + level_per_v * write_offset + generator.gauss(0, noise)
-        trip = cell.trip + trip_per_v * read_offset
-        seconds = retention_seconds(cell.capacitance, lambda v: scale * cell.leakage(v), written, trip, steps=60)
-        times.append(math.inf if seconds is None else seconds)
-    return times, noise
+    write_offset = generator.normal(0.0, sigma_write, count)
+    read_offset = generator.normal(0.0, sigma_read, count)
+    written = cell.written + level_per_v * write_offset + generator.normal(0.0, noise, count)
+    trip = cell.trip + trip_per_v * read_offset
+    scale = numpy.exp(slope_per_v * write_offset)
+    return hold_time(cell, written, trip, scale), written, noise

@@ -1,9 +1,10 @@
 import math
 
+import numpy
 import pytest
 
-from model.retention import (Curve, Leakage, ModelError, Write, kit_mismatch, percentile, retention_seconds,
-                             threshold_sigma, worst)
+from model.retention import (Cell, Curve, Leakage, ModelError, Write, hold_time, kit_mismatch, percentile,
+                             population, retention_seconds, threshold_sigma, worst)
 
 
 def flat(value):
@@ -73,3 +74,70 @@ def test_zero_current_level_is_skipped():
     assert leak.at(0.0, 85.0) == pytest.approx(100e-15)
     with pytest.raises(ModelError):
         Leakage([0.0, 1.0], [0.0, 0.0], [0.0, 0.0], 85.0, 25.0).at(0.5, 85.0)
+
+
+# population integral
+
+def constant_cell(current, written=0.0, trip=0.6):
+    return Cell(flat(3e-15), flat(current), written, trip)
+
+
+def test_hold_time_known_answer():
+    # 3 fF over 0.6 V at 10 pA is 180 us, rising for a '0' and falling for a '1'
+    assert hold_time(constant_cell(10e-12), 0.0, 0.6) == pytest.approx(180e-6, rel=1e-3)
+    assert hold_time(constant_cell(-10e-12), 1.5, 0.9) == pytest.approx(180e-6, rel=1e-3)
+    assert hold_time(constant_cell(10e-12), 0.0, 0.6, scale=2.0) == pytest.approx(90e-6, rel=1e-3)
+
+
+def test_hold_time_wrong_sign_never_trips():
+    assert math.isinf(hold_time(constant_cell(10e-12), 1.5, 0.9))
+    assert math.isinf(hold_time(constant_cell(-10e-12), 0.0, 0.6))
+
+
+def test_hold_time_blocked_part_way():
+    # the current reverses at 0.3 V, so a trip point above it is never reached
+    cell = Cell(flat(3e-15), Curve([-1.0, 0.25, 0.35, 3.0], [10e-12, 10e-12, -10e-12, -10e-12]), 0.0, 0.6)
+    times = hold_time(cell, numpy.array([0.0, 0.0]), numpy.array([0.6, 0.2]))
+    assert math.isinf(times[0])
+    assert times[1] == pytest.approx(60e-6, rel=1e-2)
+
+
+def test_population_without_mismatch_is_the_nominal_cell():
+    # a 1 nF node makes kT/C negligible, so every cell keeps the nominal 0.6 V at 10 nA, 60 ms
+    cell = Cell(flat(1e-9), flat(10e-9), 0.0, 0.6)
+    times, written, noise = population(cell, -30.0, 0.2, -1.0, 0.0, 0.0, 85.0, 1000, 7)
+    assert noise < 1e-5
+    assert numpy.allclose(times, 60e-3, rtol=1e-3)
+
+
+def test_population_slower_leak_lives_longer():
+    cell = Cell(flat(1e-9), flat(10e-9), 0.0, 0.6)
+    times, _, _ = population(cell, -30.0, 0.0, -1.0, 0.02, 0.0, 85.0, 2000, 7)
+    fast = percentile(times, 0.01)
+    slow = percentile(times, 0.99)
+    # exp(30 * 2.33 * 0.02) is about 4 either way
+    assert fast == pytest.approx(60e-3 / math.exp(30 * 0.02 * 2.33), rel=0.15)
+    assert slow == pytest.approx(60e-3 * math.exp(30 * 0.02 * 2.33), rel=0.15)
+
+
+def test_same_seed_same_population():
+    cell = Cell(flat(3e-15), flat(10e-15), 0.0, 0.6)
+    first, _, _ = population(cell, -30.0, 0.2, -1.0, 0.02, 0.03, 85.0, 500, 7)
+    second, _, _ = population(cell, -30.0, 0.2, -1.0, 0.02, 0.03, 85.0, 500, 7)
+    assert numpy.array_equal(first, second)
+
+
+def test_garbled_leakage_raises():
+    with pytest.raises(ModelError):
+        Leakage([0.0, 1.0], [1e-15], [1e-16, 1e-16], 85.0, 25.0)
+    with pytest.raises(ModelError):
+        Leakage([0.0, 1.0], [1e-15, 1e-15], [1e-16, 1e-16], 85.0, 85.0)
+    with pytest.raises(ModelError):
+        Curve([0.0, 1.0], [1e-15, float("nan")])
+
+
+def test_curve_mean_of_a_ramp():
+    ramp = Curve([0.0, 1.0], [2e-15, 4e-15])
+    assert ramp.mean(0.0, 1.0) == pytest.approx(3e-15)
+    assert ramp.mean(1.0, 0.0) == pytest.approx(3e-15)
+    assert ramp.mean(0.5, 0.5) == pytest.approx(3e-15)

@@ -1,0 +1,362 @@
+#!/usr/bin/env python3
+"""Model bench: block runs on one cell of the extracted array, the retention model, and the array's hold."""
+import os
+import re
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(1, str(ROOT))
+
+import numpy  # noqa: E402
+
+import retention as bench  # noqa: E402
+from model.retention import (Cell, Curve, Leakage, ModelError, Write, hold_time, kit_mismatch,  # noqa: E402
+                             percentile, population, threshold_sigma, worst)
+
+COOL_TEMP = 25.0
+LEVEL_LOW = -0.8
+LEVEL_STEP = 0.05
+RAMP_NS = 20.0
+STEP_V = 0.1
+NUDGE_V = 0.05
+WWL_EDGE_NS = 0.3
+WRITE_W, WRITE_L = 0.42, 1.0
+READ_W, READ_L = 0.42, 0.5
+# A read-device offset that raises |Vt| by dVt lowers the level at which the read flips by dVt.
+TRIP_PER_V = -1.0
+COUNT = 2_000_000
+SEED = 7
+PLOT_POINTS = 400
+
+
+# block-run deck: the extracted array with one storage net brought out
+
+def array_with_port(netlist_text, net):
+    """The extracted dahwell_array renamed model_array, with NET as its last port."""
+    found = re.search(r"^\.subckt dahwell_array\b(.*?)^\.ends", netlist_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise bench.MeasureError("the netlist has no dahwell_array")
+    body = found.group(1)
+    if not re.search(rf"\s{re.escape(net)}\s", body):
+        raise bench.MeasureError(f"the extracted array has no net {net}")
+    groups = bench.logical_lines(".subckt dahwell_array" + body)
+    head = " ".join(line.lstrip("+ ") if k else line for k, line in enumerate(groups[0]))
+    ports = head.split()[2:]
+    lines = [".subckt model_array " + " ".join(ports) + f" {net}"]
+    for group in groups[1:]:
+        lines += group
+    return "\n".join(lines) + "\n.ends model_array", ports
+
+
+def cell_deck(corner, net, held):
+    """Every array port on a source; the target row's word lines on their own sources."""
+    array, ports = array_with_port(Path(corner.netlist).read_text(), net)
+    row = int(re.search(r"xr(\d+)c\d+_dn", net).group(1))
+    connections = []
+    for port in ports:
+        name = port.lower()
+        if name.startswith("wbl"):
+            connections.append("wbl")
+        elif name.startswith("rbl"):
+            connections.append("rbl")
+        elif name == f"wwl{row}":
+            connections.append("wwl")
+        elif name == f"rwl{row}":
+            connections.append("rwl")
+        elif name.startswith("wwl"):
+            connections.append("vdd")
+        elif name.startswith("rwl") or name == "vss":
+            connections.append("0")
+        elif name == "bdc":
+            connections.append("bdc")
+        else:
+            raise bench.MeasureError(f"unexpected array port {port}")
+    title = "held" if held else "floating"
+    lines = [f"Dahwell model: the extracted array with storage net {net} {title}",
+             "", f'.include "{corner.header}"', "", array, "",
+             "v_vdd vdd 0 dc {vdd}",
+             "v_wbl wbl 0 dc 0 pwl(0 0 1 0)", "v_rbl rbl 0 dc 0",
+             "v_wwl wwl 0 dc {vdd} pwl(0 {vdd} 1 {vdd})", "v_rwl rwl 0 dc 0 pwl(0 0 1 0)",
+             "v_bdc bdc 0 dc {vdd} pwl(0 {vdd} 1 {vdd})"]
+    if held:
+        lines.append("v_dn dn 0 dc 0 pwl(0 0 1 0)")
+    lines += ["xarray " + " ".join(connections) + " dn model_array", "",
+              "* Trapezoidal integration rings on a node held by an ideal source, so Gear here.",
+              ".option method=gear", "", ".control", "set num_threads=1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def flat(source, level):
+    return f"alter @{source}[pwl] = [ 0 {level:.6g} 1 {level:.6g} ]"
+
+
+def charge(times, current, start, stop):
+    total = 0.0
+    for k in range(1, len(times)):
+        if times[k - 1] >= start and times[k] <= stop:
+            total += 0.5 * (current[k] + current[k - 1]) * (times[k] - times[k - 1])
+    return total
+
+
+class HeldRuns:
+    """DC and transient runs with the storage net held by a source; currents into the net are signed."""
+
+    def __init__(self, corner, net):
+        self.corner = corner
+        self.session = bench.Session(cell_deck(corner, net, True), "model_held", corner.folder)
+        self.count = 0
+
+    def bias(self, wbl, wwl, bdc, rwl=0.0, dn=0.0):
+        return [flat("v_wbl", wbl), flat("v_wwl", wwl), flat("v_bdc", bdc), flat("v_rwl", rwl), flat("v_dn", dn),
+                f"alter v_wbl dc = {wbl:.6g}", f"alter v_wwl dc = {wwl:.6g}", f"alter v_bdc dc = {bdc:.6g}",
+                f"alter v_rwl dc = {rwl:.6g}", f"alter v_dn dc = {dn:.6g}"]
+
+    def what(self, kind):
+        self.count += 1
+        return f"{kind}{self.count}"
+
+    def leakage(self, wbl, temp, wwl=None):
+        """Current into the net against its level, from a DC sweep."""
+        vdd = self.corner.vdd
+        what = self.what("leak")
+        commands = self.bias(wbl, vdd if wwl is None else wwl, vdd)
+        commands += [f"option temp={temp:g}", "save i(v_dn)", f"dc v_dn {LEVEL_LOW} {vdd + 0.1:.4g} {LEVEL_STEP}"]
+        self.session.run(commands, what)
+        table = self.session.table(["i(v_dn)"], what)
+        names = list(table)
+        return table[names[0]], bench.column(table, "i(v_dn)")
+
+    def capacitance(self, wbl, temp):
+        """C_DN against level from the charging current of a slow ramp on the net."""
+        vdd = self.corner.vdd
+        what = self.what("cap")
+        low, high = LEVEL_LOW, vdd + 0.1
+        points = [(0.0, low), (2.0, low), (2.0 + RAMP_NS, high), (RAMP_NS + 4, high)]
+        commands = self.bias(wbl, vdd, vdd, dn=low) + [
+            f"option temp={temp:g}", f"alter @v_dn[pwl] = {bench.pwl_vector(points)}",
+            "save i(v_dn)", f"tran 20p {RAMP_NS + 4}n 0 100p"]
+        self.session.run(commands, what)
+        table = self.session.table(["i(v_dn)"], what)
+        times, current = bench.column(table, "time"), bench.column(table, "i(v_dn)")
+        slope = (high - low) / (RAMP_NS * 1e-9)
+        levels, values = [], []
+        level = low + LEVEL_STEP
+        while level < high - LEVEL_STEP / 2:
+            levels.append(level)
+            values.append(-bench.value_at(times, current, 2e-9 + (level - low) / slope) / slope)
+            level += LEVEL_STEP
+        if min(values) <= 0:
+            raise bench.MeasureError(f"C_DN not positive over the ramp in {what}")
+        return Curve(levels, values)
+
+    def ratio(self, source, base, step, capacitance, temp, **bias):
+        """Charge into the held net for a step on SOURCE, over the step and C_DN at the net's level."""
+        what = self.what("ratio")
+        points = [(0.0, base), (2.0, base), (2.1, base + step), (6.0, base + step)]
+        commands = self.bias(**bias) + [f"option temp={temp:g}", f"alter @{source}[pwl] = {bench.pwl_vector(points)}",
+                                        "save i(v_dn)", "tran 10p 6n 0 20p"]
+        self.session.run(commands, what)
+        table = self.session.table(["i(v_dn)"], what)
+        times, current = bench.column(table, "time"), bench.column(table, "i(v_dn)")
+        return charge(times, current, 1.5e-9, 6e-9) / step / capacitance(bias.get("dn", 0.0))
+
+    def close(self):
+        self.session.close()
+
+
+class FloatingRuns:
+    """The write's last two steps on a floating net, with the hold's own WWL and BD_C waveforms."""
+
+    def __init__(self, corner, net):
+        self.corner = corner
+        self.session = bench.Session(cell_deck(corner, net, False), "model_floating", corner.folder)
+        self.count = 0
+
+    def write(self, wbl, edges, temp, wwl_shift=0.0):
+        """Net level while WWL is low, just before the well's return, and once the well has settled.
+
+        WWL at its low level holds the net at the bitline through the write device at the operating
+        point, so the net starts from where a write leaves it.
+        """
+        self.count += 1
+        what = f"write{self.count}"
+        wwl = [(t, v + wwl_shift) for t, v in edges.wwl]
+        commands = [flat("v_wbl", wbl), f"alter v_wbl dc = {wbl:.6g}", flat("v_rwl", 0.0),
+                    f"alter v_wwl dc = {wwl[0][1]:.6g}", f"alter @v_wwl[pwl] = {bench.pwl_vector(wwl)}",
+                    f"alter v_bdc dc = {edges.bdc[0][1]:.6g}", f"alter @v_bdc[pwl] = {bench.pwl_vector(edges.bdc)}",
+                    f"option temp={temp:g}", "save v(dn)", f"tran 10p {edges.end_ns + 0.5:g}n 0 50p"]
+        self.session.run(commands, what)
+        table = self.session.table(["v(dn)"], what)
+        times, level = bench.column(table, "time"), bench.column(table, "v(dn)")
+        return [bench.value_at(times, level, at * 1e-9) for at in (edges.lead_ns / 2, edges.high_ns, edges.end_ns)]
+
+    def close(self):
+        self.session.close()
+
+
+# the last write of each hold, through the real shifter and well driver
+
+class Edges:
+    """WWL and BD_C of a hold's last write, from WWL's rise to the settled well, shifted to start at LEAD_NS."""
+
+    lead_ns = 1.0
+    sample_ns = 0.1
+
+    def __init__(self, corner, data):
+        table = bench.read_table(corner.folder / f"retention_hold_hold{data}.txt")
+        times = bench.column(table, "time")
+        _, last = bench.hold_controls(0xFFFF * data)
+        first = last + 10 + corner.logic_ns - 0.5
+        well_return = last + 15 + corner.logic_ns
+        settled = last + 25 + corner.logic_ns
+        count = int(round((settled - first) / self.sample_ns))
+        grid = [first + k * self.sample_ns for k in range(count + 1)]
+
+        def waveform(name):
+            values = bench.column(table, name)
+            points = [bench.value_at(times, values, t * 1e-9) for t in grid]
+            return [(0.0, points[0])] + [(self.lead_ns + t - first, v) for t, v in zip(grid, points)]
+
+        self.wwl = waveform(bench.WRITE_LINE)
+        self.bdc = waveform("v(xcore.bdc)")
+        self.high_ns = self.lead_ns + well_return - first
+        self.end_ns = self.lead_ns + settled - first
+        well = bench.column(table, "v(xcore.bdc)")
+        self.high = bench.value_at(times, well, well_return * 1e-9)
+        self.low = bench.value_at(times, well, settled * 1e-9)
+        if self.high < self.low:
+            raise bench.MeasureError(f"BD_C rose at the well's return in hold {data}")
+
+
+def environment_float(name):
+    try:
+        return float(os.environ[name])
+    except (KeyError, ValueError) as error:
+        raise bench.MeasureError(f"signoff environment has no number {name}") from error
+
+
+def main():
+    corner = bench.Corner.from_environment()
+    temp = environment_float("SIGNOFF_TEMP")
+    vdd = corner.vdd
+
+    # transistors: trip point from real reads, then both holds of the whole array
+    limits, _ = bench.characterise(corner)
+    extreme = {}
+    holds = bench.hold(corner, limits, extreme)
+    transistor = bench.worst_of(holds[0][0], holds[1][0])
+    transistor_data = 0 if transistor.seconds == holds[0][0].seconds else 1
+    net = extreme[transistor_data][0].split(".")[-1].rstrip(")")
+
+    # block runs on that cell, held
+    held = HeldRuns(corner, net)
+    leak, capacitance, bitline = {}, {}, {0: vdd, 1: 0.0}
+    for data in (0, 1):
+        levels, hot = held.leakage(bitline[data], temp)
+        _, cool = held.leakage(bitline[data], COOL_TEMP)
+        leak[data] = Leakage(list(levels), list(hot), list(cool), temp, COOL_TEMP)
+        capacitance[data] = held.capacitance(bitline[data], temp)
+    nudged = {data: held.leakage(bitline[data], temp, wwl=vdd + NUDGE_V)[1] for data in (0, 1)}
+    ratios = {
+        "wwl": held.ratio("v_wwl", vdd, STEP_V, capacitance[0], temp, wbl=vdd, wwl=vdd, bdc=vdd),
+        "rwl": held.ratio("v_rwl", 0.0, STEP_V, capacitance[0], temp, wbl=vdd, wwl=vdd, bdc=vdd),
+    }
+    held.close()
+
+    # block runs on that cell, floating: the WWL rise and the well's return
+    floating = FloatingRuns(corner, net)
+    writes, landed, edges = {}, {}, {}
+    for data in (0, 1):
+        edges[data] = Edges(corner, data)
+        start, risen, returned = floating.write(vdd * data, edges[data], temp)
+        swing = edges[data].high - edges[data].low
+        c_inject = capacitance[data].mean(start, risen)
+        ratio_well = (risen - returned) / swing if swing > 0 else 0.0
+        writes[data] = Write(swing, ratio_well, c_inject * (risen - start), c_inject, start)
+        landed[data] = returned
+    nudge_risen = {data: floating.write(vdd * data, edges[data], temp, NUDGE_V)[1] for data in (0, 1)}
+    floating.close()
+
+    # model retention of each value from its written level to its trip point
+    zero_limit, one_limit = limits
+    hot = {data: Curve(*leak[data].curve(temp)) for data in (0, 1)}
+    cells = {0: Cell(capacitance[0], hot[0], writes[0].level(), zero_limit),
+             1: Cell(capacitance[1], hot[1], writes[1].level(), one_limit)}
+    times = {data: float(hold_time(cells[data], cells[data].written, cells[data].trip)) for data in (0, 1)}
+    finite = {data: (t if numpy.isfinite(t) else None) for data, t in times.items()}
+    modelled, data_name = worst(finite[0], finite[1])
+    data = int(data_name)
+    error = 100 * abs(modelled - transistor.seconds) / transistor.seconds
+
+    # population of the worse value
+    coefficient = kit_mismatch(os.environ.get("PDK_ROOT", ""))
+    sigma_write = threshold_sigma(coefficient, WRITE_W, WRITE_L)
+    sigma_read = threshold_sigma(coefficient, READ_W, READ_L)
+    index = min(range(len(leak[data].levels)), key=lambda k: abs(leak[data].levels[k] - writes[data].level()))
+    # A gate nudged up by dV leaves the write device as a |Vt| raised by dV does.
+    slope = numpy.log(abs(nudged[data][index]) / abs(leak[data].current_hot[index])) / NUDGE_V
+    risen = writes[data].start + writes[data].injected / writes[data].capacitance
+    level_per_v = (nudge_risen[data] - risen) / NUDGE_V
+    population_times, population_written, noise = population(
+        cells[data], slope, level_per_v, TRIP_PER_V, sigma_write, sigma_read, temp, COUNT, SEED)
+    p1 = percentile(population_times, 0.01)
+    ppm = percentile(population_times, 1e-6)
+
+    # report
+    print(f"# cell {net}, the first to cross in the transistor hold of '{transistor_data}'")
+    print(f"# trip points from real reads: '0' {1000 * zero_limit:.1f} mV, '1' {1000 * one_limit:.1f} mV")
+    for data_value in (0, 1):
+        w, high, low = writes[data_value], edges[data_value].high, edges[data_value].low
+        print(f"# write {data_value}: bitline {w.start:.3f} V; WWL's rise injects "
+              f"{1e15 * w.injected:.3f} fC into C_DN {1e15 * w.capacitance:.3f} fF (+{1000 * w.injected / w.capacitance:.1f} mV); "
+              f"well {high:.4f} to {low:.4f} V (swing {1000 * w.swing:.1f} mV) through ratio {w.ratio_well:.4f} "
+              f"({-1000 * w.ratio_well * w.swing:.1f} mV); level {1000 * w.level():.1f} mV "
+              f"(floating run {1000 * landed[data_value]:.1f} mV)")
+    print(f"# coupling ratios to DN at the '0' hold bias: WWL {ratios['wwl']:.4f}, RWL (alpha) {ratios['rwl']:.4f}")
+    for data_value in (0, 1):
+        level = writes[data_value].level()
+        print(f"# leakage '{data_value}' at its written level: {1e15 * leak[data_value].at(level, temp):.2f} fA at {temp:g} C, "
+              f"{1e15 * leak[data_value].at(level, COOL_TEMP):.3f} fA at {COOL_TEMP:g} C; "
+              f"C_DN {1e15 * capacitance[data_value](level):.3f} fF")
+    print(f"# mismatch: sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5 {coefficient:g} V um, sigma write "
+          f"{1000 * sigma_write:.1f} mV, read {1000 * sigma_read:.1f} mV; leakage {slope:.2f} /V; "
+          f"written level {level_per_v:.4f} V/V; trip {TRIP_PER_V:g} V/V; kT/C {1000 * noise:.2f} mV")
+    print(f"# population {COUNT} cells of the '{data}', seed {SEED}")
+    print(f"zero_mv = {1000 * writes[0].level():.1f}")
+    print(f"one_mv = {1000 * writes[1].level():.1f}")
+    print(f"transistor_zero_mv = {1000 * extreme[0][1]:.1f}")
+    print(f"transistor_one_mv = {1000 * extreme[1][1]:.1f}")
+    for name, value in [("model_zero_us", finite[0]), ("model_one_us", finite[1])]:
+        print(f"{name} = {1e6 * value:.1f}" if value is not None else f"# {name}: never trips")
+    print(f"retention_us = {1e6 * modelled:.1f}")
+    print(f"transistor_us = {1e6 * transistor.seconds:.1f}")
+    if not transistor.crossed:
+        print("# transistor_us is a lower bound: no storage node crossed before the hold ended")
+    print(f"retention_error_pct = {error:.2f}")
+    print(f"retention_p1_us = {1e6 * p1:.1f}")
+    print(f"retention_ppm_us = {1e6 * ppm:.1f}")
+    print(f"cpu_s = {bench.cpu_seconds():.0f}")
+
+    with open(corner.folder / "model_plot.txt", "w") as out:
+        out.write(f"transistor_us {1e6 * transistor.seconds:.3f}\n")
+        order = numpy.argsort(population_times)
+        for k in numpy.unique(numpy.geomspace(1, COUNT, PLOT_POINTS).astype(int) - 1):
+            out.write(f"population_us {1e6 * population_times[order[k]]:.3f} {(k + 1) / COUNT:.4e}\n")
+        for k in range(0, COUNT, COUNT // PLOT_POINTS):
+            out.write(f"written_mv {1000 * population_written[k]:.3f}\n")
+        level = writes[0].level()
+        for temp_point in range(-40, 90, 5):
+            out.write(f"fit {temp_point} {leak[0].at(level, temp_point):.6e}\n")
+        for temp_point in (temp, COOL_TEMP):
+            out.write(f"run {temp_point:g} {leak[0].at(level, temp_point):.6e}\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.MeasureError, ModelError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,55 @@
+from pathlib import Path
+
+import pytest
+
+import model_bench
+from retention import Corner, MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def corner(folder, netlist="model_array.spice"):
+    return Corner("tt", 1.8, 0.6, CASES / folder, CASES / "nokit.spice", CASES / netlist)
+
+
+def test_array_port_added():
+    text, ports = model_bench.array_with_port((CASES / "model_array.spice").read_text(), "xr01c00_dn")
+    assert ports == ["WBL0", "RBL0", "WWL0", "WWL1", "RWL0", "RWL1", "BDC", "VSS"]
+    assert text.splitlines()[0] == ".subckt model_array WBL0 RBL0 WWL0 WWL1 RWL0 RWL1 BDC VSS xr01c00_dn"
+    assert text.splitlines()[-1] == ".ends model_array"
+    assert "C0 BDC xr00c00_dn 2.6e-16" in text
+
+
+def test_array_port_missing_net_or_array():
+    with pytest.raises(MeasureError):
+        model_bench.array_with_port((CASES / "model_array.spice").read_text(), "xr07c00_dn")
+    with pytest.raises(MeasureError):
+        model_bench.array_with_port("* empty\n", "xr00c00_dn")
+
+
+def test_cell_deck_puts_the_target_row_on_its_sources():
+    deck = model_bench.cell_deck(corner("model_hold"), "xr01c00_dn", held=True)
+    assert "xarray wbl rbl vdd wwl 0 rwl bdc 0 dn model_array" in deck
+    assert "v_dn dn 0" in deck
+    floating = model_bench.cell_deck(corner("model_hold"), "xr01c00_dn", held=False)
+    assert "v_dn" not in floating
+
+
+def test_edges_of_the_last_write():
+    # the '1' hold's last write starts at 340 ns, so the well returns at 355.6 ns
+    edges = model_bench.Edges(corner("model_hold"), 1)
+    assert edges.high == pytest.approx(2.43)
+    assert edges.low == pytest.approx(1.8)
+    assert edges.wwl[0][1] == pytest.approx(-2.2)
+    assert edges.wwl[-1][1] == pytest.approx(1.8)
+    assert edges.high_ns == pytest.approx(1.0 + 5.5)
+    assert edges.end_ns == pytest.approx(1.0 + 15.5)
+
+
+def test_edges_garbled_or_backwards():
+    with pytest.raises(MeasureError):
+        model_bench.Edges(corner("model_hold_garbled"), 1)
+    with pytest.raises(MeasureError):
+        model_bench.Edges(corner("model_hold_rising"), 1)
+    with pytest.raises(MeasureError):
+        model_bench.Edges(corner("model_hold"), 0)
