@@ -264,7 +264,6 @@ def main():
         "wwl": held.ratio("v_wwl", vdd, STEP_V, capacitance[0], temp, wbl=vdd, wwl=vdd, bdc=vdd),
         "rwl": held.ratio("v_rwl", 0.0, STEP_V, capacitance[0], temp, wbl=vdd, wwl=vdd, bdc=vdd),
     }
-    held.close()
 
     # block runs on that cell, floating: the WWL rise and the well's return
     floating = FloatingRuns(corner, net)
@@ -280,11 +279,19 @@ def main():
     nudge_risen = {data: floating.write(vdd * data, edges[data], temp, NUDGE_V)[1] for data in (0, 1)}
     floating.close()
 
+    # the hold moves the bitline to the opposite level, and DN follows through its coupling to WBL
+    for data in (0, 1):
+        write = writes[data]
+        write.bitline_step = bitline[data] - vdd * data
+        write.ratio_bitline = held.ratio("v_wbl", vdd * data, write.bitline_step, capacitance[data], temp,
+                                         wbl=vdd * data, wwl=vdd, bdc=vdd, dn=write.level())
+    held.close()
+
     # model retention of each value from its written level to its trip point
     zero_limit, one_limit = limits
     hot = {data: Curve(*leak[data].curve(temp)) for data in (0, 1)}
-    cells = {0: Cell(capacitance[0], hot[0], writes[0].level(), zero_limit),
-             1: Cell(capacitance[1], hot[1], writes[1].level(), one_limit)}
+    cells = {0: Cell(capacitance[0], hot[0], writes[0].hold_start(), zero_limit),
+             1: Cell(capacitance[1], hot[1], writes[1].hold_start(), one_limit)}
     times = {data: float(hold_time(cells[data], cells[data].written, cells[data].trip)) for data in (0, 1)}
     finite = {data: (t if numpy.isfinite(t) else None) for data, t in times.items()}
     modelled, data_name = worst(finite[0], finite[1])
@@ -295,7 +302,7 @@ def main():
     coefficient = kit_mismatch(os.environ.get("PDK_ROOT", ""))
     sigma_write = threshold_sigma(coefficient, WRITE_W, WRITE_L)
     sigma_read = threshold_sigma(coefficient, READ_W, READ_L)
-    index = min(range(len(leak[data].levels)), key=lambda k: abs(leak[data].levels[k] - writes[data].level()))
+    index = min(range(len(leak[data].levels)), key=lambda k: abs(leak[data].levels[k] - writes[data].hold_start()))
     # A gate nudged up by dV leaves the write device as a |Vt| raised by dV does.
     slope = numpy.log(abs(nudged[data][index]) / abs(leak[data].current_hot[index])) / NUDGE_V
     risen = writes[data].start + writes[data].injected / writes[data].capacitance
@@ -314,11 +321,12 @@ def main():
               f"{1e15 * w.injected:.3f} fC into C_DN {1e15 * w.capacitance:.3f} fF (+{1000 * w.injected / w.capacitance:.1f} mV); "
               f"well {high:.4f} to {low:.4f} V (swing {1000 * w.swing:.1f} mV) through ratio {w.ratio_well:.4f} "
               f"({-1000 * w.ratio_well * w.swing:.1f} mV); level {1000 * w.level():.1f} mV "
-              f"(floating run {1000 * landed[data_value]:.1f} mV)")
+              f"(floating run {1000 * landed[data_value]:.1f} mV); WBL steps {w.bitline_step:+.2f} V through ratio "
+              f"{w.ratio_bitline:.4f}, so the hold starts at {1000 * w.hold_start():.1f} mV")
     print(f"# coupling ratios to DN at the '0' hold bias: WWL {ratios['wwl']:.4f}, RWL (alpha) {ratios['rwl']:.4f}")
     for data_value in (0, 1):
-        level = writes[data_value].level()
-        print(f"# leakage '{data_value}' at its written level: {1e15 * leak[data_value].at(level, temp):.2f} fA at {temp:g} C, "
+        level = writes[data_value].hold_start()
+        print(f"# leakage '{data_value}' at its hold's start: {1e15 * leak[data_value].at(level, temp):.2f} fA at {temp:g} C, "
               f"{1e15 * leak[data_value].at(level, COOL_TEMP):.3f} fA at {COOL_TEMP:g} C; "
               f"C_DN {1e15 * capacitance[data_value](level):.3f} fF")
     print(f"# mismatch: sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5 {coefficient:g} V um, sigma write "
@@ -327,6 +335,8 @@ def main():
     print(f"# population {COUNT} cells of the '{data}', seed {SEED}")
     print(f"zero_mv = {1000 * writes[0].level():.1f}")
     print(f"one_mv = {1000 * writes[1].level():.1f}")
+    print(f"hold_zero_mv = {1000 * writes[0].hold_start():.1f}")
+    print(f"hold_one_mv = {1000 * writes[1].hold_start():.1f}")
     print(f"transistor_zero_mv = {1000 * extreme[0][1]:.1f}")
     print(f"transistor_one_mv = {1000 * extreme[1][1]:.1f}")
     for name, value in [("model_zero_us", finite[0]), ("model_one_us", finite[1])]:

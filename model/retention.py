@@ -124,9 +124,14 @@ class Write:
     injected: float       # charge into DN at the WWL rise, C
     capacitance: float    # C_DN across the injection step, F
     start: float          # level on DN while WWL is low, the bitline's level, V
+    ratio_bitline: float = 0.0  # C(DN, WBL) / C_DN
+    bitline_step: float = 0.0   # WBL's move to the level opposite the data for the hold, V
 
     def level(self):
         return self.start + self.injected / self.capacitance - self.ratio_well * self.swing
+
+    def hold_start(self):
+        return self.level() + self.ratio_bitline * self.bitline_step
 
 
 # population

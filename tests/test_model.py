@@ -141,3 +141,13 @@ def test_curve_mean_of_a_ramp():
     assert ramp.mean(0.0, 1.0) == pytest.approx(3e-15)
     assert ramp.mean(1.0, 0.0) == pytest.approx(3e-15)
     assert ramp.mean(0.5, 0.5) == pytest.approx(3e-15)
+
+
+def test_hold_start_follows_the_bitline():
+    # 0.01 of a 1.8 V bitline step lifts a '0' by 18 mV, and pulls a '1' down as much
+    zero = Write(swing=0.6, ratio_well=0.3, injected=0.5e-15, capacitance=4e-15, start=0.0,
+                 ratio_bitline=0.01, bitline_step=1.8)
+    one = Write(swing=0.6, ratio_well=0.3, injected=0.5e-15, capacitance=4e-15, start=1.8,
+                ratio_bitline=0.01, bitline_step=-1.8)
+    assert zero.hold_start() == pytest.approx(-0.055 + 0.018, abs=1e-9)
+    assert one.hold_start() == pytest.approx(1.745 - 0.018, abs=1e-9)
