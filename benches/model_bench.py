@@ -30,6 +30,7 @@ TRIP_PER_V = -1.0
 COUNT = 2_000_000
 SEED = 7
 PLOT_POINTS = 400
+WELL_NOISE_V = 0.01
 
 
 # block-run deck: the extracted array with one storage net brought out
@@ -175,18 +176,19 @@ class FloatingRuns:
         self.session = bench.Session(cell_deck(corner, net, False), "model_floating", corner.folder)
         self.count = 0
 
-    def write(self, wbl, edges, temp, wwl_shift=0.0):
+    def write(self, wbl, edges, temp, wwl_shift=0.0, well=None):
         """Net level while WWL is low, just before the well's return, and once the well has settled.
 
         WWL at its low level holds the net at the bitline through the write device at the operating
-        point, so the net starts from where a write leaves it.
+        point, so the net starts from where a write leaves it. WELL replaces the hold's BD_C waveform.
         """
         self.count += 1
         what = f"write{self.count}"
         wwl = [(t, v + wwl_shift) for t, v in edges.wwl]
+        bdc = edges.bdc if well is None else well
         commands = [flat("v_wbl", wbl), f"alter v_wbl dc = {wbl:.6g}", flat("v_rwl", 0.0),
                     f"alter v_wwl dc = {wwl[0][1]:.6g}", f"alter @v_wwl[pwl] = {bench.pwl_vector(wwl)}",
-                    f"alter v_bdc dc = {edges.bdc[0][1]:.6g}", f"alter @v_bdc[pwl] = {bench.pwl_vector(edges.bdc)}",
+                    f"alter v_bdc dc = {bdc[0][1]:.6g}", f"alter @v_bdc[pwl] = {bench.pwl_vector(bdc)}",
                     f"option temp={temp:g}", "save v(dn)", f"tran 10p {edges.end_ns + 0.5:g}n 0 50p"]
         self.session.run(commands, what)
         table = self.session.table(["v(dn)"], what)
@@ -227,8 +229,13 @@ class Edges:
         well = bench.column(table, "v(xcore.bdc)")
         self.high = bench.value_at(times, well, well_return * 1e-9)
         self.low = bench.value_at(times, well, settled * 1e-9)
-        if self.high < self.low:
+        if self.high < self.low - WELL_NOISE_V:
             raise bench.MeasureError(f"BD_C rose at the well's return in hold {data}")
+
+    def step(self, high, low):
+        """An ideal well step from HIGH to LOW at the return's time, for the coupling ratio alone."""
+        edge = self.high_ns
+        return [(0.0, high), (edge, high), (edge + 0.5, low), (self.end_ns + 1, low)]
 
 
 def environment_float(name):
@@ -241,6 +248,7 @@ def environment_float(name):
 def main():
     corner = bench.Corner.from_environment()
     temp = environment_float("SIGNOFF_TEMP")
+    vbb = environment_float("SIGNOFF_VBB")
     vdd = corner.vdd
 
     # transistors: trip point from real reads, then both holds of the whole array
@@ -273,7 +281,11 @@ def main():
         start, risen, returned = floating.write(vdd * data, edges[data], temp)
         swing = edges[data].high - edges[data].low
         c_inject = capacitance[data].mean(start, risen)
-        ratio_well = (risen - returned) / swing if swing > 0 else 0.0
+
+        # The coupling ratio comes from the corner's nominal VBB stepped down to VDD, so that it stays
+        # defined when the real driver hardly moves the well.
+        _, step_risen, step_returned = floating.write(vdd * data, edges[data], temp, well=edges[data].step(vbb, vdd))
+        ratio_well = (step_risen - step_returned) / (vbb - vdd)
         writes[data] = Write(swing, ratio_well, c_inject * (risen - start), c_inject, start)
         landed[data] = returned
     nudge_risen = {data: floating.write(vdd * data, edges[data], temp, NUDGE_V)[1] for data in (0, 1)}

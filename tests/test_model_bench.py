@@ -53,3 +53,18 @@ def test_edges_garbled_or_backwards():
         model_bench.Edges(corner("model_hold_rising"), 1)
     with pytest.raises(MeasureError):
         model_bench.Edges(corner("model_hold"), 0)
+
+
+def test_edges_of_a_well_that_never_rose():
+    # the well driver fed from VDD: no swing, and no error either
+    edges = model_bench.Edges(corner("model_hold_flat"), 1)
+    assert abs(edges.high - edges.low) < 1e-3
+
+
+def test_ideal_well_step_at_the_return():
+    edges = model_bench.Edges(corner("model_hold"), 1)
+    step = edges.step(2.43, 1.8)
+    assert step[0] == (0.0, 2.43)
+    assert step[1] == (pytest.approx(6.5), 2.43)
+    assert step[2] == (pytest.approx(7.0), 1.8)
+    assert step[-1][0] > edges.end_ns
