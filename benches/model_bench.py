@@ -213,13 +213,16 @@ class Edges:
         _, last = bench.hold_controls(0xFFFF * data)
         first = last + 10 + corner.logic_ns - 0.5
         well_return = last + 15 + corner.logic_ns
-        settled = last + 25 + corner.logic_ns
-        count = int(round((settled - first) / self.sample_ns))
+        # A hold that stopped at once, with a level already past its limit, ends before the well
+        # has had its full 10 ns, and then its last sample stands for the settled well.
+        settled = min(last + 25 + corner.logic_ns, 1e9 * times[-1])
+        count = int((settled - first) / self.sample_ns + 1e-6)
         grid = [first + k * self.sample_ns for k in range(count + 1)]
+        settled = grid[-1]
 
         def waveform(name):
             values = bench.column(table, name)
-            points = [bench.value_at(times, values, t * 1e-9) for t in grid]
+            points = [bench.value_at(times, values, min(t * 1e-9, times[-1])) for t in grid]
             return [(0.0, points[0])] + [(self.lead_ns + t - first, v) for t, v in zip(grid, points)]
 
         self.wwl = waveform(bench.WRITE_LINE)
@@ -228,7 +231,7 @@ class Edges:
         self.end_ns = self.lead_ns + settled - first
         well = bench.column(table, "v(xcore.bdc)")
         self.high = bench.value_at(times, well, well_return * 1e-9)
-        self.low = bench.value_at(times, well, settled * 1e-9)
+        self.low = bench.value_at(times, well, min(settled * 1e-9, times[-1]))
         if self.high < self.low - WELL_NOISE_V:
             raise bench.MeasureError(f"BD_C rose at the well's return in hold {data}")
 

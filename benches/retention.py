@@ -528,6 +528,9 @@ def hold(corner, limits, extreme=None):
         times, worst = column(table, "time"), column(table, "worst")
         result, back = hold_time(times, worst, column(table, "v(xcore.bdc)"), column(table, "v(vdd)"),
                                  limit, rising, well_after)
+        # A level already past its limit stops the hold before it starts, so the start level is
+        # then taken where the hold stopped.
+        start_at = min(start_at, times[-1])
         results[data] = (result, back, value_at(times, worst, start_at))
         if extreme is not None:
             path = corner.folder / f"retention_hold_hold{data}_nodes.txt"

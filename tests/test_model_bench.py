@@ -68,3 +68,11 @@ def test_ideal_well_step_at_the_return():
     assert step[1] == (pytest.approx(6.5), 2.43)
     assert step[2] == (pytest.approx(7.0), 1.8)
     assert step[-1][0] > edges.end_ns
+
+
+def test_edges_of_a_hold_that_stopped_at_once():
+    # the hold ended 6.6 ns after the return, so the well is read at its last sample
+    edges = model_bench.Edges(corner("model_hold_stopped"), 1)
+    assert edges.low == pytest.approx(1.8)
+    assert edges.high == pytest.approx(2.43)
+    assert edges.end_ns == pytest.approx(1.0 + 12.1)
