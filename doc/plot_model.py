@@ -34,7 +34,7 @@ def main(source, target, title):
 
     # retention over the population
     finite = [(t, f) for t, f in data["population_us"] if math.isfinite(t)]
-    left.loglog([t for t, _ in finite], [f for _, f in finite], label="model population")
+    left.semilogy([t for t, _ in finite], [f for _, f in finite], label="model population")
     for t in data["transistor_us"]:
         left.axvline(t, color="tab:red", linestyle="--", label="transistors, nominal array")
     left.set_xlabel("retention at 85 C (us)")
@@ -50,7 +50,7 @@ def main(source, target, title):
 
     # written levels over mismatch and kT/C
     right.hist(data["written_mv"], bins=30)
-    right.set_xlabel("modelled written level (mV)")
+    right.set_xlabel("modelled '0' at the hold's start (mV)")
     right.set_ylabel("cells")
 
     figure.suptitle(title, fontsize=9)

@@ -89,23 +89,7 @@ class Leakage:
         return math.copysign(magnitude, numpy.interp(level, levels, currents))
 
 
-# retention integral
-
-def retention_seconds(capacitance, current, start, trip, steps=400):
-    """Integral of C(V) dV / I(V) from START to TRIP; None if the node never gets there."""
-    if start == trip:
-        return 0.0
-    direction = 1 if trip > start else -1
-    total = 0.0
-    step = (trip - start) / steps
-    for k in range(steps):
-        level = start + (k + 0.5) * step
-        flow = current(level) * direction
-        if flow <= 0:
-            return None
-        total += capacitance(level) * abs(step) / flow
-    return total
-
+# worse of the two values
 
 def worst(zero, one):
     """The shorter retention of the two data values, with its name; None counts as never failing."""

@@ -4,22 +4,11 @@ import numpy
 import pytest
 
 from model.retention import (Cell, Curve, Leakage, ModelError, Write, hold_time, kit_mismatch, percentile,
-                             population, retention_seconds, threshold_sigma, worst)
+                             population, threshold_sigma, worst)
 
 
 def flat(value):
     return Curve([-1.0, 3.0], [value, value])
-
-
-def test_constant_leak_into_fixed_capacitor():
-    # 3 fF from 0 V up to 0.6 V at 10 pA is 180 us
-    seconds = retention_seconds(flat(3e-15), lambda v: 10e-12, 0.0, 0.6)
-    assert seconds == pytest.approx(180e-6, rel=1e-6)
-
-
-def test_falling_one_needs_negative_current():
-    assert retention_seconds(flat(3e-15), lambda v: -10e-12, 1.5, 0.9) == pytest.approx(180e-6, rel=1e-6)
-    assert retention_seconds(flat(3e-15), lambda v: 10e-12, 1.5, 0.9) is None
 
 
 def test_worst_in_both_orders():
