@@ -311,7 +311,7 @@ def main():
     finite = {data: (t if numpy.isfinite(t) else None) for data, t in times.items()}
     modelled, data_name = worst(finite[0], finite[1])
     data = int(data_name)
-    error = 100 * abs(modelled - transistor.seconds) / transistor.seconds
+    error = 100 * abs(modelled - transistor.seconds) / transistor.seconds if transistor.seconds > 0 else None
 
     # population of the worse value
     coefficient = kit_mismatch(os.environ.get("PDK_ROOT", ""))
@@ -360,7 +360,11 @@ def main():
     print(f"transistor_us = {1e6 * transistor.seconds:.1f}")
     if not transistor.crossed:
         print("# transistor_us is a lower bound: no storage node crossed before the hold ended")
-    print(f"retention_error_pct = {error:.2f}")
+    if error is None:
+        # No figure, so the row fails as unmeasured while the written levels are still judged.
+        print("# retention_error_pct: none, the transistor hold started past its trip point")
+    else:
+        print(f"retention_error_pct = {error:.2f}")
     print(f"retention_p1_us = {1e6 * p1:.1f}")
     print(f"retention_ppm_us = {1e6 * ppm:.1f}")
     print(f"cpu_s = {bench.cpu_seconds():.0f}")
