@@ -20,33 +20,39 @@ xlsp2 lsm2 shb VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 
 * break-before-make
 * gd = NAND(shb, gu): the pull-down turns on only once EN is low and gu is back at VBB.
 * gu = NAND(sh, gd): the pull-up turns on only once EN is high and gd is up at VBB.
+* The stages toward the well's return (gua up, gu1 down, gu up, gda down, gd1 up, gd down) are
+* about twice their opposite device, because 2.3 of the 3.35 ns return at ss, 1.62 V and 85 C
+* went by before gd fell. With the pull-down below, the return at ss_cold is 2.68 ns against
+* 3.04 ns, and the rise is 0.14 ns slower (blk_bdc).
 xgdap gda shb VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
 xgdaq gda gu VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
-xgdan gda shb gdm VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
-xgdam gdm gu VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
-xguap gua sh VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xgdan gda shb gdm VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 pd=4.58 as=0.58 ps=4.58
+xgdam gdm gu VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 pd=4.58 as=0.58 ps=4.58
+xguap gua sh VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 pd=4.58 as=0.58 ps=4.58
 xguaq gua gd VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
 xguan gua sh gum VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
 xguam gum gd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
 
-* pull-down gate drive, fanout near 5 per stage into the pull-down's 190 fF of gate
-xgd1p gd1 gda VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=3.0 l=0.5 ad=0.87 pd=6.58 as=0.87 ps=6.58
-xgd1n gd1 gda VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 pd=3.58 as=0.435 ps=3.58
+* pull-down gate drive, fanout near 4 per stage into the pull-down's 150 fF of gate
+xgd1p gd1 gda VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 pd=8.58 as=1.16 ps=8.58
+xgd1n gd1 gda VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 pd=4.58 as=0.58 ps=4.58
 xgd2p gd gd1 VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=12.0 l=0.5 ad=3.48 pd=24.58 as=3.48 ps=24.58
-xgd2n gd gd1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.0 l=0.5 ad=1.74 pd=12.58 as=1.74 ps=12.58
+xgd2n gd gd1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 pd=16.58 as=2.32 ps=16.58
 
 * pull-up gate drive, fanout near 5 into the pull-up's 60 fF of gate
-xgu1p gu1 gua VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=2.0 l=0.5 ad=0.58 pd=4.58 as=0.58 ps=4.58
-xgu1n gu1 gua VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
-xgu2p gu gu1 VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=0.5 ad=1.305 pd=9.58 as=1.305 ps=9.58
-xgu2n gu gu1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=0.5 ad=0.6525 pd=5.08 as=0.6525 ps=5.08
+xgu1p gu1 gua VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 pd=5.58 as=0.725 ps=5.58
+xgu1n gu1 gua VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 pd=4.58 as=0.58 ps=4.58
+xgu2p gu gu1 VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 pd=12.58 as=1.74 ps=12.58
+xgu2n gu gu1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 pd=6.58 as=0.87 ps=6.58
 
-* output stage, both PMOS in the VBB well
+* output stage
 * pull-up: 30 um lifts the extracted 0.75 pF well to VBB in 3.6 ns at ss_cold, inside the first
 * phase; 40 um was 0.4 ns faster and cost 3 uW of VBB in gate charge (blk_bdc)
 xup BDC gu VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=4 ad=9 pd=33 as=13.5 ps=49.5
-* pull-down: 100 um, about 300 ohm at 0.34 V of overdrive (sf_cold), tau under 0.4 ns into 1.2 pF
-* from 24 uA/um at Vsg = 1.8 V with the body 0.63 V up (pfet_g5v0d10v5.tbl), scaled to the overdrive
-xdn VDD gd BDC VBB sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=30 pd=106 as=36 ps=127
+* pull-down: its own n-well on BD_C, which is always its source side, so it pulls down without
+* the 0.57 V of body bias that a VBB well gives, and its drain junction is off VBB. 80 um returns
+* the well to within 20 mV in 2.98 ns at ss, 1.62 V and 85 C (blk_bdc), where 100 um in the VBB
+* well took 3.35 ns; 100 um with its own well was 0.18 ns faster and cost 1.3 uW more of VBB.
+xdn VDD gd BDC BDC sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=24 pd=86 as=28.8 ps=102
 
 .ends dahwell_bdc_driver
