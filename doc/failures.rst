@@ -36,6 +36,16 @@ Late well return at ss_cold
    36 mV above VDD at the next access edge. The break-before-make drive brought it to 3 to 4 mV on
    the schematic. On the extracted array the well is 0.75 pF, and the figure is 12.6 to 16.5 mV over ten samples at ss_cold.
 
+Late well return at ss, 1.62 V and 85 C
+   The crossing run found BD_C 29.4 mV above VDD at the next access edge, against the 20 mV of
+   ``well_return``. Of the 3.35 ns that the well took to come within 20 mV of VDD, 2.3 ns went by
+   before the pull-down's gate fell, through six stages of 5 V devices on a 2.19 V VBB. A larger
+   pull-down in the VBB well was tried first and cost VBB power past its budget at tt. The stages
+   toward the return are now about twice their opposite devices, and the pull-down has its own
+   n-well on BD_C, which removes its 0.57 V of body bias and lets it shrink from 100 um to 80 um.
+   The write bench at ss_cold and 85 C gives 12.6 mV, and VBB is 76.2 uW at tt (schematic
+   periphery, extracted array).
+
 VBB over its budget on the extracted array
    Magic gives the well 0.75 pF (0.43 pF to substrate and the WWL poly over it) against the
    schematic's diode, and VBB rose to 80.1 uW on the power bench at tt. The pull-up went from
