@@ -9,7 +9,7 @@ GENERATED := benches/logic_if.spice benches/macro.inc benches/march.sp benches/c
 CHAR := $(wildcard char/*.sp)
 
 .PHONY: all cosim generate layout layout-plots char sim test pytest signoff pending clean waves crossings march-c sense \
-	logic flow model
+	logic flow model pumps corners-plot
 
 all: cosim generate layout
 
@@ -109,3 +109,27 @@ model: all
 	for corner in tt fs_cold; do \
 		$(PYTHON) doc/plot_model.py build/signoff/model/spec/model/$${corner}_temp_85/model_plot.txt \
 			doc/model_$$corner.png "model, $$corner at 85 C (make model)" || exit 1; done
+
+# Charge per access from the power run, and each rail's highest source impedance, into doc/pumps.rst.
+# The written '0' is highest at fs_cold and read access slowest at ss_cold, so each sweep runs
+# there alone. A sweep that fails a row still leaves its log, which pumps.py judges.
+PUMP_OHMS := 100,1000,3000,10000
+PUMPS := build/signoff/pumps
+
+pumps: all
+	@echo "make pumps: the power run and 16 sweep runs, about 90 CPU minutes on 2 cores"
+	mkdir -p $(PUMPS)
+	signoff sim $(CONFIG) power --corner tt -j 1 --out $(PUMPS)/power > $(PUMPS)/power.log 2>&1; cat $(PUMPS)/power.log
+	for rail in vbb nvpp; do \
+		signoff sim $(CONFIG) write --corner fs_cold --samples 0 --at r$$rail=$(PUMP_OHMS) -j 2 \
+			--out $(PUMPS)/write_$$rail > $(PUMPS)/write_$$rail.log 2>&1; cat $(PUMPS)/write_$$rail.log; \
+		signoff sim $(CONFIG) read --corner ss_cold --at r$$rail=$(PUMP_OHMS) -j 2 \
+			--out $(PUMPS)/read_$$rail > $(PUMPS)/read_$$rail.log 2>&1; cat $(PUMPS)/read_$$rail.log; \
+	done
+	$(PYTHON) doc/pumps.py --ohms $(PUMP_OHMS) --power $(PUMPS)/power/spec/power/tt/run.log \
+		--write-vbb $(PUMPS)/write_vbb.log --write-nvpp $(PUMPS)/write_nvpp.log \
+		--read-vbb $(PUMPS)/read_vbb.log --read-nvpp $(PUMPS)/read_nvpp.log --output doc/pumps.rst
+
+# read access by corner, from the values of the last signoff run of dahwell
+corners-plot:
+	$(PYTHON) doc/plot_corners.py build/signoff/dahwell/spec/values.csv doc/read_access_corners.png

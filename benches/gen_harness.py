@@ -165,6 +165,36 @@ WAVES = ("v(clk) v(sae) v(xcore.bdc) v(xcore.wwl15) v(xcore.rwl15) v(xcore.xarra
          " v(xcore.xarray.xr15c01_dn) v(xcore.rbl0) v(xcore.rbl1) v(rdata0) v(rdata1)")
 
 
+FIRST_ACCESS_NS = 72.5
+ACCESS_NS = 20
+
+
+def window_accesses(name, window):
+    """Kind and start in ns of every access of a pattern that lies wholly inside the window."""
+    pattern = (HERE / "patterns" / f"{name}.txt").read_text()
+    kinds = [line[0] for line in pattern.splitlines() if line[:1] in ("W", "R")]
+    starts = [FIRST_ACCESS_NS + ACCESS_NS * k for k in range(len(kinds))]
+    return [(kind, start) for kind, start in zip(kinds, starts)
+            if window[0] <= start and start + ACCESS_NS <= window[1]]
+
+
+def charge_measures(name, window):
+    """Charge drawn from VBB and NVPP by each write and each read in the window, averaged, in pC."""
+    accesses = window_accesses(name, window)
+    lines = []
+    for k, (_, start) in enumerate(accesses):
+        for rail in ("vbb", "nvpp"):
+            lines.append(f"meas tran {rail}_q{k} integ i(v{rail}) from={start}n to={start + ACCESS_NS}n")
+    # VBB sources charge into the macro and NVPP sinks it, so their currents have opposite signs.
+    for kind, access in (("W", "write"), ("R", "read")):
+        picked = [k for k, (each, _) in enumerate(accesses) if each == kind]
+        for rail, sign in (("vbb", "-"), ("nvpp", "")):
+            total = " + ".join(f"{rail}_q{k}" for k in picked)
+            lines.append(f"let {rail}_{access}_pc = {sign}1e12*({total})/{len(picked)}")
+    lines.append("print vbb_write_pc vbb_read_pc nvpp_write_pc nvpp_read_pc")
+    return lines
+
+
 def macro_deck(name):
     title, stop, window = DECKS[name]
     lines = [f"Dahwell {name}: {title}", STAMP,
@@ -181,7 +211,7 @@ def macro_deck(name):
                   "set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {WAVES}"]
     elif window:
         lines += ["save v(vdd) v(vbb) v(nvpp) i(vvdd) i(vvbb) i(vnvpp)", f"tran 200p {stop}n",
-                  POWER.format(start=window[0], stop=window[1])]
+                  POWER.format(start=window[0], stop=window[1]), *charge_measures(name, window)]
     else:
         lines += [f"save {RDATA}", f"tran 200p {stop}n",
                   "set wr_singlescale", "set wr_vecnames", f"wrdata rdata.txt {RDATA}"]

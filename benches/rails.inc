@@ -3,13 +3,16 @@
 * from a real power-up and not from an operating point.
 .param t_ramp=20n
 
+* VBB and NVPP source impedance, swept to size the charge pumps that will replace these rails
+.param rvbb=100 rnvpp=100
+
 * supplies with source impedance
 vvdd vdd_src 0 pwl(0 0 {t_ramp} {vdd})
 rvdd vdd_src vdd 1
 vvbb vbb_src 0 pwl(0 0 {t_ramp} {vbb})
-rvbb vbb_src vbb 100
+rvbb vbb_src vbb {rvbb}
 vnvpp nvpp_src 0 pwl(0 0 {t_ramp} {nvpp})
-rnvpp nvpp_src nvpp 100
+rnvpp nvpp_src nvpp {rnvpp}
 vvss vss 0 0
 
 * sense reference, one value at every corner

@@ -204,3 +204,20 @@ Lenient read check in the logic bench
    The first bench checked a read's data whenever the latch fired, so a read that sensed a phase
    late, or never, still passed. Each read is now checked 8 ns after the edge that takes it, with
    exactly one sense in that window, and ``ready`` must be low from P0 to P2.
+
+Controller power over its budget
+   With the controller's Yosys netlist run as kit cells in the power bench, the controller drew
+   284 uW at tt and the macro 0.518 mW, against 80 uW budgeted for the logic and 0.4 mW for the
+   macro. Its 62 flip-flops see every edge of the 200 MHz clock. Latch clock gates on the request,
+   write-data and wordline registers brought the controller to 174 uW (0.413 mW), and the kit's
+   integrated clock gate with the write-data hold multiplexer dropped to 168 uW (0.405 mW). That
+   netlist has no clock tree, so a routed one will draw more. Most of what remains is the
+   flip-flops' own activity. A shared, gated row register and fewer bus buffers in the logic
+   interface are the next steps. The CI power bench still runs the controller as RTL.
+
+Time reversal in the gate-level co-simulation
+   With the controller as kit cells, the host's Icarus process printed "time reversal" when
+   ngspice stepped back across an edge that the host had already answered, and every such error
+   voids the run. Passing ``ready`` to the host 1 ns late through its own bridge cleared it for
+   the latch-gated netlist, but the netlist with kit clock gates still hit it 16 times, about
+   0.3 ns after each access edge.

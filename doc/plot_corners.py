@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Plots read access by corner from signoff's values.csv (make corners-plot, after a signoff run)."""
+import csv
+import sys
+from pathlib import Path
+
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+LIMIT_NS = 8.0
+
+
+class ValuesError(Exception):
+    pass
+
+
+def read_access(path, row="read_access"):
+    """Worst read access in ns of each corner, and the netlist it was measured on."""
+    with open(path, newline="") as table:
+        lines = list(csv.reader(table))
+    if not lines or lines[0] != COLUMNS:
+        raise ValuesError(f"{path}: header is not {','.join(COLUMNS)}")
+    worst, netlists = {}, set()
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(COLUMNS):
+            raise ValuesError(f"{path}:{number}: {len(fields)} fields, {len(COLUMNS)} expected")
+        name, where, value, unit, netlist = fields
+        if name != row:
+            continue
+        if unit != "ns":
+            raise ValuesError(f"{path}:{number}: {row} in {unit!r}, not ns")
+        try:
+            nanoseconds = float(value)
+        except ValueError as error:
+            raise ValuesError(f"{path}:{number}: value {value!r}") from error
+        if not where.split():
+            raise ValuesError(f"{path}:{number}: no corner")
+        corner = where.split()[0]
+        worst[corner] = max(worst.get(corner, nanoseconds), nanoseconds)
+        netlists.add(netlist)
+    if not worst:
+        raise ValuesError(f"{path}: no {row} figure")
+    return worst, sorted(netlists)
+
+
+def plot(worst, netlists, source, target):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    corners = list(worst)
+    figure, axis = plt.subplots(figsize=(6.0, 3.2))
+    bars = axis.bar(corners, [worst[c] for c in corners], color="tab:blue", width=0.6)
+    axis.bar_label(bars, fmt="%.2f", fontsize=8)
+    axis.axhline(LIMIT_NS, color="tab:red", linewidth=1.0, linestyle="--", label="limit, 8 ns")
+    axis.set_ylabel("read access (ns)")
+    axis.set_ylim(0, LIMIT_NS * 1.15)
+    axis.legend(fontsize=8, loc="lower right")
+    axis.grid(axis="y", alpha=0.3)
+    axis.set_title(f"Read access by corner, {' and '.join(netlists)} netlist ({source})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: plot_corners.py VALUES_CSV PNG", file=sys.stderr)
+        return 2
+    try:
+        worst, netlists = read_access(argv[1])
+    except (OSError, ValuesError) as error:
+        print(f"plot_corners: {error}", file=sys.stderr)
+        return 1
+    plot(worst, netlists, Path(argv[1]).as_posix(), argv[2])
+    for corner, nanoseconds in worst.items():
+        print(f"{corner} = {nanoseconds:.3f} ns")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
