@@ -73,10 +73,33 @@ Timing at the pins
 ~~~~~~~~~~~~~~~~~~
 
 Read access is measured from the ``clk`` edge that starts the access, at the macro pin, to
-``rdata`` crossing VDD/2. The slowest read of the ``read`` bench is 6.73 ns at ss_cold, against
-8 ns. The setup and hold of ``req``, ``we``, ``addr`` and ``wdata`` and the delay from ``clk`` to
-``ready`` are set by the controller's flip-flops. They are not given here yet, because the
-controller has not yet been through the place-and-route flow that would time them.
+``rdata`` crossing VDD/2 (``read`` bench, extracted array). The inputs are registered by the
+controller's flip-flops, and their setup and hold come from the stock OpenROAD flow of the
+controller (``flow`` bench, sky130_fd_sc_hd, propagated clocks and a 5 % derate), at its slow
+(ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. A negative hold means that the
+input may change before the edge.
+
+============  ==========  ==========  =================================================
+Pin           Setup (ns)  Hold (ns)   Notes
+============  ==========  ==========  =================================================
+``req``       2.20        0.05        slow corner setup, fast corner hold
+``we``        1.77        -0.08
+``addr``      2.02        -0.08
+``wdata``     0.86        0.16
+``rst_n``     0.70        1.16        recovery and removal, from its falling clock edge
+============  ==========  ==========  =================================================
+
+============  ==============  ==============
+Output        clk to out max  clk to out min
+============  ==============  ==============
+``ready``     2.19 ns         0.54 ns
+``rdata``     6.73 ns         held from the previous read until the latch fires
+============  ==============  ==============
+
+The controller hands its core controls over 1.59 to 1.74 ns after ``clk`` at the slow corner,
+later than the 1.4 ns that the benches at ss_cold allow it. The ``flow_setup_slack`` row is open
+for this reason, and the extra 0.2 to 0.35 ns would move the slowest read from 6.73 ns to about
+7.1 ns, still inside 8 ns.
 
 Supplies
 --------
