@@ -158,17 +158,44 @@ Planted faults
 
 Each fault is a patch applied to a copy of the project by the sign-off run.
 
-==================  =========================================================  ===================
-Fault               Slip                                                       Caught by
-==================  =========================================================  ===================
-well_supply_vdd     the well driver fed from VDD in place of VBB               written_zero
-pwell_vss           the WWL shifters' p-well tied to VSS in place of NVPP      written_zero
-bitline_via         one read-bitline via left out of the array layout          LVS of the array
-==================  =========================================================  ===================
+=====================  =========================================================  ======================
+Fault                  Slip                                                       Caught by
+=====================  =========================================================  ======================
+well_supply_vdd        the well driver fed from VDD in place of VBB               written_zero
+well_supply_vdd_model  the same slip, judged on the model                         model_zero
+pwell_vss              the WWL shifters' p-well tied to VSS in place of NVPP      written_zero
+bitline_via            one read-bitline via left out of the array layout          LVS of the array
+bdc_before_wwl         the sequencer returns BD_C at the edge that returns WWL    logic_bench
+=====================  =========================================================  ======================
+
+Charge pumps
+------------
+
+VBB and NVPP will later come from on-chip charge pumps. A write draws 1.27 pC from VBB and
+0.25 pC from NVPP at tt, and a read draws under 1 fC from either (``power`` bench, ``make pumps``,
+extracted array). At 25 million writes a second that is 32 uA from VBB and 6.3 uA into NVPP. With
+either rail behind up to 10 kohm, the written '0' at fs_cold stays under 150 mV and the read at
+ss_cold returns every bit in 6.71 to 6.73 ns. VBB is the rail that limits the written '0' (129 mV
+at 10 kohm, against -243 mV at 100 ohm), so a VBB pump must keep its output impedance well under
+10 kohm. doc/pumps.rst has every run.
+
+Retention model
+---------------
+
+The retention model (doc/model.rst) takes its parameters from block runs of the extracted array
+at each corner: leakage against level at 85 C and 25 C, C_DN against level, the coupling ratios,
+the well's real swing, the WWL's injected charge and the trip point from real reads. Its
+retention is compared with a transistor hold of the same cell in the same run. Over 2,000,000
+cells with the kit's mismatch (seed 7), the plot below gives the spread of retention at 85 C, the
+leakage against temperature and the written levels over mismatch at tt (``make model``).
+
+.. image:: model_tt.png
 
 Not met
 -------
 
 Every row not met and every part not built is listed in ``signoff/pending`` with its reason, and
-CI prints that list. The retention model, the controller's self-checking bench, reset test and
-place-and-route flow, and the logic's share of the power are not built yet.
+CI prints that list. Two rows are open. The controller's core controls arrive 1.59 to 1.74 ns
+after ``clk`` at the slow Liberty corner against the 1.4 ns budget (``flow_setup_slack``). The
+power figure leaves out the controller, which draws 168 uW at tt as kit cells and would take the
+macro to 0.405 mW, over the 0.4 mW of the power row (power_logic).
