@@ -150,8 +150,9 @@ Crossings
 
 Each block's shortest bench was run once at the crossings of the specification's ranges that the
 CI corners leave out (doc/crossings.rst, ``make crossings``, extracted array). Every block works at
-every crossing. The one miss is the well's return at ss, 1.62 V and 85 C, where BD_C is still
-29.4 mV above VDD at the next access edge against the 20 mV of the ``well_return`` row.
+every crossing and meets every row whose bench ran there. The closest is the well's return at
+ss, 1.62 V and 85 C, where BD_C is 12.6 mV above VDD at the next access edge against the 20 mV of
+the ``well_return`` row.
 
 Planted faults
 --------------
