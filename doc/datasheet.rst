@@ -63,7 +63,10 @@ P3         15 to 20 ns ``rdata`` held, ``ready`` high        BD_C returns to VDD
    RWL      _/‾‾‾‾‾‾‾‾‾‾\____________   read, ground to VDD
 
 The core's controls follow each edge by the controller's clock-to-output delay, and the well and
-wordlines settle within their phase (doc/waves_tt.png shows one write and one read at tt).
+wordlines settle within their phase. The plot shows one write and one read at tt (``make waves``,
+schematic array).
+
+.. image:: waves_tt.png
 
 In standby every WWL is at VDD, every RWL, RBL and WBL at ground, and BD_C at VDD. A reset in the
 middle of a write leaves that word undefined, and every other word keeps its data
@@ -101,6 +104,15 @@ later than the 1.4 ns that the benches at ss_cold allow it. The ``flow_setup_sla
 for this reason, and the extra 0.2 to 0.35 ns would move the slowest read from 6.73 ns to about
 7.1 ns, still inside 8 ns.
 
+Layout
+------
+
+The 16 x 16 array is drawn by a gdstk script (``layout/dahwell_array.py``) and passes DRC in Magic
+and KLayout and LVS in netgen. It measures 3,769 um2, 14.7 um2 a bit, with a 3.40 um by 3.69 um
+cell. The periphery is not drawn yet.
+
+.. image:: array_layout.png
+
 Supplies
 --------
 
@@ -110,14 +122,15 @@ and VREF 10 kohm. VBB feeds only the well driver, and NVPP only the WWL shifters
 =======  ===================================  ===============================
 Rail     At 50 MHz, alternating R and W, tt   Standby, after power-up
 =======  ===================================  ===============================
-VDD      144 uW (80 uA)                       17 nA at tt, 5.4 uA at ff_hot
-VBB      77 uW (32 uA)                        under 1 nA at tt and ff_hot
+VDD      145 uW (81 uA)                       17 nA at tt, 5.4 uA at ff_hot
+VBB      76 uW (31 uA)                        under 1 nA at tt and ff_hot
 NVPP     14 uW (6.4 uA)                       0.07 nA at tt, 4.5 nA at ff_hot
 =======  ===================================  ===============================
 
 The active figures are from the ``power`` bench in the clean-clone CI run that the README names
 (extracted array, schematic periphery). They leave out the controller, which runs as co-simulated
-RTL in that bench and draws no current. The standby figures are each rail's settled draw in the
+RTL in that bench and draws no current. As kit cells from its Yosys netlist, without a clock
+tree, the controller draws 168 uW more from VDD at tt. The standby figures are each rail's settled draw in the
 ``powerup`` bench (``make crossings``), core only.
 
 The rails can ramp in any order. With each of VDD, VBB and NVPP last in turn, with NVPP first, and
@@ -128,22 +141,29 @@ Results
 -------
 
 Each figure is the worst over the five corners (tt, ss_cold, ff_hot, sf_cold and fs_cold, with
-retention and disturb at 85 C), over ten mismatch samples a corner where the row has samples. The
-source of every figure is the extracted array with the periphery as schematics, from the
-clean-clone CI run that the README names.
+retention, disturb and the model at 85 C), over ten mismatch samples a corner where the row has
+samples, from the clean-clone CI run that the README names. The model rows come from the Python
+model, fed by block runs of the extracted array in the same run. Every other circuit figure is
+the extracted array with the periphery as schematics.
 
-==================  ================  ==========  =============  =====================
-Row                 Limit             Worst       At             Bench
-==================  ================  ==========  =============  =====================
-read_access         at most 8 ns      6.73 ns     ss_cold        ``read``
-checkerboard        0 bits            0 bits      every corner   ``checker``
-written_zero        at most 150 mV    -242 mV     fs_cold        ``write``
-retention           at least 100 us   3,129 us    fs_cold, 85 C  ``retention``
-disturb             at most 60 mV     31.6 mV     ff_hot, 85 C   ``disturb``
-power               at most 0.4 mW    0.235 mW    tt             ``power``
-function_corners    0 bits            0 bits      every corner   ``march`` (MATS+)
-model_agreement     at most 20 %      not built                  ``model``
-==================  ================  ==========  =============  =====================
+==================  ================  ===========  =============  =====================
+Row                 Limit             Worst        At             Bench
+==================  ================  ===========  =============  =====================
+read_access         at most 8 ns      6.73 ns      ss_cold        ``read``
+checkerboard        0 bits            0 bits       every corner   ``checker``
+written_zero        at most 150 mV    -242 mV      fs_cold        ``write``
+retention           at least 100 us   3,262 us     fs_cold, 85 C  ``retention``
+disturb             at most 60 mV     31.6 mV      ff_hot, 85 C   ``disturb``
+power               at most 0.4 mW    0.235 mW     tt             ``power`` (no logic)
+model_agreement     at most 20 %      13.3 %       ss_cold, 85 C  ``model``
+retention_p1        at least 500 us   6,042 us     fs_cold, 85 C  ``model`` (stretch)
+function_corners    0 bits            0 bits       every corner   ``march`` (MATS+)
+flow_setup_slack    at least 0 ns     -0.339 ns    slow Liberty   ``flow``, not met
+==================  ================  ===========  =============  =====================
+
+.. include:: results.rst
+
+.. image:: read_access_corners.png
 
 Crossings
 ---------

@@ -55,21 +55,21 @@ def plot(worst, netlists, source, target):
     axis.set_ylim(0, LIMIT_NS * 1.15)
     axis.legend(fontsize=8, loc="lower right")
     axis.grid(axis="y", alpha=0.3)
-    axis.set_title(f"Read access by corner, {' and '.join(netlists)} netlist ({source})", fontsize=9)
+    axis.set_title(f"Read access by corner, extracted array, schematic periphery ({source})", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: plot_corners.py VALUES_CSV PNG", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: plot_corners.py VALUES_CSV PNG [RUN_NAME]", file=sys.stderr)
         return 2
     try:
         worst, netlists = read_access(argv[1])
     except (OSError, ValuesError) as error:
         print(f"plot_corners: {error}", file=sys.stderr)
         return 1
-    plot(worst, netlists, Path(argv[1]).as_posix(), argv[2])
+    plot(worst, netlists, argv[3] if len(argv) == 4 else Path(argv[1]).as_posix(), argv[2])
     for corner, nanoseconds in worst.items():
         print(f"{corner} = {nanoseconds:.3f} ns")
     return 0

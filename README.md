@@ -107,43 +107,51 @@ yet, and parts not built, are listed in `signoff/pending`.
 | read_access | at most 8 ns | 6.73 ns | ss_cold | 5.61 to 6.73 ns | `read` |
 | checkerboard | 0 bits | 0 bits | every corner | | `checker` |
 | written_zero | at most 150 mV | -242 mV | fs_cold | -316 to -242 mV | `write` |
-| retention | at least 100 us | 3,129 us | fs_cold, 85 C | 3,129 to 22,665 us | `retention` |
-| disturb | at most 60 mV | 31.6 mV | ff_hot, 85 C | 23.2 to 31.6 mV | `disturb` |
-| power | at most 0.4 mW | 0.235 mW | tt only | | `power` |
+| retention | at least 100 us | 3,262 us | fs_cold, 85 C | 3,262 to 22,628 us | `retention` |
+| disturb | at most 60 mV | 31.6 mV | ff_hot, 85 C | 22.8 to 31.6 mV | `disturb` |
+| power | at most 0.4 mW | 0.235 mW | tt only, controller left out | | `power` |
+| model_agreement | at most 20 % | 13.3 % | ss_cold, 85 C | 4.6 to 13.3 % | `model` |
+| retention_p1 (stretch) | at least 500 us | 6,042 us | fs_cold, 85 C | 6,042 to 28,301 us | `model` |
 | function_typical | 0 bits | 0 bits | tt | | `march` |
 | function_corners | 0 bits | 0 bits | every corner | | `march` |
-| model_agreement | at most 20 % | not measured | | | model not built |
+| logic_bench | 0 checks | 0 | once | | `logic` |
+| logic_reset | 0 bits | 0 | once | | `logic` |
+| flow_violations | 0 markers | 0 | once | | `flow` |
+| flow_setup_slack | at least 0 ns | -0.339 ns | slow Liberty corner | not met | `flow` |
+| flow_hold_slack | at least 0 ns | 0.140 ns | slow Liberty corner | | `flow` |
 | reset_recovery (own row) | 0 bits | 0 bits | tt | | `reset` |
 | gmin_leakage (own row) | at most 5 % | 1.06 % | tt, 85 C | | `retention` |
-| well_return (own row) | at most 20 mV | 16.5 mV | ss_cold | 0.02 to 16.5 mV | `write` |
-| vbb_power (own row) | at most 80 uW | 76.9 uW | tt only | | `power` |
+| well_return (own row) | at most 20 mV | 4.9 mV | ss_cold | 0.01 to 4.9 mV | `write` |
+| vbb_power (own row) | at most 80 uW | 76.2 uW | tt only | | `power` |
 | device_stress (own row) | at most 5.0 V | 4.87 V | ff_hot | 4.39 to 4.87 V | `stress` |
-| sense_margin (own row) | at least 0 mV | 75.6 mV | sf_cold | | `sense` |
+| model_zero (own row) | at most 150 mV | -265 mV | fs_cold, 85 C | -342 to -265 mV | `model` |
+| sense_margin (own row) | at least 0 mV | 75.6 mV | sf_cold | 75.6 to 102.7 mV | `sense` |
 | read_signal (array, own row) | at least 50 mV | 100.7 mV | ss_cold | 100.7 to 102.7 mV | `array_read` |
+
+doc/results.rst gives every row at every corner, and doc/read_access_corners.png plots read access.
 
 Retention is the worst cell of the whole array, from the well's return until its storage node
 crosses the read trip point found by real reads in the same run. The '0' with its write bitline at
-VDD sets it at every corner. At 85 C the storage node leaks at most 435 fA (fs_cold), and halving
-gmin moves that current by about 1% at tt. The written '1' lands 0.30 to 0.40 V below VDD.
+VDD sets it at every corner. Halving gmin moves the storage node's leakage at 85 C by about 1 % at
+tt. The model rows come from the Python model with its parameters from block runs of the extracted
+array in the same run; every other row is the extracted array with the periphery as schematics.
 
 The read bench reads each value right after a write to the same word, on a '0' background, which
-is the slowest read found at ss_cold, sf_cold and fs_cold. At tt and ff_hot the checkerboard's
-slowest read is 18 ps and 29 ps later than the read bench's (5.89 ns against 5.87 ns, and 5.64 ns
-against 5.61 ns), so read_access there is not yet the worst read of any bench. Both are far inside
-the 8 ns limit.
+is the slowest read found at ss_cold. At the other corners another bench reads up to 30 ps later
+(the checkerboard 5.89 ns at tt and 5.64 ns at ff_hot, MATS+ 6.74 ns at sf_cold and 6.26 ns at
+fs_cold), so read_access there is not yet the worst read of any bench. All are far inside the 8 ns
+limit.
 
-BD_C returns to within 20 mV of VDD by the next access edge at every CI corner. At the slow, hot,
-low-supply crossing (ss, 1.62 V, 85 C) it is still 29.4 mV above VDD, which is listed in
-`signoff/pending`. Power at tt is VDD 144 uW, VBB 77 uW and NVPP 14 uW. The controller is
-co-simulated RTL, which draws no current in ngspice, so the figure leaves out the logic's budgeted
-80 uW.
+Power at tt is VDD 145 uW, VBB 76 uW and NVPP 14 uW. The controller is co-simulated RTL, which
+draws no current in ngspice, so the figure leaves out the logic (see Controller below).
 
 The disturb figure is taken while the last write's bitline is still high, so it includes the
 reversible kick of WBL's metal 2 over the storage pad, which is most of it (1.98 V times 0.064 fF over 3.9 fF is about 32 mV).
 
-Three faults are planted in copies of the project: the well driver fed from VDD (the written '0'
-lands at 213 mV at tt) and the WWL shifters' p-well tied to VSS, both aimed at written_zero, and a
-bitline via dropped from the layout, which LVS catches.
+Five faults are planted in copies of the project: the well driver fed from VDD, caught by
+written_zero on transistors and by model_zero on the model; the WWL shifters' p-well tied to VSS,
+caught by written_zero; a bitline via dropped from the layout, caught by LVS; and the sequencer
+returning the well with the wordline, caught by the logic bench.
 
 ![One write and one read at tt](doc/waves_tt.png)
 
@@ -250,8 +258,8 @@ Runs outside CI:
 
 ## Bench CPU time
 
-Wall time a run in the clean-clone CI run above, from each run folder's first and last file. For
-its first 40 minutes that run shared the machine with `make crossings`, so the early benches
+Wall time a run in a clean-clone CI run, from each run folder's first and last file. For its
+first 40 minutes the earlier run shared the machine with `make crossings`, so the early benches
 (`read`, `checker`, `disturb`, `power`) show up to twice their time on a quiet machine.
 
 | Bench | Simulated | Runs in CI | Time a run |
@@ -267,9 +275,13 @@ its first 40 minutes that run shared the machine with `make crossings`, so the e
 | `sense` | 100 us hold and a bisection | 25 | 0.8 min |
 | `stress` | 66 ns | 5 | 0.9 min |
 | `array_read` | one write and a read | 3 | under 1 min |
+| `model` | block runs and a hold, 2,000,000-cell population | 5, and 5 in its fault | 3.6 min |
+| `logic` | Icarus testbench and reset test | 1 | under 1 min |
+| `flow` | stock OpenROAD flow of the controller | 1 | 1.7 min |
 
 ngspice spends 20 to 80 s of every run expanding the kit's subcircuits and parameters before it
-simulates, so short benches are mostly that. CI took 100 minutes of wall time (573 CPU minutes) on 8 cores in that run, and 71 minutes
-in a later clean-clone run of the same benches with three single-process jobs beside it
-(sign-off of the macro 65 minutes, its two faults 6.5 minutes). That is over the 30 minutes aimed at, mostly because the MATS+ march runs about 25 minutes of CPU a corner,
+simulates, so short benches are mostly that. The latest clean-clone CI run took 76 minutes of wall time on
+8 cores (sign-off of the macro 63 minutes for its rows and 12 minutes for its four faults); the
+model, logic and flow rows above are from that run, the others from an earlier one. That is over
+the 30 minutes aimed at, mostly because the MATS+ march runs about 25 minutes of CPU a corner,
 and on a 2-core machine CI would not fit in two hours.
