@@ -95,7 +95,7 @@ metal 2 passes over the storage pad (0.064 fF), which shows up in the disturb fi
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of this tree, with 8 cores. Every bench
+The figures below come from one `.ci/run` on a clean clone of this tree at commit 891036d, with 8 cores. Every bench
 simulates the array as extracted by Magic from the drawn layout (capacitance only), with the
 periphery as schematics and the short feeds from the periphery to the array's edge estimated. The
 worst value over the five corners is given (tt, ss_cold, ff_hot, sf_cold, fs_cold, with retention
