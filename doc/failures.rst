@@ -221,3 +221,24 @@ Time reversal in the gate-level co-simulation
    voids the run. Passing ``ready`` to the host 1 ns late through its own bridge cleared it for
    the latch-gated netlist, but the netlist with kit clock gates still hit it 16 times, about
    0.3 ns after each access edge.
+
+Retention model
+---------------
+
+Written levels far off
+   The first model put the written '0' at -540 mV against -221 mV on transistors, and the '1' at
+   an impossible 6 V. The well's swing was taken as BD_C's peak, the overshoot when all 16 WWLs
+   rise together, and the '1' injection run moved DC sources with ``alter``, which left it in a
+   wrong state. The swing is now BD_C just before the return less BD_C 10 ns after it, from the
+   hold's own waveform, and the injection runs drive the storage net with the hold's own WWL and
+   BD_C edges through PWL sources. The '0' is -320 mV against -309 mV from the write bench at tt.
+
+Model bench named like its package
+   ``benches/model.py`` was imported in place of the ``model`` package when the bench ran. The
+   bench is now ``benches/model_bench.py``.
+
+Hold stopped at once
+   A planted fault that leaves the written level past the trip point made the retention hold
+   stop before its first sample, and the measure failed with "no sample". The hold now reads its
+   level at its last sample, and the model bench prints no error figure for it, so the row fails
+   as not measured.
