@@ -10,6 +10,8 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+from rst import table  # noqa: E402
 BUILD = ROOT / "build" / "crossings"
 
 # name, process, vdd, temp, res and cap, what it crosses
@@ -130,14 +132,6 @@ def show(value):
     return f"{low:.4g} to {high:.4g}"
 
 
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    out = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    out += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return out + [rule, ""]
-
-
 def command(benches, corners, extra, log, cores):
     return ["signoff", "sim", "-j", str(cores), str(BUILD / "crossings.toml"), *benches,
             "--corner", ",".join(corners), "--out", str(BUILD / log), *extra]
@@ -190,13 +184,13 @@ def report(block_texts, powerup_text, source):
              "not finish shows as ``run failed``, and its log stays under build/crossings.", ""]
 
     lines += ["Conditions", "----------", ""]
-    lines += table(["Crossing", "Process", "VDD (V)", "Temp (C)", "R and C", "Meaning"],
-                   [[name, process, vdd, temp, rc, meaning] for name, process, vdd, temp, rc, meaning in CROSSINGS])
+    lines += [*table(["Crossing", "Process", "VDD (V)", "Temp (C)", "R and C", "Meaning"],
+                     [[name, process, vdd, temp, rc, meaning] for name, process, vdd, temp, rc, meaning in CROSSINGS]), ""]
 
     for bench, names, blocks in BENCHES:
         lines += [f"{bench} ({blocks})", "-" * len(f"{bench} ({blocks})"), ""]
         body = [[corner, *map(show, pick(figures, (bench, corner, ""), names))] for corner, *_ in CROSSINGS]
-        lines += table(["Crossing", *names], body)
+        lines += [*table(["Crossing", *names], body), ""]
 
     lines += ["Rows at each crossing", "---------------------", "",
               "signoff sim judges every row whose bench ran, at the crossing's conditions::", ""]
@@ -212,7 +206,7 @@ def report(block_texts, powerup_text, source):
         for order, meaning in POWERUP_ORDERS.items():
             key = ("powerup", corner, f"order={float(order)}")
             body.append([corner, meaning, *map(show, pick(power_figures, key, POWERUP_FIGURES))])
-    lines += table(["Corner", "Order", *POWERUP_FIGURES], body)
+    lines += [*table(["Corner", "Order", *POWERUP_FIGURES], body), ""]
     return "\n".join(lines)
 
 

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Plots read access by corner from signoff's values.csv (make corners-plot, after a signoff run)."""
-import csv
 import sys
 from pathlib import Path
 
-COLUMNS = ["row", "where", "value", "unit", "netlist"]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gen_results import ResultsError, read_values  # noqa: E402
+
 LIMIT_NS = 8.0
 
 
@@ -14,26 +15,20 @@ class ValuesError(Exception):
 
 def read_access(path, row="read_access"):
     """Worst read access in ns of each corner, and the netlist it was measured on."""
-    with open(path, newline="") as table:
-        lines = list(csv.reader(table))
-    if not lines or lines[0] != COLUMNS:
-        raise ValuesError(f"{path}: header is not {','.join(COLUMNS)}")
+    if not Path(path).is_file():
+        raise FileNotFoundError(f"{path}: no such file")
+    try:
+        values = read_values(path)
+    except ResultsError as error:
+        raise ValuesError(str(error)) from None
     worst, netlists = {}, set()
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(COLUMNS):
-            raise ValuesError(f"{path}:{number}: {len(fields)} fields, {len(COLUMNS)} expected")
-        name, where, value, unit, netlist = fields
+    for name, corner, nanoseconds, unit, netlist in values:
         if name != row:
             continue
         if unit != "ns":
-            raise ValuesError(f"{path}:{number}: {row} in {unit!r}, not ns")
-        try:
-            nanoseconds = float(value)
-        except ValueError as error:
-            raise ValuesError(f"{path}:{number}: value {value!r}") from error
-        if not where.split():
-            raise ValuesError(f"{path}:{number}: no corner")
-        corner = where.split()[0]
+            raise ValuesError(f"{path}: {row} in {unit!r}, not ns")
+        if not corner:
+            raise ValuesError(f"{path}: {row} with no corner")
         worst[corner] = max(worst.get(corner, nanoseconds), nanoseconds)
         netlists.add(netlist)
     if not worst:

@@ -5,6 +5,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from rst import table  # noqa: E402
+
 ZERO_LIMIT_MV = 150.0
 ACCESS_LIMIT_NS = 8.0
 CHARGES = ["vbb_write_pc", "vbb_read_pc", "nvpp_write_pc", "nvpp_read_pc"]
@@ -115,14 +118,6 @@ def ohm_text(value):
 
 def femto(picocoulombs):
     return f"{picocoulombs * 1000:.4g} fC"
-
-
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule]
 
 
 def document(charge, sweeps, ohms, runs):
