@@ -178,11 +178,42 @@ DECKS = {
     "march_c": ("March C- on a word background at 50 MHz", 3275),
     "checker": ("words 0, 7, 14 and 15 as a checkerboard and its inverse at 50 MHz", 395),
     "read": ("read access of words 14 and 15 after a write to the same word, to another word and after reads", 515),
-    "reset": ("reset in the middle of a write, every other word read back", 770),
+    "reset": ("reset in the middle of a write, every other word read back", 715),
     "waves": ("one write and one read of word 15, waveforms for the datasheet", 115),
 }
+# Without a maximum step ngspice holds every step to the 200 ps print step, most of them in the
+# quiet 2.4 ns between clock edges, whose sources set breakpoints of their own.
+MAX_STEP = "1n"
+XTRTOL = 3
 WAVES = ("v(clk) v(sae) v(xcore.bdc) v(xcore.wwl15) v(xcore.rwl15) v(xcore.xarray.xr15c00_dn)"
          " v(xcore.xarray.xr15c01_dn) v(xcore.rbl0) v(xcore.rbl1) v(rdata0) v(rdata1)")
+
+
+# Windows around each read of the read bench, in ns from its access edge, with their breakpoint
+# spacing: the clock edge that the host logs as the access start, and SAE's rise through the
+# output edge at every corner. Without them a read moves by tens of picoseconds with the time step.
+READ_WINDOWS = [(-0.1, 0.1, 0.01), (5.0, 7.2, 0.02)]
+FIRST_ACCESS_NS = 72.5
+ACCESS_NS = 20
+
+
+def read_grid(pattern):
+    """Sources of no load whose corners put a breakpoint on every read window of a pattern."""
+    kinds = [line[0] for line in pattern.splitlines() if line[:1] in ("W", "R", "N")]
+    if "N" in kinds:
+        raise ValueError("idle cycles move the accesses off the 20 ns pitch")
+    lines = []
+    for slot, kind in enumerate(kinds):
+        if kind != "R":
+            continue
+        start = FIRST_ACCESS_NS + ACCESS_NS * slot
+        times = []
+        for first, last, step in READ_WINDOWS:
+            count = round((last - first) / step)
+            times += [start + first + k * step for k in range(count + 1)]
+        points = " ".join(f"{time:.3f}n {k % 2}" for k, time in enumerate(times))
+        lines += [f"vstep{slot} step{slot} 0 pwl(0 0 {points})", f"rstep{slot} step{slot} 0 1k"]
+    return lines
 
 
 def macro_deck(name):
@@ -194,13 +225,17 @@ def macro_deck(name):
              ".include \"$ROOT/benches/wire_loads.spice\"",
              ".include \"$ROOT/spice/dahwell_core.spice\"",
              ".model logic d_cosim simulation=\"ivlng\" delay={logic_ns*1e-9}",
-             f"+ sim_args=[\"$ROOT/build/cosim/macro.vvp\" \"+pattern:$ROOT/benches/patterns/{name}.txt\"]",
-             "", ".control", "set num_threads=1"]
+             f"+ sim_args=[\"$ROOT/build/cosim/macro.vvp\" \"+pattern:$ROOT/benches/patterns/{name}.txt\"]", ""]
+    if name == "read":
+        lines += ["* time step around every read", *read_grid(read_pattern()), ""]
+    lines += [".control", "set num_threads=1"]
     if name == "waves":
         lines += [f"save {WAVES}", f"tran 50p {stop}n", "meas tran zero_level find v(xcore.xarray.xr15c00_dn) at=92n",
                   "set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {WAVES}"]
     else:
-        lines += [f"save {RDATA}", f"tran 200p {stop}n",
+        lines += ["* The bridges and d_cosim make ngspice cut trtol from 7 to 1 for the whole circuit.",
+                  f"set xtrtol={XTRTOL}",
+                  f"save {RDATA}", f"tran 200p {stop}n 0 {MAX_STEP}",
                   "set wr_singlescale", "set wr_vecnames", f"wrdata rdata.txt {RDATA}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

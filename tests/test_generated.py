@@ -90,8 +90,49 @@ def test_march_reads_catch_a_stuck_cell():
 
 
 def test_macro_decks_outlast_their_patterns():
-    # accesses start at 72.5 ns and take 20 ns each
+    # Accesses start at 72.5 ns and take 20 ns each. An X line marks the next write as the one
+    # that reset interrupts, and takes no slot of its own.
     for name, (_, stop) in gen_harness.DECKS.items():
         pattern = (BENCHES / "patterns" / f"{name}.txt").read_text()
-        count = sum(1 for line in pattern.splitlines() if line[:1] in ("W", "R", "X"))
+        count = sum(1 for line in pattern.splitlines() if line[:1] in ("W", "R"))
         assert 72.5 + 20 * count <= stop, name
+
+
+def test_reset_deck_ends_within_a_cycle_of_its_last_access():
+    pattern = (BENCHES / "patterns" / "reset.txt").read_text()
+    count = sum(1 for line in pattern.splitlines() if line[:1] in ("W", "R"))
+    assert gen_harness.DECKS["reset"][1] - (72.5 + 20 * count) < 5
+
+
+def grid_times(source):
+    values = source.split("pwl(")[1].rstrip(")").split()
+    return [float(value.rstrip("n")) for value in values[2::2]]
+
+
+def test_read_grid_covers_reads_and_skips_writes():
+    lines = gen_harness.read_grid("# comment\nW 0 5555\nR 0\nW 1 aaaa\nR 1\n")
+    sources = [line for line in lines if line.startswith("vstep")]
+    assert [line.split()[0] for line in sources] == ["vstep1", "vstep3"]
+    times = grid_times(sources[1])
+    start = 72.5 + 20 * 3
+    assert abs(times[0] - (start - 0.1)) < 1e-6
+    assert abs(times[-1] - (start + 7.2)) < 1e-6
+    edge = [time for time in times if time < start + 1]
+    sense = [time for time in times if time > start + 1]
+    assert max(b - a for a, b in zip(edge, edge[1:])) < 0.0101
+    assert max(b - a for a, b in zip(sense, sense[1:])) < 0.0201
+    assert sense[0] - start < 5.01
+
+
+def test_read_grid_refuses_idle_cycles():
+    import pytest
+    with pytest.raises(ValueError):
+        gen_harness.read_grid("W 0 5555\nN 3\nR 0\n")
+
+
+def test_disturb_grid_follows_every_wwl_fall():
+    deck = gen_core.disturb_bench()
+    grid = next(line for line in deck.splitlines() if line.startswith("v_steps"))
+    assert f"td={{{gen_core.START + 10}n+logic_ns*1n}}" in grid
+    assert "20n 0) r=0" in grid
+    assert "v_steps" not in gen_core.write_bench() and "v_steps" not in gen_core.stress_bench()
