@@ -65,13 +65,29 @@ class Controls:
         return f"v_{name} ca_{name} 0 pwl(" + " ".join(points) + ")"
 
 
-def harness(controls):
+# The disturb bench's 64 writes may take steps up to MAX_STEP between edges, except just after WWL
+# returns: the write PMOS turns off slowly there, and steps past 200 ps move the written '0' by up
+# to 4 mV. A source of no load puts a breakpoint every 200 ps over the 2 ns after each WWL fall, on
+# the writes' 20 ns pitch from START. The write bench keeps its 100 ps ceiling, because its well
+# return and well rise move by 1.4 mV and 46 ps at a 1 ns maximum.
+MAX_STEP = "1n"
+
+
+def step_grid():
+    points = " ".join(f"{0.2 * k:.1f}n {k % 2}" for k in range(11))
+    return [f"v_steps steps 0 pwl({points} 20n 0) r=0 td={{{START + 10}n+logic_ns*1n}}",
+            "r_steps steps 0 1k"]
+
+
+def harness(controls, grid=False):
     lines = [".option klu", "",
              "* controls, sequencer timing",
-             *[controls.source(name) for name in SIGNALS], "",
-             "* no reads here, so the latch clock stays low",
-             "vclk clk 0 0", "",
-             "* logic interface and core", *interface("ca_"), *core(), ""]
+             *[controls.source(name) for name in SIGNALS], ""]
+    if grid:
+        lines += ["* time step after each WWL fall", *step_grid(), ""]
+    lines += ["* no reads here, so the latch clock stays low",
+              "vclk clk 0 0", "",
+              "* logic interface and core", *interface("ca_"), *core(), ""]
     return lines
 
 
@@ -155,9 +171,9 @@ def disturb_bench():
     last = START + 20 * (DISTURB_WRITES + 1)
     victim = node(DISTURB_ROW, DISTURB_BIT)
     lines = ["Dahwell disturb: a '0' under 64 write-'1' cycles on its bitline",
-             STAMP, *includes(), *harness(controls), ".control", "set num_threads=1",
+             STAMP, *includes(), *harness(controls, grid=True), ".control", "set num_threads=1",
              f"save {victim}",
-             f"tran 100p {last + 1}n",
+             f"tran 100p {last + 1}n 0 {MAX_STEP}",
              f"meas tran before find {victim} at={first}n",
              f"meas tran after find {victim} at={last}n",
              "let zero_shift_mv = 1000*abs(after - before)",
@@ -302,6 +318,7 @@ def stress_bench():
     nodes = sorted({name for pairs in groups.values() for pair in pairs for name in pair} - {"0"})
     lines = ["Dahwell device stress: largest terminal voltages over one write",
              STAMP, *includes(), *harness(controls), ".control", "set num_threads=1",
+             "* Peaks on the edges are missed with larger steps (a 1 ns maximum moved them by up to 55 mV).",
              "save " + " ".join(probe(name) for name in nodes),
              f"tran 50p {START + 26}n"]
     for group, pairs in groups.items():
