@@ -11,6 +11,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
 import flow  # noqa: E402
+from gen_harness import MAX_STEP, XTRTOL  # noqa: E402
 
 PATTERN = HERE / "patterns" / "power.txt"
 RTL = ROOT / "rtl" / "dahwell_ctrl.sv"
@@ -269,7 +270,8 @@ def deck(header, netlist, folder, environment, includes=INCLUDES, title=TITLE, c
         if value is not None:
             lines.append(f".param {name}={float(value):g}")
     if control is None:
-        control = ["save v(vdd) v(vbb) v(nvpp) i(vvdd) i(vvbb) i(vnvpp)", f"tran 200p {STOP_NS}n",
+        control = [f"set xtrtol={XTRTOL}", "save v(vdd) v(vbb) v(nvpp) i(vvdd) i(vvbb) i(vnvpp)",
+                   f"tran 200p {STOP_NS}n 0 {MAX_STEP}",
                    POWER.format(start=WINDOW_NS[0], stop=WINDOW_NS[1]),
                    *charge_measures(PATTERN.read_text(), WINDOW_NS)]
     lines += ["", ".control", "set num_threads=1", *control, ".endc", ".end"]
