@@ -139,8 +139,33 @@ Read access follows the solver's time step
    80 to 120 ps and SAE lands up to 35 ps apart from read to read. At tt two identical '1' reads
    of the checkerboard give 5.866 and 5.888 ns. The macro decks print every 200 ps with no
    maximum step, so bench-to-bench differences of a few tens of picoseconds are within their
-   time step. A maximum step around SAE is still open, because a 20 ps maximum over the whole
-   515 ns run needs at least 26,000 time points, against about 8,000 now.
+   time step. A 20 ps maximum over the whole 515 ns run needs about 28,000 time points, so the
+   read bench now puts breakpoints around each read instead (every 10 ps over the access edge and
+   every 20 ps from SAE's rise to the output edge). It reads 5.8712 and 6.7203 ns at tt and
+   ss_cold against 5.8788 and 6.7233 ns with a 20 ps maximum (doc/ci_time.rst). The march,
+   checker and reset benches have no breakpoints, and at trtol 3 their ss_cold reads land 46 to
+   71 ps later than in CI, so the read bench is no longer their slowest read there.
+
+Trtol 3 slows the '0' reads at ss_cold
+   With ``set xtrtol=3`` and no breakpoints the read bench gave 6.7968 ns at ss_cold against
+   6.7233 ns with a 20 ps maximum, while tt stayed within 2 ps. The breakpoints above bring it to
+   6.7203 ns.
+
+Written '0' follows the time step after WWL returns
+   A 1 ns maximum step in the disturb bench moved its written '0' by about 4 mV (-307.66 mV
+   against -311.52 mV with a 10 ps maximum at tt). The write PMOS turns off slowly in the 2 ns
+   after WWL returns. A breakpoint every 200 ps over that span gives -311.79 mV. The write bench
+   keeps its 100 ps ceiling, since its well return moved by 1.4 mV at ss_cold.
+
+Stress peaks follow the time step
+   With a 1 ns maximum step and the same breakpoints the stress bench's ``cell_v`` at ss_cold
+   went from 4.3888 to 4.4435 V, and ``driver_v`` at tt from 2.7704 to 2.7415 V. The bench
+   keeps its 50 ps ceiling. Which of the two is nearer the true peak is still open, since no run
+   with a small maximum step has been made (CI gives 4.8744 V at ff_hot against 5 V).
+
+Sense offset follows the time step
+   A 1 ns maximum step in the offset search moved the latch offset at tt from -3.54 to
+   -11.42 mV. The search keeps its 100 ps ceiling.
 
 March gave each cell one value
    Each word was written once and read once, so a cell stuck at its word's value passed. The

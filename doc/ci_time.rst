@@ -1,0 +1,328 @@
+CI time
+=======
+
+Transient decks
+---------------
+
+The macro decks (march, read, checker, reset and the power bench's own deck) simulate the whole
+core on the extracted array with the controller co-simulated, and the core decks (write, disturb,
+stress) drive the same core from PWL controls. Each of them is one ngspice run on one thread, so
+its CPU time is its wall time. Parsing the core costs about 6 s and the operating point about 1 s,
+so nearly all of a run is its transient.
+
+Where the time goes
+~~~~~~~~~~~~~~~~~~~
+
+The table gives one run at tt of each bench, with ngspice's ``rusage all`` where we had it, on
+this machine while others were running beside it (load 2 to 12). Time points include the rejected
+ones. The march, checker and reset decks have the read deck's netlist, so their parse and
+operating point are the read deck's, and their transient is the run's wall time less those.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Parse (s)
+     - Operating point (s)
+     - Transient before (s)
+     - Points before
+     - Transient after (s)
+     - Points after
+   * - march
+     - 7
+     - 1
+     - 1,573 (CI run)
+     - 30,113 accepted
+     - 887
+     - 20,049 accepted
+   * - read
+     - 6.9
+     - 1.0
+     - 424
+     - 11,150
+     - 336
+     - 9,633
+   * - checker
+     - 7
+     - 1
+     - 331 (CI run)
+     - 6,617 accepted
+     - 338
+     - 4,404 accepted
+   * - reset
+     - 7
+     - 1
+     - 696 (CI run)
+     - 13,050 accepted
+     - 328
+     - 8,248 accepted
+   * - disturb
+     - 5.3
+     - 1.0
+     - 446
+     - 15,768
+     - 338
+     - 10,800
+   * - power (ngspice part)
+     - 7
+     - 1
+     - 305
+     -
+     - 243
+     -
+   * - write
+     - 6.2
+     - 1.0
+     - 18.8
+     - 712 accepted
+     - unchanged
+     -
+   * - stress
+     - 5.6
+     - 1.0
+     - 32.3
+     - 1,363 accepted
+     - unchanged
+     -
+   * - sense (13 transients)
+     - 0.8 each
+     - 0.1 each
+     - 2.3 each
+     - 479 each
+     - unchanged
+     -
+
+The checker's run after the change met the heaviest load of the day (its ss_cold run took 173 s),
+so its points are the better measure. Over the CI run the benches add up as follows, from the wall
+time of each run folder of the clean-clone CI run (8 runs at a time) and, after, that time scaled
+by the bench's own ratio of time points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes before
+     - CPU minutes after (estimate)
+   * - march
+     - 5
+     - 129.0
+     - 85
+   * - disturb
+     - 5
+     - 46.9
+     - 32
+   * - read
+     - 5
+     - 35.4
+     - 30
+   * - checker
+     - 5
+     - 26.8
+     - 18
+   * - write
+     - 55
+     - 23.3
+     - 23.3
+   * - sense
+     - 25
+     - 19.8
+     - 19.8
+   * - reset
+     - 1
+     - 11.7
+     - 7.4
+   * - power (whole bench)
+     - 1
+     - 6.8
+     - 5.5
+   * - stress
+     - 5
+     - 3.6
+     - 3.6
+   * - total
+     -
+     - 303
+     - 225
+
+The longest single run is still a march corner, about 15 minutes against 26 before.
+
+What sets the time step
+~~~~~~~~~~~~~~~~~~~~~~~
+
+In the macro decks the clock sets it. Of the 30,113 points of the CI run's march at tt, 36 % lie
+in the nanosecond after a rising clock edge and another 17 % in the half nanosecond after a
+falling one: the phase clock's kit inverters, the clock gates, the bridges' events and the controls
+that follow the edge by ``logic_ns``. The median step is 29 ps. Between edges the step grows until
+it meets its ceiling, which is the 200 ps print step when no maximum is given. 12 % of the steps sit
+there, and they cover 43 % of the simulated time. The read, reset and checker decks look the same.
+
+The XSPICE bridges and ``d_cosim`` make ngspice cut trtol from 7 to 1 for the whole circuit
+("Reducing trtol to 1 for xspice 'A' devices" in every macro log), which is what makes the steps
+after each edge short. The core decks have no XSPICE device and run at trtol 7, but their 100 ps
+print step is also their ceiling, so the disturb bench's 64 writes need at least 13,400 points.
+
+Settings
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Setting
+   * - march, checker, reset
+     - ``set xtrtol=3`` and a 1 ns maximum step
+   * - read
+     - the same, with a breakpoint every 10 ps over 0.2 ns around each read's access edge and
+       every 20 ps from 5.0 to 7.2 ns after it (SAE's rise to the output edge at every corner)
+   * - reset
+     - ends at 715 ns, 2.5 ns after its last access, instead of 770 ns
+   * - disturb
+     - a 1 ns maximum step, with a breakpoint every 200 ps over the 2 ns after each WWL fall
+   * - power (benches/power.py)
+     - ``set xtrtol=3`` and a 1 ns maximum step
+   * - write, stress, sense
+     - unchanged
+
+The breakpoints come from PWL sources of no load (``vstep*`` in read.sp, ``v_steps`` in
+disturb.sp). The saved nodes were already only the measured ones.
+
+Some settings were tried and dropped:
+
+- A 1 ns maximum in the disturb bench without breakpoints moves the written '0' before the
+  disturbance (``zero_before_mv``) by 3.7 to 4.2 mV. The level depends on the steps in the 2 ns
+  after WWL returns, where the write PMOS turns off. On the first 61 ns at tt the '0' lands at
+  -311.52 mV with a 10 ps maximum, -311.38 mV with 100 ps (as in CI), -310.47 mV with 200 ps,
+  -307.60 mV with 300 ps and -307.66 mV with 1 ns, and at -311.79 mV with 1 ns and the breakpoints.
+- The same setting in the write bench moves ``well_residual_mv`` at ss_cold from 4.896 to 6.341 mV
+  and the well's rise at tt by 46 ps, so the write bench keeps its 100 ps ceiling.
+- The same setting in the stress bench moves its peaks by up to 55 mV (``cell_v`` at ss_cold
+  4.3888 V in CI, 4.4435 V), so the stress bench keeps its 50 ps ceiling.
+- A 1 ns maximum in the sense bench's offset search moves the offset at tt from -3.54 to
+  -11.42 mV, so the sense bench is unchanged.
+- Without the breakpoints, trtol 3 makes the ss_cold '0' reads of the read deck about 75 ps slow
+  (next section). A 40 ps grid over SAE's window alone gave 6.7154 ns at ss_cold, 8 ps fast.
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Identical reads spread by tens of picoseconds with the time step, and the CI figure is one draw of
+that spread. The reference is the read deck as in CI (trtol 1) with a 20 ps maximum step, about
+28,000 points. Read access in ns, worst of the bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read deck
+     - tt
+     - ss_cold
+     - Points at tt
+   * - reference, trtol 1 and 20 ps maximum
+     - 5.8788
+     - 6.7233
+     - 28,390
+   * - CI (trtol 1, 200 ps ceiling)
+     - 5.8905
+     - 6.7310
+     - 11,150
+   * - trtol 3, 1 ns maximum
+     - 5.8773
+     - 6.7968
+     - 6,906
+   * - trtol 3, 500 ps maximum
+     -
+     - 6.8059
+     -
+   * - trtol 3, 200 ps ceiling
+     -
+     - 6.7983
+     -
+   * - trtol 3, 1 ns maximum and read breakpoints (kept)
+     - 5.8712
+     - 6.7203
+     - 9,633
+
+No setting is within 5 ps of both the reference and the CI figure at tt, since the two are
+11.7 ps apart. The kept setting is 7.6 ps from the reference at tt and 3.0 ps at ss_cold, closer
+than the CI setting at both corners (11.7 and 7.7 ps), for about 14 % fewer points. Trtol 3 with no
+breakpoints saves 38 % but is 74 ps slow at ss_cold. With the breakpoints every read's logged start
+lies at the same point of its slot (0.513 ns past it at tt and 0.536 ns at ss_cold), where the CI
+run's starts spread over 10 ps.
+
+At tt the first read of word e finds rdata already low at trtol 3, because the output latches
+come out of the power-up ramp in another state, so that read adds no output edge (32 edges against
+48 in CI). The same '0' is read again two accesses later, and its edges are measured there.
+
+The other benches, before (CI) and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - tt before
+     - tt after
+     - ss_cold before
+     - ss_cold after
+   * - march bit errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - march access_ns
+     - 5.8805
+     - 5.9125
+     - 6.7597
+     - 6.8057
+   * - checker bit errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - checker access_ns
+     - 5.8885
+     - 5.8795
+     - 6.6798
+     - 6.7506
+   * - reset bit errors
+     - 0
+     - 0
+     -
+     -
+   * - reset access_ns
+     - 5.8881
+     - 5.8781
+     -
+     -
+   * - disturb zero_shift_mv (85 C)
+     - 26.984
+     - 26.938
+     - 23.399
+     - 23.497
+   * - disturb zero_before_mv (85 C)
+     - -311.38
+     - -311.79
+     - -277.72
+     - -278.47
+   * - power vdd_uw, vbb_uw, nvpp_uw
+     - 140.08, 76.07, 13.72
+     - 140.41, 76.16, 13.76
+     -
+     -
+
+The march, checker and reset rows are bit errors, which do not move. Their printed access times
+are not rows. At ss_cold they run 46 to 71 ps slower than before, which is the trtol 3 error that
+the read deck's breakpoints remove, so they now read slower than the read deck at ss_cold. Giving
+their 32, 8 and 15 reads the same breakpoints would cost about 550 points a read and take back most
+of the saving. The disturb levels move by at most 0.75 mV, and the power by at most 0.3 %.
+
+Runs
+~~~~
+
+Every run is of the extracted array (build/gds/dahwell_array.gds through signoff), with the
+schematics of the other blocks. The "before" figures are the clean-clone CI run's folders under
+build/signoff/dahwell/spec/BENCH/CORNER/. The "after" runs are ``signoff sim signoff/dahwell.toml
+BENCH --corner CORNER`` of this branch: march at tt and ss_cold, read at tt and ss_cold, checker at
+tt and ss_cold, reset at tt and disturb at ss_cold. Disturb at tt, the power deck and the studies
+(the read reference, the rejected settings and the rusage runs) are the CI run's own ``run.sp``
+or ``power.sp`` with the control lines above changed, run with ngspice under signoff's start-up
+settings.
