@@ -57,8 +57,8 @@ operating point are the read deck's, and their transient is the run's wall time 
      - 328
      - 8,248 accepted
    * - disturb
-     - 5.3
-     - 1.0
+     - 6.4
+     - 1.3
      - 446
      - 15,768
      - 338
@@ -170,7 +170,7 @@ Settings
 
    * - Deck
      - Setting
-   * - march, checker, reset
+   * - march, checker, reset (and March C-, outside CI and not run)
      - ``set xtrtol=3`` and a 1 ns maximum step
    * - read
      - the same, with a breakpoint every 10 ps over 0.2 ns around each read's access edge and
@@ -246,8 +246,9 @@ No setting is within 5 ps of both the reference and the CI figure at tt, since t
 11.7 ps apart. The kept setting is 7.6 ps from the reference at tt and 3.0 ps at ss_cold, closer
 than the CI setting at both corners (11.7 and 7.7 ps), for about 14 % fewer points. Trtol 3 with no
 breakpoints saves 38 % but is 74 ps slow at ss_cold. With the breakpoints every read's logged start
-lies at the same point of its slot (0.513 ns past it at tt and 0.536 ns at ss_cold), where the CI
-run's starts spread over 10 ps.
+lies at the same point of its slot (0.513 ns past it at tt and 0.536 ns at ss_cold). The host
+logs the start at the time point where the clock crosses VDD/2, and in the CI run's march at tt
+those starts spread over 11 ps.
 
 At tt the first read of word e finds rdata already low at trtol 3, because the output latches
 come out of the power-up ramp in another state, so that read adds no output edge (32 edges against
