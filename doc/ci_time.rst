@@ -194,12 +194,17 @@ Some settings were tried and dropped:
   after WWL returns, where the write PMOS turns off. On the first 61 ns at tt the '0' lands at
   -311.52 mV with a 10 ps maximum, -311.38 mV with 100 ps (as in CI), -310.47 mV with 200 ps,
   -307.60 mV with 300 ps and -307.66 mV with 1 ns, and at -311.79 mV with 1 ns and the breakpoints.
-- The same setting in the write bench moves ``well_residual_mv`` at ss_cold from 4.896 to 6.341 mV
+- A 1 ns maximum with those breakpoints in the write bench moves ``well_residual_mv`` at ss_cold from 4.896 to 6.341 mV
   and the well's rise at tt by 46 ps, so the write bench keeps its 100 ps ceiling.
-- The same setting in the stress bench moves its peaks by up to 55 mV (``cell_v`` at ss_cold
+- The same in the stress bench moves its peaks by up to 55 mV (``cell_v`` at ss_cold
   4.3888 V in CI, 4.4435 V), so the stress bench keeps its 50 ps ceiling.
-- A 1 ns maximum in the sense bench's offset search moves the offset at tt from -3.54 to
-  -11.42 mV, so the sense bench is unchanged.
+- A 200 ps maximum with those breakpoints in the write bench saves 38 % of its points, but moves
+  ``one_v`` at tt by 0.95 mV and the well's return by 12 to 20 ps, too near the 1 mV bound for
+  a bench with 55 runs.
+- The sense bench's offset search is not converged in its time step. On tt sample 1 the offset
+  is +1.06 mV with a 20 ps maximum, +3.10 mV with 50 ps, -3.54 mV with the 100 ps ceiling (as in
+  CI), -11.93 mV with 200 ps and -11.42 mV with 1 ns, and the margin 88.80, 90.84, 84.20, 75.81
+  and 76.32 mV. A larger step would lower the margin, so the sense bench is unchanged.
 - Without the breakpoints, trtol 3 makes the ss_cold '0' reads of the read deck about 75 ps slow
   (next section). A 40 ps grid over SAE's window alone gave 6.7154 ns at ss_cold, 8 ps fast.
 
@@ -323,7 +328,8 @@ Every run is of the extracted array (build/gds/dahwell_array.gds through signoff
 schematics of the other blocks. The "before" figures are the clean-clone CI run's folders under
 build/signoff/dahwell/spec/BENCH/CORNER/. The "after" runs are ``signoff sim signoff/dahwell.toml
 BENCH --corner CORNER`` of this branch: march at tt and ss_cold, read at tt and ss_cold, checker at
-tt and ss_cold, reset at tt and disturb at ss_cold. Disturb at tt, the power deck and the studies
-(the read reference, the rejected settings and the rusage runs) are the CI run's own ``run.sp``
-or ``power.sp`` with the control lines above changed, run with ngspice under signoff's start-up
+tt and ss_cold, reset at tt, disturb at tt and ss_cold and the whole power bench at tt (total
+0.4713 mW against 0.4708 mW in CI, in 166 s of wall time). The studies
+(the references, the rejected settings and the rusage runs) are the CI run's own ``run.sp`` or
+``power.sp`` with the control lines above changed, run with ngspice under signoff's start-up
 settings.
