@@ -167,7 +167,7 @@ Sense offset follows the time step
    The offset search is not converged in its time step. On tt sample 1 the latch offset is
    +1.06 mV with a 20 ps maximum step, -3.54 mV with the bench's 100 ps ceiling and -11.93 mV
    with 200 ps, and the margin 88.80, 84.20 and 75.81 mV. The search keeps its 100 ps ceiling,
-   whose margin lies below the converged one. A converged search is still open.
+   whose margin on that sample lies 4.6 mV below the 20 ps one. A converged search is still open.
 
 March gave each cell one value
    Each word was written once and read once, so a cell stuck at its word's value passed. The
