@@ -182,7 +182,9 @@ DECKS = {
     "waves": ("one write and one read of word 15, waveforms for the datasheet", 115),
 }
 # Without a maximum step ngspice holds every step to the 200 ps print step, most of them in the
-# quiet 2.4 ns between clock edges, whose sources set breakpoints of their own.
+# quiet 2.4 ns between clock edges, whose sources set breakpoints of their own. At trtol 3 the
+# macro decks take a third fewer time points than at the 1 that XSPICE forces, but their '0' reads
+# at ss_cold land about 70 ps late, which the read bench's breakpoints take back.
 MAX_STEP = "1n"
 XTRTOL = 3
 WAVES = ("v(clk) v(sae) v(xcore.bdc) v(xcore.wwl15) v(xcore.rwl15) v(xcore.xarray.xr15c00_dn)"
