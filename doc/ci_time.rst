@@ -259,6 +259,10 @@ At tt the first read of word e finds rdata already low at trtol 3, because the o
 come out of the power-up ramp in another state, so that read adds no output edge (32 edges against
 48 in CI). The same '0' is read again two accesses later, and its edges are measured there.
 
+At the other corners the read bench gives 6.7049 ns at sf_cold, 6.2368 ns at fs_cold and
+5.6342 ns at ff_hot, against 6.6992, 6.2322 and 5.6406 ns in CI, with no bit errors. The march at
+sf_cold has no bit errors and reads 6.8329 ns against 6.7368 ns in CI.
+
 The other benches, before (CI) and after:
 
 .. list-table::
@@ -327,7 +331,7 @@ Runs
 Every run is of the extracted array (build/gds/dahwell_array.gds through signoff), with the
 schematics of the other blocks. The "before" figures are the clean-clone CI run's folders under
 build/signoff/dahwell/spec/BENCH/CORNER/. The "after" runs are ``signoff sim signoff/dahwell.toml
-BENCH --corner CORNER`` of this branch: march at tt and ss_cold, read at tt and ss_cold, checker at
+BENCH --corner CORNER`` of this branch: march at tt, ss_cold and sf_cold, read at every corner, checker at
 tt and ss_cold, reset at tt, disturb at tt and ss_cold and the whole power bench at tt (total
 0.4713 mW against 0.4708 mW in CI, in 166 s of wall time). The studies
 (the references, the rejected settings and the rusage runs) are the CI run's own ``run.sp`` or
