@@ -1,6 +1,16 @@
 CI time
 =======
 
+CI builds everything, runs pytest and then ``signoff run`` on both configurations. Nearly all of
+its time is the ngspice runs of the macro's sign-off, each on one thread and up to eight at a
+time. ``.ci/run`` prints, at its end, the time of every bench run from its command line to the
+last file it wrote (``doc/cpu_table.py`` over the output folders) and then its own wall time and
+the CPU of every process it waited for. The README's CPU table is copied from that print.
+
+The clean-clone run of commit 68408c8 took 48.6 minutes of wall time and 351 minutes of CPU on 8
+cores, against 78 and 533 minutes before. The retention bench (127 minutes over its 50 runs) and
+the march (75 minutes, started last) are what remains over the 30 minutes aimed at.
+
 Transient decks
 ---------------
 
@@ -337,3 +347,61 @@ tt and ss_cold, reset at tt, disturb at tt and ss_cold and the whole power bench
 (the references, the rejected settings and the rusage runs) are the CI run's own ``run.sp`` or
 ``power.sp`` with the control lines above changed, run with ngspice under signoff's start-up
 settings.
+
+Retention bench
+---------------
+
+A retention run costs about 150 s of CPU, and CI makes fifty of them (five corners at 85 C, ten
+samples each). The trip search (two rounds of one word read at 16 levels) takes about 40 s, the
+'0' hold about 16 s and the '1' hold about 85 s. Parsing is only 3 to 5 s of a run. Almost all of
+the '1' hold is its 16 one-row writes of '1', about 115 time points an access, because a '1'
+written into every row at once lands over 100 mV higher and would flatter the hold.
+
+No cut of those writes keeps the written levels within 1 mV, because the levels themselves
+follow the time step. On tt sample 1 the worst '0' starts at -230.5 mV with the bench's default
+step and at -218.6 mV with a 10 ps maximum, and over the first three '1' writes the lowest level
+is 1430.1 mV as in CI, 1444.2 mV at trtol 1, 1425.5 mV at trtol 3 and 1422.9 mV with Gear
+integration. trtol 20 over the whole '1' hold saves a third of its CPU but moves its start level
+by 43 mV. The retention bench is therefore unchanged in CI, and the step dependence is listed in
+signoff/pending (bench:retention:time_step).
+
+A version of the bench that runs the trip search and both holds in one ngspice session, with each
+write driver's supply on its own bench source so that the trip rounds write their levels through
+the real drivers, runs on four samples (tt and fs_cold, 85 C) in 115 to 140 s against 131 to
+157 s. It draws one mismatch for the trip and the holds, so its figures move with the draw (for
+example 15,989 to 17,762 us at tt sample 2 and 3,525 to 3,761 us at fs_cold sample 2). It is not
+in CI yet, since it has not run at every corner.
+
+Planted faults
+--------------
+
+A fault reruns the row it names at every corner and sample of that row. The two faults in the
+well's supply path named written_zero, so each reran its fifty runs (five corners, ten samples),
+and the model's copy named model_zero, five model runs. They now name two project rows that hold
+the same figures at typical with nominal devices, written_zero_typical and model_zero_typical,
+which share their runs with well_return and model_zero in the clean sign-off and cost one run each
+in a fault. The patches are unchanged and still move the figure of the row they name.
+
+.. list-table:: Written '0' at typical under each fault
+   :header-rows: 1
+
+   * - Fault
+     - Row
+     - Before (CI of b6309ca)
+     - After (one run at tt, nominal)
+   * - well_supply_vdd
+     - write.zero_mv, at most 150 mV
+     - 212.7 to 215.1 mV over ten tt samples
+     - 212.3 mV
+   * - pwell_vss
+     - write.zero_mv, at most 150 mV
+     - 221.2 to 244.8 mV over ten tt samples
+     - 214.9 mV
+   * - well_supply_vdd_model
+     - model.zero_mv, at most 150 mV
+     - 219.3 mV at tt, 85 C
+     - 219.3 mV at tt, 85 C
+
+The "after" figures come from ``signoff sim`` of the write and model benches at tt on a copy of
+the tree with each patch applied, on the extracted array. In the clean-clone CI run before, the
+three faults took 72 minutes of run time (``doc/cpu_table.py`` on its output folder).

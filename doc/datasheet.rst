@@ -138,7 +138,7 @@ VDD, core          140 uW (78 uA)                       17 nA at tt, 5.4 uA at f
 VBB                76 uW (31 uA)                        0.6 nA or less at tt, 0.7 to 1.7 nA at ff_hot
 NVPP               14 uW (6.2 uA)                       0.07 nA at tt, 4.5 nA at ff_hot
 VDD, controller    241 uW (134 uA)                      not measured
-Macro              0.471 mW
+Macro              0.4713 mW
 =================  ===================================  ===============================
 
 The core's figures come from ngspice on the extracted array with the periphery as schematics,
@@ -169,12 +169,12 @@ the extracted array with the periphery as schematics.
 ==================  ================  ===========  =============  =====================
 Row                 Limit             Worst        At             Bench
 ==================  ================  ===========  =============  =====================
-read_access         at most 8 ns      6.73 ns      ss_cold        ``read``
+read_access         at most 8 ns      6.72 ns      ss_cold        ``read``
 checkerboard        0 bits            0 bits       every corner   ``checker``
 written_zero        at most 150 mV    -240 mV      fs_cold        ``write``
 retention           at least 100 us   3,141 us     fs_cold, 85 C  ``retention``
 disturb             at most 60 mV     31.6 mV      ff_hot, 85 C   ``disturb``
-power               at most 0.4 mW    0.471 mW     tt             ``power``, not met
+power               at most 0.4 mW    0.4713 mW    tt             ``power``, not met
 model_agreement     at most 20 %      15.7 %       ss_cold, 85 C  ``model``
 retention_p1        at least 500 us   6,014 us     fs_cold, 85 C  ``model`` (stretch)
 function_corners    0 bits            0 bits       every corner   ``march`` (MATS+)
@@ -259,7 +259,7 @@ Not met
 
 Every row not met and every part not built is listed in ``signoff/pending`` with its reason, and
 CI prints that list. Two rows of the specification are open, both set by the controller. The
-macro draws 0.471 mW at tt against the 0.4 mW of the ``power`` row, because the routed controller
+macro draws 0.4713 mW at tt against the 0.4 mW of the ``power`` row, because the routed controller
 takes 241 uW beside the core's 230 uW. Its six flip-flops on the free clock alone take 62 uW. The
 gated selects and write data reach the core up to 1.42 ns after ``clk`` at the slow Liberty
 corner, 22 ps past the 1.4 ns budget (``flow_setup_slack``). doc/failures.rst lists every attempt

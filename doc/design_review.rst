@@ -209,6 +209,10 @@ eased.
      - .ci/run installed neither numpy nor matplotlib, which the model bench and the plot tests
        import, so CI stopped on a fresh machine.
      - blocks CI on a new machine
-     - .ci/run installs every third-party module the project imports, and prints its wall time and
-       CPU. The CPU cuts are not made yet.
-     - A clean-clone .ci/run with an empty HOME and an empty venv's python3 first on PATH.
+     - .ci/run installs every third-party module the project imports, and prints the time of
+       every bench run, its wall time and its CPU. The planted faults now name typical-only rows
+       and cost one run each, and the macro and disturb decks run at trtol 3 with a 1 ns maximum
+       step (with breakpoints where the figures need them), shown not to move their rows'
+       figures in doc/ci_time.rst. The retention bench is not cut yet, so ci:time stays pending.
+     - A clean-clone .ci/run with an empty HOME and an empty venv's python3 first on PATH, whose
+       printed times are in the README.

@@ -97,7 +97,7 @@ metal 2 passes over the storage pad (0.064 fF), which shows up in the disturb fi
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of this tree at commit b6309ca, with 8
+The figures below come from one `.ci/run` on a clean clone of this tree at commit 68408c8, with 8
 cores, an empty HOME and an empty venv's python3 first on PATH. Every bench simulates the array as
 extracted by Magic from the drawn layout (capacitance only), with the periphery as schematics and
 the short feeds from the periphery to the array's edge estimated. The controller's power comes from
@@ -107,12 +107,12 @@ row has samples. Figures not met yet, and parts not built, are listed in `signof
 
 | Row | Limit | Worst | Where | Range over corners | Bench |
 |---|---|---|---|---|---|
-| read_access | at most 8 ns | 6.73 ns | ss_cold | 5.64 to 6.73 ns | `read` |
+| read_access | at most 8 ns | 6.72 ns | ss_cold | 5.63 to 6.72 ns | `read` |
 | checkerboard | 0 bits | 0 bits | every corner | | `checker` |
 | written_zero | at most 150 mV | -240 mV | fs_cold | -317 to -240 mV | `write` |
 | retention | at least 100 us | 3,141 us | fs_cold, 85 C | 3,141 to 26,606 us | `retention` |
 | disturb | at most 60 mV | 31.6 mV | ff_hot, 85 C | 22.8 to 31.6 mV | `disturb` |
-| power | at most 0.4 mW | 0.471 mW | tt only | not met | `power` |
+| power | at most 0.4 mW | 0.4713 mW | tt only | not met | `power` |
 | model_agreement | at most 20 % | 15.7 % | ss_cold, 85 C | 4.6 to 15.7 % | `model` |
 | retention_p1 (stretch) | at least 500 us | 6,014 us | fs_cold, 85 C | 6,014 to 28,615 us | `model` |
 | function_typical | 0 bits | 0 bits | tt | | `march` |
@@ -126,9 +126,11 @@ row has samples. Figures not met yet, and parts not built, are listed in `signof
 | reset_recovery (own row) | 0 bits | 0 bits | tt | | `reset` |
 | gmin_leakage (own row) | at most 5 % | 1.06 % | tt, 85 C | | `retention` |
 | well_return (own row) | at most 20 mV | 4.9 mV | ss_cold | 0.01 to 4.9 mV | `write` |
-| vbb_power (own row) | at most 80 uW | 76.1 uW | tt only | | `power` |
+| vbb_power (own row) | at most 80 uW | 76.2 uW | tt only | | `power` |
 | device_stress (own row) | at most 5.0 V | 4.87 V | ff_hot | 4.39 to 4.87 V | `stress` |
+| written_zero_typical (own row) | at most 150 mV | -309 mV | tt, nominal | | `write` |
 | model_zero (own row) | at most 150 mV | -260 mV | fs_cold, 85 C | -342 to -260 mV | `model` |
+| model_zero_typical (own row) | at most 150 mV | -321 mV | tt, 85 C | | `model` |
 | sense_margin (own row) | at least 0 mV | 75.6 mV | sf_cold | 75.6 to 102.7 mV | `sense` |
 | read_signal (array, own row) | at least 50 mV | 100.7 mV | ss_cold | 100.7 to 102.7 mV | `array_read` |
 
@@ -143,16 +145,16 @@ array in the same run; every other row is the extracted array with the periphery
 The read bench reads word f right after its own write and after another read, and word e after
 a write to word f. The '0' read of all 16 bits after its own write was the slowest read at ss_cold,
 and a '1' read after a read, with VREF not yet recovered from the last read's latch reset, the
-slowest at tt and ff_hot (doc/failures.rst). In the CI run above the read bench is the slowest
-read of any bench at tt only. The checkerboard reads 1 ps later at ff_hot (5.642 ns), and MATS+
-reads 29 ps later at ss_cold (6.760 ns), 38 ps later at sf_cold (6.737 ns) and 30 ps later at
-fs_cold (6.263 ns). Identical reads move by up to 70 ps with the macro decks' time step, which is
-not yet limited, so read_access is not yet the worst read of every bench (`signoff/pending`). The
-slowest read of any bench is 6.76 ns, inside the 8 ns limit.
+slowest at tt and ff_hot (doc/failures.rst). The macro decks run at trtol 3 with a 1 ns maximum
+step, and the read deck alone adds breakpoints around every read, which brings its reads within
+8 ps of a 20 ps-step reference at tt and ss_cold (doc/ci_time.rst). The march and checkerboard
+reads carry the trtol 3 error, up to 130 ps late at sf_cold (MATS+ 6.833 ns), so read_access is
+not the slowest printed read of every bench (`signoff/pending`). Their rows count bit errors,
+and the slowest printed read of any bench is 6.83 ns, inside the 8 ns limit.
 
 Power at tt is 230 uW from the core (VDD 140 uW, VBB 76 uW and NVPP 14 uW, ngspice on the
 extracted array) and 241 uW from the routed controller (OpenROAD's report_power on its own flow
-run with a VCD of the same traffic), 0.471 mW in all against the 0.4 mW of the power row (see
+run with a VCD of the same traffic), 0.4713 mW in all against the 0.4 mW of the power row (see
 Controller below). doc/power_breakdown.rst splits the core by block: the read columns take 76 uW,
 the well driver 48 uW and the RWL drivers 38 uW.
 
@@ -160,8 +162,8 @@ The disturb figure is taken while the last write's bitline is still high, so it 
 reversible kick of WBL's metal 2 over the storage pad, which is most of it (1.98 V times 0.064 fF over 3.9 fF is about 32 mV).
 
 Five faults are planted in copies of the project: the well driver fed from VDD, caught by
-written_zero on transistors and by model_zero on the model; the WWL shifters' p-well tied to VSS,
-caught by written_zero; a bitline via dropped from the layout, caught by LVS; and the sequencer
+written_zero_typical on transistors and by model_zero_typical on the model; the WWL shifters'
+p-well tied to VSS, caught by written_zero_typical; a bitline via dropped from the layout, caught by LVS; and the sequencer
 returning the well with the wordline, caught by the logic bench.
 
 ![One write and one read at tt](doc/waves_tt.png)
@@ -289,30 +291,31 @@ Runs outside CI:
 
 ## Bench CPU time
 
-Wall time a run in the clean-clone CI run named under Results, from each run folder's first file
-to its last. Every run is single-threaded, and eight ran at a time, so a run takes about this much
-CPU.
+`.ci/run` prints the time of every bench run (from its command line to its last file,
+`doc/cpu_table.py`) and its own wall time and CPU at its end. In the run named under Results it
+took 48.6 minutes of wall time and 351 minutes of CPU on 8 cores. Every run is single-threaded
+and eight ran at a time, so a run's time is close to its CPU.
 
-| Bench | Simulated | Runs in CI | Time a run |
-|---|---|---|---|
-| `read` | 515 ns | 5 | 7.2 min |
-| `checker` | 395 ns | 5 | 5.5 min |
-| `march` | 1,675 ns | 5 | 26 min |
-| `power` | 435 ns, and the controller's flow, gate-level run and report_power | 1 | 6.8 min |
-| `reset` | 770 ns | 1 | 12 min |
-| `write` | 66 ns | 55, and 100 in the two faults | 0.4 min |
-| `disturb` | 1,341 ns | 5 | 9.4 min |
-| `retention` | trip search and two holds | 50 | 3.0 min |
-| `sense` | 100 us hold and a bisection | 25 | 0.8 min |
-| `stress` | 66 ns | 5 | 0.7 min |
-| `array_read` | one write and a read | 3 | under 1 min |
-| `model` | block runs and a hold, 2,000,000-cell population | 5, and 5 in its fault | 3.9 min |
-| `logic` | Icarus testbench and reset test | 1 | under 1 min |
-| `flow` | stock OpenROAD flow of the controller, and the logic bench on its routed netlist | 1 | 1.4 min |
+| Bench | Simulated | Runs in CI | Time a run | Sum |
+|---|---|---|---|---|
+| `retention` | trip search and two holds | 50 | 2.5 min | 127 min |
+| `march` | 1,675 ns | 5 | 15.0 min | 75 min |
+| `read` | 515 ns | 5 | 6.3 min | 31 min |
+| `disturb` | 1,341 ns | 5 | 5.8 min | 30 min |
+| `write` | 66 ns | 55 | 0.4 min | 21 min |
+| `checker` | 395 ns | 5 | 3.8 min | 18 min |
+| `sense` | 100 us hold and a bisection | 25 | 0.7 min | 18 min |
+| `model` | block runs and a hold, 2,000,000-cell population | 5 | 3.1 min | 16 min |
+| `reset` | 715 ns | 1 | 6.1 min | 6 min |
+| `power` | 435 ns, and the controller's flow, gate-level run and report_power | 1 | 3.9 min | 4 min |
+| `stress` | 66 ns | 5 | 0.6 min | 3 min |
+| `flow` | stock OpenROAD flow and the logic bench on its routed netlist | 1 | 1.3 min | 1 min |
+| `array_read` | one write and a read | 3 | 0.3 min | 1 min |
+| `logic` | Icarus testbench and reset test | 1 | under 0.1 min | |
+| four faults | one write, one write, one model run, one logic run | 4 | | 4 min |
 
-ngspice spends 20 to 80 s of every run expanding the kit's subcircuits and parameters before it
-simulates, so short benches are mostly that. That CI run took 78 minutes of wall time on 8 cores
-and 533 minutes of CPU (sign-off of the macro 64 minutes for its rows and 14 minutes for its four
-faults). That is well over the 30 minutes aimed at, mostly because of the MATS+ march and the 50
-retention runs, and on a 2-core machine CI would not fit in two hours. `.ci/run` now prints its
-own wall time and CPU at its end.
+The run before the cuts took 78 minutes and 533 minutes of CPU. The faults now name typical-only
+rows and cost one run each (72 minutes before), and the macro and disturb decks run at trtol 3
+with a 1 ns maximum step (doc/ci_time.rst shows that their figures hold). That is still over the
+30 minutes aimed at. The 50 retention runs are the largest share, and the march corners, which
+signoff starts last, set the wall time (`signoff/pending`, ci:time).
