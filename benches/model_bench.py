@@ -208,7 +208,7 @@ class Edges:
     sample_ns = 0.1
 
     def __init__(self, corner, data):
-        table = bench.read_table(corner.folder / f"retention_hold_hold{data}.txt")
+        table = bench.read_table(corner.folder / f"retention_hold{data}.txt")
         times = bench.column(table, "time")
         _, last = bench.hold_controls(0xFFFF * data)
         first = last + 10 + corner.logic_ns - 0.5
@@ -255,9 +255,8 @@ def main():
     vdd = corner.vdd
 
     # transistors: trip point from real reads, then both holds of the whole array
-    limits, _ = bench.characterise(corner)
     extreme = {}
-    holds = bench.hold(corner, limits, extreme)
+    limits, _, holds = bench.measure(corner, extreme)
     transistor = bench.worst_of(holds[0][0], holds[1][0])
     transistor_data = 0 if transistor.seconds == holds[0][0].seconds else 1
     net = extreme[transistor_data][0].split(".")[-1].rstrip(")")

@@ -24,8 +24,11 @@ CLEAR_EDGE = START
 LEVEL_EDGE = START + 20
 READ_EDGE = START + 60
 TRIP_END = READ_EDGE + 20
-WBL_OHMS = "1k"
+# the second round's level write and read, in the same transient after a pause
+ROUND_NS = 80
+SUPPLY_BACK_NS = 22
 TRIP_STEP = "0.5n"
+CLOCK_NS = 5.0
 
 # holds
 HOLD_EDGE = START
@@ -141,8 +144,9 @@ def trip_limits(readings):
     Each column has its own read device and latch offset, so under mismatch the columns can disagree
     over a small band of levels. A level that read '0' anywhere bounds the '1' from below, one that read
     '1' anywhere bounds the '0' from above, and an undecided read counts both ways. Each hold is then
-    judged at the edge of that band which comes first for its data. The hold deck is parsed apart and
-    draws its own mismatch, so the 16 columns stand in for the spread of the array's read paths.
+    judged at the edge of that band which comes first for its data. The holds share the trip search's
+    mismatch draw, but only the target row is read, so its 16 columns stand in for the spread of
+    every held cell's read path.
     """
     zeros = [r.level for r in readings if r.bit in (0, None)]
     ones = [r.level for r in readings if r.bit in (1, None)]
@@ -268,21 +272,26 @@ def check_lengths(text):
 
 
 def bench_core(core_text):
-    """The core with its write drivers taken out and the write bitlines brought out as ports."""
-    lines, dropped = [], 0
+    """The core with each write driver's supply pin brought out as a port (wdv0 to wdv15)."""
+    lines, moved = [], 0
     for group in logical_lines(core_text):
         words = group[0].split()
         first = words[0].lower() if words else ""
         if first == ".subckt":
-            lines += [group[0].replace("dahwell_core", "retention_core"), *group[1:], f"+ {bus('wbl')}"]
+            lines += [group[0].replace("dahwell_core", "retention_core"), *group[1:], f"+ {bus('wdv')}"]
         elif first == ".ends":
             lines.append(".ends retention_core")
         elif first.startswith("xwd"):
-            dropped += 1
+            # ports WS DATA WBL VDD VSS
+            bit = int(first[3:])
+            if len(words) != 7 or words[4].lower() != "vdd":
+                raise MeasureError(f"write driver {words[0]} has no VDD pin where expected")
+            lines.append(" ".join(words[:4] + [f"wdv{bit}"] + words[5:]))
+            moved += 1
         else:
             lines += group
-    if dropped != len(BITS):
-        raise MeasureError(f"expected 16 write drivers in the core, found {dropped}")
+    if moved != len(BITS):
+        raise MeasureError(f"expected 16 write drivers in the core, found {moved}")
     return "\n".join(lines)
 
 
@@ -309,46 +318,48 @@ def dn(row, bit):
 
 
 def trip_controls():
+    """Both rounds of the trip search in one transient: a clear, then a level write and a read each."""
     # Every row takes its '0' in one access, some 40 mV higher than from one-row writes. Those cells
     # clamp RBL only from a threshold above their level, far above VREF, so the trip point hardly moves.
     controls = Controls()
     for row in ROWS:
         controls.write(CLEAR_EDGE, row, 0x0000)
-    controls.write(LEVEL_EDGE, TARGET_ROW, 0x0000)
 
-    # read of the target row
-    for name, level, start, stop in [(f"rwl{TARGET_ROW}", 1, 0, 10), ("rs_en", 1, 0, 10), ("sae_en", 1, 0, 5),
-                                     ("pre", 0, 0, 10), ("sae_clr", 0, 0, 15)]:
-        controls.set(name, READ_EDGE + start, level)
-        controls.set(name, READ_EDGE + stop, 1 - level)
+    for offset in (0, ROUND_NS):
+        controls.write(LEVEL_EDGE + offset, TARGET_ROW, 0xFFFF)
+        for name, level, start, stop in [(f"rwl{TARGET_ROW}", 1, 0, 10), ("rs_en", 1, 0, 10), ("sae_en", 1, 0, 5),
+                                         ("pre", 0, 0, 10), ("sae_clr", 0, 0, 15)]:
+            controls.set(name, READ_EDGE + offset + start, level)
+            controls.set(name, READ_EDGE + offset + stop, 1 - level)
     return controls
 
 
-def wbl_points(level, corner):
-    on, off = LEVEL_EDGE + corner.logic_ns, LEVEL_EDGE + 20 + corner.logic_ns
-    return [(0.0, 0.0), (on, 0.0), (on + EDGE, level), (off, level), (off + EDGE, 0.0)]
+def supply_points(levels, corner):
+    """A write driver's supply: VDD, but for each round's level over its level write.
+
+    The data is '1', so the driver's second inverter puts its own supply on WBL through the
+    transmission gate. The supply comes back once ws has fallen, so that the standby pull-down
+    grounds WBL again before the read.
+    """
+    points = [(0.0, 0.0), (ramp_ns(), corner.vdd)]
+    for offset, level in zip((0, ROUND_NS), levels):
+        on = LEVEL_EDGE + offset + corner.logic_ns
+        off = on + SUPPLY_BACK_NS
+        points += [(on, corner.vdd), (on + EDGE, level), (off, level), (off + EDGE, corner.vdd)]
+    return points
 
 
-def trip_deck(corner):
-    names = ["sae_en", "sae_clr", "rs_en", "pre", "ws", "bdc_en"] + \
-        [f"rwl{i}" for i in ROWS] + [f"wwl{i}" for i in ROWS]
-    core_text = bench_core((ROOT / "spice" / "dahwell_core.spice").read_text())
-    lines = ["Dahwell retention: read trip point, one word written at 16 bitline levels and read",
-             "", *includes(corner, core_file=False), core_text, "",
-             "* write bitlines from the bench through 1 kohm, in place of the write drivers",
-             *[f"v_wbl{i} wbl_src{i} 0 pwl({pwl_text(wbl_points(0.0, corner))})" for i in BITS],
-             *[f"r_wbl{i} wbl_src{i} wbl{i} {WBL_OHMS}" for i in BITS], "",
-             "* controls, sequencer timing", *controls_sources(trip_controls(), names, corner), "",
-             "* 200 MHz phase clock through kit inverters, from one cycle before the read",
-             f"vclk clk_src 0 pulse(0 {{vdd}} {READ_EDGE - 5}n 100p 100p 2.4n 5n)",
-             "xclk1 clk_src vss vss vdd vdd clk_b sky130_fd_sc_hd__inv_2",
-             "xclk2 clk_b vss vss vdd vdd clk sky130_fd_sc_hd__inv_4", "",
-             "* logic interface and core, the write data unused",
-             *[line for line in interface("ca_") if "wdq" not in line and "wdata0" not in line],
-             "xcore", f"+ {bus('wwl_sel')}", f"+ {bus('rwl_sel')}", "+ " + " ".join(["vss"] * 16),
-             f"+ {bus('rdata')}", "+ bdc_en vss pre rs sae vref vdd vss vbb nvpp", f"+ {bus('wbl')} retention_core",
-             "", ".control", "set num_threads=1", ".endc", ".end"]
-    return check_lengths("\n".join(lines) + "\n")
+def clock_points(corner, reads=()):
+    """The 200 MHz phase clock from one cycle before each read to the end of its round, low otherwise."""
+    # A PWL of a single point slowed every time step by a third.
+    points = [(0.0, 0.0), (1.0, 0.0)]
+    for edge in reads:
+        cycle = edge - CLOCK_NS
+        while cycle < edge + TRIP_END - READ_EDGE:
+            points += [(cycle, 0.0), (cycle + EDGE, corner.vdd), (cycle + CLOCK_NS / 2, corner.vdd),
+                       (cycle + CLOCK_NS / 2 + EDGE, 0.0)]
+            cycle += CLOCK_NS
+    return points
 
 
 def hold_controls(data):
@@ -371,7 +382,7 @@ def hold_controls(data):
     return controls, HOLD_EDGE + 20 * ROWS[-1]
 
 
-HOLD_SIGNALS = ["sae_en", "sae_clr", "rs_en", "pre", "ws", "bdc_en"] + \
+SIGNALS = ["sae_en", "sae_clr", "rs_en", "pre", "ws", "bdc_en"] + \
     [f"wdq{i}" for i in BITS] + [f"rwl{i}" for i in ROWS] + [f"wwl{i}" for i in ROWS]
 
 
@@ -384,31 +395,41 @@ def envelope(name, nodes, highest):
     return lines
 
 
-def hold_deck(corner):
-    lines = ["Dahwell retention: every cell written, then held with its write bitline opposite",
-             "", *includes(corner),
-             "* controls, sequencer timing, of the '0' hold; the '1' hold alters them",
-             *controls_sources(hold_controls(0x0000)[0], HOLD_SIGNALS, corner), "",
-             "* no reads, so the clock stays low", "vclk clk 0 0", "",
-             "* logic interface and core", *interface("ca_"), *core(),
+def deck(corner):
+    core_instance = core()
+    if not core_instance[-1].endswith(" dahwell_core"):
+        raise MeasureError("the bench harness no longer ends its core instance with dahwell_core")
+    core_instance[-1] = core_instance[-1].removesuffix(" dahwell_core")
+    lines = ["Dahwell retention: read trip point from real reads, then every cell written and held",
+             "", *includes(corner, core_file=False),
+             bench_core((ROOT / "spice" / "dahwell_core.spice").read_text()), "",
+             "* write driver supplies, at VDD outside a trip round's level write",
+             "* Sources in series with VDD made every long step of the '1' hold fail to converge.",
+             *[f"v_wdv{i} wdv{i} 0 pwl(0 0 {{t_ramp}} {{vdd}})" for i in BITS], "",
+             "* controls, sequencer timing; each analysis sets its own",
+             *controls_sources(hold_controls(0x0000)[0], SIGNALS, corner), "",
+             "* 200 MHz phase clock through kit inverters, running only for the trip search's reads",
+             "vclk clk_src 0 pwl(0 0 1 0)",
+             "xclk1 clk_src vss vss vdd vdd clk_b sky130_fd_sc_hd__inv_2",
+             "xclk2 clk_b vss vss vdd vdd clk sky130_fd_sc_hd__inv_4", "",
+             "* logic interface and core", *interface("ca_"), *core_instance, f"+ {bus('wdv')} retention_core",
              "", ".control", "set num_threads=1", ".endc", ".end"]
     return check_lengths("\n".join(lines) + "\n")
 
 
-def leak_deck(corner, level):
-    # The extracted array is flat, so the fixture takes the bit cell from the schematic,
-    # whose junctions are the drawn ones.
-    bitcell = bench_bitcell((ROOT / "spice" / "dahwell_array.spice").read_text())
-    lines = ["Dahwell retention: storage node leakage at the start of the '0' hold",
-             "", f'.include "{corner.header}"', f'.include "{corner.netlist}"', f'.include "{HERE / "rails.inc"}"',
-             "", "* bench copy of the bit cell with its storage node brought out", bitcell, "",
-             "* storage node held at the written '0', write bitline and well at VDD, word lines idle",
-             f"v_dn dn 0 pwl(0 0 {{t_ramp}} {level:.6g})",
-             "xcell vdd vss vdd vss vdd dn retention_bitcell", "",
-             "* Trapezoidal integration rings for ever on a node held by an ideal source, so Gear here.",
-             ".option method=gear",
-             "", ".control", "set num_threads=1", ".endc", ".end"]
-    return check_lengths("\n".join(lines) + "\n")
+def control_commands(controls, corner, reads=()):
+    """Alter commands that give every control and the clock one analysis's waveforms."""
+    commands = [f"alter @v_{name}[pwl] = {pwl_vector(pwl_points(controls, name, corner))}" for name in SIGNALS]
+    return commands + [f"alter @vclk[pwl] = {pwl_vector(clock_points(corner, reads))}"]
+
+
+def supply_commands(corner, rounds=()):
+    """Alter commands for the write driver supplies: ROUNDS holds each round's 16 levels, none for VDD alone."""
+    commands = []
+    for bit in BITS:
+        points = supply_points([levels[bit] for levels in rounds], corner)
+        commands.append(f"alter @v_wdv{bit}[pwl] = {pwl_vector(points)}")
+    return commands
 
 
 # ngspice in pipe mode, so one parse of the whole array serves several runs
@@ -463,23 +484,33 @@ class Session:
             raise MeasureError(f"ngspice {self.name} exited with {status}")
 
 
-def characterise(corner):
-    session = Session(trip_deck(corner), "retention_trip", corner.folder)
+def characterise(session, corner):
+    """The trip search: both rounds in one transient, which pauses after the first round's read."""
     nodes = [dn(TARGET_ROW, bit) for bit in BITS]
     outputs = [f"v(rdata{bit})" for bit in BITS]
-    level_at = (READ_EDGE + corner.logic_ns) * 1e-9
-    sample_at = (TRIP_END - 1) * 1e-9
+    vectors = nodes + outputs + ["v(sae)"]
     rounds = []
 
     def read_word(levels):
-        commands = [f"alter @v_wbl{bit}[pwl] = {pwl_vector(wbl_points(level, corner))}"
-                    for bit, level in zip(BITS, levels)]
+        offset = ROUND_NS * len(rounds)
         what = f"round{len(rounds) + 1}"
-        session.run(commands + ["save " + " ".join(nodes + outputs + ["v(sae)"]), f"tran 20p {TRIP_END}n 0 {TRIP_STEP}"],
-                    what)
-        table = session.table(nodes + outputs + ["v(sae)"], what)
+        supplies = supply_commands(corner, [[reading.wbl for reading in past] for past in rounds] + [list(levels)])
+        if rounds:
+            # Only the supplies change: the second round's controls were in place from the start.
+            commands = supplies + ["delete all", "resume"]
+        else:
+            commands = control_commands(trip_controls(), corner, [READ_EDGE, READ_EDGE + ROUND_NS]) + supplies
+            commands += ["delete all", "save " + " ".join(vectors),
+                         f"stop when time > {TRIP_END * 1e-9:.6e}",
+                         f"tran 20p {TRIP_END + ROUND_NS}n 0 {TRIP_STEP}"]
+        session.run(commands, what)
+        table = session.table(vectors, f"trip_{what}")
         times = column(table, "time")
-        sae = [v for t, v in zip(times, column(table, "v(sae)")) if READ_EDGE * 1e-9 < t < sample_at]
+        level_at = (READ_EDGE + offset + corner.logic_ns) * 1e-9
+        sample_at = (TRIP_END + offset - 1) * 1e-9
+        if times[-1] < sample_at:
+            raise MeasureError(f"the trip search stopped at {times[-1]:.4g} s, before the read of {what}")
+        sae = [v for t, v in zip(times, column(table, "v(sae)")) if (READ_EDGE + offset) * 1e-9 < t < sample_at]
         if not sae or max(sae) < 0.8 * corner.vdd:
             raise MeasureError(f"the latch clock did not fire in {what}")
         readings = [Reading(level, value_at(times, column(table, node), level_at),
@@ -488,16 +519,13 @@ def characterise(corner):
         rounds.append(readings)
         return readings
 
-    limits, readings = search_trip(read_word, corner.vdd)
-    session.close()
-    return limits, readings
+    return search_trip(read_word, corner.vdd)
 
 
-def hold(corner, limits, extreme=None):
+def hold(session, corner, limits, extreme=None):
     """Both holds; with a dict EXTREME, also the storage net nearest its limit at each hold's end
     and its level at the start of the hold."""
     zero_limit, one_limit = limits
-    session = Session(hold_deck(corner), "retention_hold", corner.folder)
     nodes = [dn(row, bit) for row in ROWS for bit in BITS]
     step = HOLD_BOUND / HOLD_STEPS
     results = {}
@@ -508,10 +536,7 @@ def hold(corner, limits, extreme=None):
         start_at = (last + 25 + corner.logic_ns) * 1e-9
         arm = (last + 21 + corner.logic_ns) * 1e-9
         length = start_at + HOLD_BOUND
-        commands = []
         if data == 1:
-            commands = [f"alter @v_{name}[pwl] = {pwl_vector(pwl_points(controls, name, corner))}"
-                        for name in HOLD_SIGNALS]
             # The row needs only the shorter hold, so the '1' may stop once it has outlived the '0'.
             zero = results[0][0]
             if zero.crossed:
@@ -519,6 +544,7 @@ def hold(corner, limits, extreme=None):
         # A stop on every node, not a behavioural observer: with 256 nodes in one expression
         # the observer's derivatives doubled the time of every Newton step.
         comparison = "gt" if rising else "lt"
+        commands = control_commands(controls, corner) + supply_commands(corner)
         commands += ["delete all", "save " + " ".join(nodes + ["v(xcore.bdc)", "v(vdd)", WRITE_LINE])]
         commands += [f"stop when time > {arm:.6e} when {node} {comparison} {limit:.6g}" for node in nodes]
         commands.append(f"tran 100p {length:.6e} 0 {step:.3e}")
@@ -533,14 +559,23 @@ def hold(corner, limits, extreme=None):
         start_at = min(start_at, times[-1])
         results[data] = (result, back, value_at(times, worst, start_at))
         if extreme is not None:
-            path = corner.folder / f"retention_hold_hold{data}_nodes.txt"
+            path = corner.folder / f"{session.name}_hold{data}_nodes.txt"
             levels = session.table(nodes, f"hold{data}_nodes")
             path.unlink()
             pick = max if rising else min
             node = pick(nodes, key=lambda name: column(levels, name)[-1])
             extreme[data] = (node, value_at(column(levels, "time"), column(levels, node), start_at))
-    session.close()
     return results
+
+
+def measure(corner, extreme=None):
+    """Trip search and both holds in one ngspice session, so that they share one parse and one
+    mismatch draw: the held cells are judged against read paths of the same draw."""
+    session = Session(deck(corner), "retention", corner.folder)
+    limits, readings = characterise(session, corner)
+    results = hold(session, corner, limits, extreme)
+    session.close()
+    return limits, readings, results
 
 
 def leakage(corner, level):
@@ -568,11 +603,10 @@ def cpu_seconds():
 
 def main():
     corner = Corner.from_environment()
-    (zero_limit, one_limit), readings = characterise(corner)
+    (zero_limit, one_limit), readings, results = measure(corner)
     for reading in sorted(readings, key=lambda r: r.level):
         print(f"# read: bitline {reading.wbl:.4f} V, node {1000 * reading.level:.1f} mV, data {reading.bit}")
 
-    results = hold(corner, (zero_limit, one_limit))
     zero, _, zero_start = results[0]
     one, _, one_start = results[1]
     worst = worst_of(zero, one)

@@ -168,12 +168,120 @@ def test_value_outside_samples_fails():
 
 # decks
 
-def test_core_loses_exactly_its_write_drivers():
+def test_core_brings_out_write_driver_supplies():
     core = (retention.ROOT / "spice" / "dahwell_core.spice").read_text()
     text = retention.bench_core(core)
-    assert "xwd" not in text and "retention_core" in text and "+ wbl0 wbl1" in text
+    assert "retention_core" in text and "+ wdv0 wdv1" in text
+    assert "xwd3 ws wdata3 wbl3 wdv3 vss dahwell_write_driver" in text
+    assert not [line for line in text.splitlines() if line.startswith("xwd") and " vdd " in line]
     with pytest.raises(MeasureError):
         retention.bench_core(core.replace("xwd3 ", "* xwd3 "))
+    with pytest.raises(MeasureError):
+        retention.bench_core(core.replace("wbl3 vdd vss", "wbl3 vss vdd"))
+
+
+def test_supply_drops_to_each_round_level():
+    corner = retention.Corner("tt", VDD, 0.6, Path("."), Path("h"), Path("n"))
+    assert retention.supply_points([], corner) == [(0.0, 0.0), (20.0, VDD)]
+    first = retention.supply_points([0.5], corner)
+    assert first == [(0.0, 0.0), (20.0, VDD), (pytest.approx(60.6), VDD), (pytest.approx(60.7), 0.5),
+                     (pytest.approx(82.6), 0.5), (pytest.approx(82.7), VDD)]
+    both = retention.supply_points([0.5, 1.2], corner)
+    assert both[:6] == first
+    assert [t for t, _ in both[6:]] == pytest.approx([140.6, 140.7, 162.6, 162.7])
+    assert both[7][1] == 1.2
+
+
+def test_clock_runs_only_around_reads():
+    corner = retention.Corner("tt", VDD, 0.6, Path("."), Path("h"), Path("n"))
+    assert retention.clock_points(corner) == [(0.0, 0.0), (1.0, 0.0)]
+    points = retention.clock_points(corner, [100.0, 180.0])
+    times = [t for t, _ in points]
+    assert times == sorted(times)
+    rises = [t for (t, v), (_, before) in zip(points[1:], points) if v == VDD and before == 0.0]
+    assert rises == pytest.approx([95.1, 100.1, 105.1, 110.1, 115.1, 175.1, 180.1, 185.1, 190.1, 195.1])
+    assert max(v for _, v in points) == VDD
+
+
+def test_trip_rounds_write_ones_and_read_twice():
+    controls = retention.trip_controls()
+    assert [at for at, _, new in controls.changes("sae_en") if new] == [100, 180]
+    assert [at for at, _, new in controls.changes(f"wwl{retention.TARGET_ROW}") if new] == [45, 65, 145]
+    assert controls.changes("wdq0") == [(60, 0, 1)]
+    assert controls.changes("ws") == [(40, 0, 1), (80, 1, 0), (140, 0, 1), (160, 1, 0)]
+
+
+def test_deck_feeds_each_driver_from_its_own_supply(tmp_path):
+    corner = retention.Corner("tt", VDD, 0.6, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    text = retention.deck(corner)
+    assert text.splitlines()[0].startswith("Dahwell retention")
+    assert "v_wdv15 wdv15 0 pwl(0 0 {t_ramp} {vdd})" in text
+    assert "+ wdv0 wdv1 wdv2" in text and text.count("retention_core") == 3
+    assert "vclk clk_src 0 pwl(0 0 1 0)" in text
+
+
+class FakeSession:
+    """Stands in for ngspice: each round's level write stores written(level) on the target row, and a
+    read gives '1' above TRIP. STOP_AT ends the transient early."""
+
+    name = "retention"
+
+    def __init__(self, stop_at=None, latch=True):
+        self.commands, self.stop_at, self.latch = [], stop_at, latch
+        self.supplies = {}
+
+    def run(self, commands, what):
+        self.commands.append((what, list(commands)))
+        for command in commands:
+            if command.startswith("alter @v_wdv"):
+                bit = int(command.split("@v_wdv")[1].split("[")[0])
+                values = [float(word) for word in command.split("[")[2].strip(" ]").split()]
+                self.supplies[bit] = [value - VDD for value in values[5::2]]
+        return []
+
+    def table(self, vectors, what):
+        end = 200.0 if self.stop_at is None else self.stop_at
+        times = [k * 0.5e-9 for k in range(int(end / 0.5) + 1)]
+        table = {"time": times}
+        rounds = [(retention.LEVEL_EDGE + offset, retention.READ_EDGE + offset) for offset in (0, retention.ROUND_NS)]
+        for bit in retention.BITS:
+            offsets = self.supplies[bit][1::4]
+            node, output = [], []
+            for t in times:
+                level, bit_out = -0.3, 0.0
+                for (write, read), offset in zip(rounds, offsets):
+                    if t * 1e9 > write + 10:
+                        level = written(VDD + offset)
+                    if t * 1e9 > read + 8:
+                        bit_out = VDD if level > TRIP else 0.0
+                node.append(level)
+                output.append(bit_out)
+            table[retention.dn(retention.TARGET_ROW, bit)] = node
+            table[f"v(rdata{bit})"] = output
+        in_read = [any(read < t * 1e9 < read + 5 for _, read in rounds) for t in times]
+        table["v(sae)"] = [VDD if (flag and self.latch) else 0.0 for flag in in_read]
+        return table
+
+
+def test_trip_search_in_one_transient():
+    corner = retention.Corner("tt", VDD, 0.6, Path("."), Path("h"), Path("n"))
+    session = FakeSession()
+    (low, high), readings = retention.characterise(session, corner)
+    assert low <= TRIP <= high and high - low < 0.01
+    assert len(readings) == 32
+    first, second = session.commands
+    assert first[0] == "round1" and any(c.startswith("tran 20p 200") for c in first[1])
+    assert any(c.startswith("stop when time > 1.2") for c in first[1])
+    assert second[0] == "round2" and second[1][-1] == "resume"
+    assert not [c for c in second[1] if c.startswith("alter @v_ws")]
+
+
+def test_trip_search_that_stops_early_or_never_latches_fails():
+    corner = retention.Corner("tt", VDD, 0.6, Path("."), Path("h"), Path("n"))
+    with pytest.raises(MeasureError):
+        retention.characterise(FakeSession(stop_at=150.0), corner)
+    with pytest.raises(MeasureError):
+        retention.characterise(FakeSession(latch=False), corner)
 
 
 def test_envelope_is_running_extreme():
