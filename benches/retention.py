@@ -432,6 +432,22 @@ def supply_commands(corner, rounds=()):
     return commands
 
 
+def leak_deck(corner, level):
+    # The extracted array is flat, so the fixture takes the bit cell from the schematic,
+    # whose junctions are the drawn ones.
+    bitcell = bench_bitcell((ROOT / "spice" / "dahwell_array.spice").read_text())
+    lines = ["Dahwell retention: storage node leakage at the start of the '0' hold",
+             "", f'.include "{corner.header}"', f'.include "{corner.netlist}"', f'.include "{HERE / "rails.inc"}"',
+             "", "* bench copy of the bit cell with its storage node brought out", bitcell, "",
+             "* storage node held at the written '0', write bitline and well at VDD, word lines idle",
+             f"v_dn dn 0 pwl(0 0 {{t_ramp}} {level:.6g})",
+             "xcell vdd vss vdd vss vdd dn retention_bitcell", "",
+             "* Trapezoidal integration rings for ever on a node held by an ideal source, so Gear here.",
+             ".option method=gear",
+             "", ".control", "set num_threads=1", ".endc", ".end"]
+    return check_lengths("\n".join(lines) + "\n")
+
+
 # ngspice in pipe mode, so one parse of the whole array serves several runs
 
 class Session:

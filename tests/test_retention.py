@@ -220,6 +220,12 @@ def test_deck_feeds_each_driver_from_its_own_supply(tmp_path):
     assert "vclk clk_src 0 pwl(0 0 1 0)" in text
 
 
+def test_leak_deck_holds_the_written_level(tmp_path):
+    corner = retention.Corner("tt", VDD, 0.6, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    text = retention.leak_deck(corner, -0.2305)
+    assert "v_dn dn 0 pwl(0 0 {t_ramp} -0.2305)" in text and "retention_bitcell" in text
+
+
 class FakeSession:
     """Stands in for ngspice: each round's level write stores written(level) on the target row, and a
     read gives '1' above TRIP. STOP_AT ends the transient early."""
