@@ -405,3 +405,223 @@ in a fault. The patches are unchanged and still move the figure of the row they 
 The "after" figures come from ``signoff sim`` of the write and model benches at tt on a copy of
 the tree with each patch applied, on the extracted array. In the clean-clone CI run before, the
 three faults took 72 minutes of run time (``doc/cpu_table.py`` on its output folder).
+Retention and model benches
+---------------------------
+
+The retention bench runs the read trip search and both holds in one ngspice session on one deck,
+so they share one parse and one mismatch draw. Each write driver's supply pin is on its own bench
+source, which sits at VDD except in a trip round's level write. There the data is '1' and the
+source is lowered to the round's level, so the driver's second inverter puts that level on WBL
+through the transmission gate. Both trip rounds run in one transient, which pauses after the first
+round's read while the second round's levels are set. The model bench takes its transistor hold
+from the same session.
+
+Every figure below is from the extracted array with the periphery as schematics, at 85 C with
+mismatch on. The runs before the change are ``build/signoff/ret_before`` (commit 1419951, the
+same figures as the clean-clone CI run of b6309ca to the last digit). CPU is in seconds, from the
+session logs, on a machine shared with other jobs, where the same run varies by up to 20 %.
+
+.. list-table:: CPU a run before the change, seconds
+   :header-rows: 1
+
+   * - Run
+     - Trip parse
+     - Round 1
+     - Round 2
+     - Hold parse
+     - Hold of '0'
+     - Hold of '1'
+     - Whole run
+   * - tt, sample 1
+     - 3.4
+     - 19.0
+     - 22.0
+     - 4.0
+     - 21.6
+     - 86.1
+     - 157
+   * - tt, sample 2
+     - 3.4
+     - 20.7
+     - 21.8
+     - 4.3
+     - 18.5
+     - 86.0
+     - 156
+   * - fs_cold, sample 1
+     - 3.6
+     - 18.3
+     - 18.9
+     - 4.1
+     - 13.8
+     - 71.8
+     - 131
+   * - fs_cold, sample 2
+     - 3.5
+     - 19.5
+     - 20.8
+     - 3.8
+     - 11.4
+     - 74.7
+     - 135
+
+A parse of the whole core with the extracted array costs 3.4 to 5 s of CPU, and ngspice's
+``rusage`` puts 5.6 s of it in the subcircuit and parameter expansion. It falls inside the
+session's loading step, so one shared parse saves about 4 s a run. The hold of '1' is most of a
+run, and almost all of it is its 16 one-row writes, about 110 accepted time points an access.
+
+After the change (``build/signoff/ret_after``, this branch) the same four runs take:
+
+.. list-table:: CPU a run after the change, seconds
+   :header-rows: 1
+
+   * - Run
+     - Parse
+     - Round 1
+     - Round 2
+     - Hold of '0'
+     - Hold of '1'
+     - Whole run
+   * - tt, sample 1
+     - 4.6
+     - 22.0
+     - 11.3
+     - 15.5
+     - 72.0
+     - 126
+   * - tt, sample 2
+     - 4.6
+     - 21.8
+     - 11.9
+     - 14.9
+     - 68.9
+     - 123
+   * - fs_cold, sample 1
+     - 4.6
+     - 21.9
+     - 12.2
+     - 9.1
+     - 66.7
+     - 115
+   * - fs_cold, sample 2
+     - 4.0
+     - 23.7
+     - 15.7
+     - 10.6
+     - 85.2
+     - 140
+
+The second round no longer repeats the ramp and the clear, and the second parse is gone, so a run
+takes about 125 s against 145 s. The aim of 60 s is not met, because the hold of '1' is left as
+it was (see below).
+
+The figures move because the draw moves: the one deck holds every device of both old decks, so
+each transistor takes a different mismatch draw with the same seed. The trip point is now read
+on the same draw as the held cells, through the real write drivers, and its band between columns
+is narrower in every run.
+
+.. list-table:: Figures before and after
+   :header-rows: 1
+
+   * - Run
+     - trip_mv
+     - trip_band_mv
+     - zero_start_mv
+     - one_start_mv
+     - worst_us
+   * - tt, sample 1
+     - 730.9 / 681.2
+     - 20.6 / 3.1
+     - -230.5 / -230.7
+     - 1394.6 / 1399.1
+     - 19,568.5 / 19,126.5 (-2.3 %)
+   * - tt, sample 2
+     - 649.7 / 653.8
+     - 12.3 / 0.7
+     - -228.0 / -230.5
+     - 1397.4 / 1386.9
+     - 15,989.2 / 17,762.4 (+11.1 %)
+   * - fs_cold, sample 1
+     - 692.3 / 637.4
+     - 44.1 / 8.4
+     - -129.6 / -134.6
+     - 1268.9 / 1277.1
+     - 4,162.7 / 4,140.1 (-0.5 %)
+   * - fs_cold, sample 2
+     - 672.2 / 620.7
+     - 31.5 / 5.3
+     - -133.8 / -124.5
+     - 1274.9 / 1273.0
+     - 3,525.2 / 3,761.1 (+6.7 %)
+
+The written levels move by up to 10 mV, within what the time step alone moves them (below). The
+trip points at fs_cold fall by 50 mV in both samples, which a new draw alone does not explain as
+well as the change from a 1 kohm bench source to the real driver does. That is not yet separated.
+
+Time step of the writes
+-----------------------
+
+The written levels do not converge with the time step. The WWL shifter's rising edge is resolved
+differently with every change of step control, and a cell holds on to WBL through its write
+device until WWL has risen past the storage level less a threshold, so the landed level follows
+the edge's shape. The table gives the worst '0' of the hold of '0' (all 256 cells, old hold deck,
+tt sample 1), the lowest '1' after the first three one-row writes, and the CPU of those pieces.
+
+.. list-table:: Written levels against the step control, tt sample 1
+   :header-rows: 1
+
+   * - Step control
+     - Worst '0' (mV)
+     - Lowest '1', rows 0 to 2 (mV)
+     - CPU of the '0' write (s)
+     - CPU of three '1' writes (s)
+   * - trtol 7 (default, as in CI)
+     - -230.5
+     - 1430.1
+     - 10.8
+     - 16.8
+   * - trtol 20
+     - -218.2
+     - 1377.6
+     - 5.1
+     - 12.6
+   * - trtol 3
+     -
+     - 1425.5
+     -
+     - 21.1
+   * - trtol 1
+     - -216.0
+     - 1444.2
+     - 13.2
+     - 29.6
+   * - trtol 0.3
+     - -218.7
+     -
+     - 17.8
+     -
+   * - maximum step 10 ps
+     - -218.6
+     -
+     - 125.3
+     -
+   * - Gear
+     -
+     - 1422.9
+     -
+     - 22.6
+   * - control edges of 0.3 ns
+     -
+     - 1420.6
+     -
+     - 18.1
+
+With trtol 20 over the whole hold of '1', one_start_mv moved from 1394.6 to 1351.8 mV for 55 s
+of CPU against 86 s. No setting keeps the levels within 1 mV of the CI figures, so none was
+taken, and the bench keeps ngspice's defaults. The 256 stop conditions and the saved nodes cost
+nothing measurable (17.6 against 17.3 s for the three writes, with identical time points).
+Note that the default step puts the worst '0' about 12 mV below the converged -218.6 mV, so
+the hold of '0' starts lower than it should.
+
+The model bench's two block-run decks (the array with one storage net held, and floating) parse
+in 1.3 to 1.4 s each, so sharing them would save under 2 s of its 220 to 250 s. They stay apart.

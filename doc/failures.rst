@@ -391,6 +391,19 @@ Model bench named like its package
    ``benches/model.py`` was imported in place of the ``model`` package when the bench ran. The
    bench is now ``benches/model_bench.py``.
 
+Write drivers on a source in series with VDD
+   The one-session retention deck first fed each write driver from a 0 V PWL source in series
+   with VDD, so that a trip round could lower it. In the hold of '1' every 50 us step then failed
+   to converge, and the step fell back to 6.25 us each time (10,186 Newton iterations for one
+   write and a 2 ms hold, against 1,214 on the old hold deck). The run passed its 12 minutes. Each
+   supply is now a grounded source with VDD's own ramp, which gives 1,215 iterations.
+
+Written levels follow the time step
+   The written '0' and '1' move by 10 to 60 mV with ngspice's trtol, the integration method or
+   the control edges, because the WWL shifter's rising edge is not resolved at the default step.
+   At tt, sample 1, the hold of '0' starts at -230.5 mV by default and at -218.6 mV with a 10 ps
+   maximum step (doc/ci_time.rst). Still open: a converged write costs more CPU than CI has.
+
 Hold stopped at once
    A planted fault that leaves the written level past the trip point made the retention hold
    stop before its first sample, and the measure failed with "no sample". The hold now reads its
