@@ -86,10 +86,19 @@ box(bitcell, MET1, 0.19, 3.11, 0.63, 3.37)
 box(bitcell, VIA1, 0.335, 3.165, 0.485, 3.315)
 box(bitcell, MET2, 0.28, 3.08, 0.54, 3.40)
 
-# RWL contact, onto the row's metal 1
+# RWL contact, down to the row's metal 1 below the pad
 box(bitcell, LICON, 2.765, 0.51, 2.935, 0.68)
 box(bitcell, LI, 2.675, 0.51, 3.025, 0.68)
 box(bitcell, MCON, 2.765, 0.51, 2.935, 0.68)
+box(bitcell, MET1, 2.675, 0.0, 3.025, 0.74)
+
+# VSS shield between WBL and the pad. WBL's metal 2 runs over the whole pad, and unshielded
+# it coupled 64 aF into the storage node, which moved a stored level by 1.6 % of WBL's swing.
+# The metal 1 plate hangs from the row's VSS strap, and a local-interconnect patch closes the
+# gap between the plate and RWL under WBL.
+box(bitcell, MET1, 0.0, 0.29, 2.0, 1.80)
+box(bitcell, LI, 0.13, 0.0, 0.69, 0.55)
+box(bitcell, MCON, 0.325, 0.35, 0.495, 0.52)
 
 # RBL contact, up to metal 2
 box(bitcell, LICON, 2.765, 1.295, 2.935, 1.465)
@@ -152,7 +161,8 @@ for first in range(0, COLUMNS, 4):
 
 # Wordlines. WWL is the write gates' poly itself, contacted only at the left edge where
 # the shifters sit: 57 squares of poly (2.7 kohm) against 14 fF is about 20 ps, far
-# below the shifter's edge. RWL carries a whole word's read current on metal 1.
+# below the shifter's edge. RWL carries a whole word's read current on metal 1 along the
+# pad's lower edge, 0.14 um from the landings of the row below.
 for row in range(ROWS):
     y = row * PITCH_Y
     box(top, POLY, -1.08, y + 2.1, tap_columns[-1] - 0.1, y + 3.1)
@@ -163,8 +173,8 @@ for row in range(ROWS):
     box(top, MET1, -1.15, y + 2.47, -0.68, y + 2.73)
     label(top, MET1_LABEL, f"WWL{row}", -0.915, y + 2.6)
 
-    box(top, MET1, -1.15, y + 0.48, tap_columns[-1] - 0.2, y + 0.71)
-    label(top, MET1_LABEL, f"RWL{row}", -1.0, y + 0.595)
+    box(top, MET1, -1.15, y - 0.17, tap_columns[-1] - 0.2, y + 0.14)
+    label(top, MET1_LABEL, f"RWL{row}", -1.0, y - 0.015)
 
 # Bitlines on metal 2 at minimum width between the cells' landings, ports at the
 # bottom edge toward the column circuits
@@ -193,6 +203,12 @@ for x0, y0, x1, y1 in (sides[0], sides[2]):
 contact_column(top, LICON, bottom + 0.41, top_edge - 0.41, right - 0.23)
 contact_column(top, MCON, bottom + 0.41, top_edge - 0.41, right - 0.23)
 label(top, MET1_LABEL, "VSS", (left + right) / 2, bottom + 0.145)
+
+# VSS straps. Each row's strap runs over the pads' upper edge and the write drains, holds
+# the cells' shield fingers, and ends on the substrate tap along the right side.
+for row in range(ROWS):
+    y = row * PITCH_Y
+    box(top, MET1, 0.0, y + 1.80, right, y + 2.20)
 box(top, HVI, left - 0.6, bottom - 0.4, right + 0.5, top_edge + 0.5)
 
 if __name__ == "__main__":
