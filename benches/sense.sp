@@ -72,7 +72,23 @@ crbl15 rbl15 vss 10f
 vforce force 0 pwl(0 0 {t_ramp} {0.1+rbl_offset})
 rforce force rbl {rforce}
 
-* Cells under test, copies of the array's bit cell with the well at VDD and WWL idle.
+* Holds on the latch pair's drains for the noise operating point, open in every transient.
+* Each hold's current is read through a 1 kohm transresistance.
+rhold_left xcol.left hold_left 1e15
+vhold_left hold_left 0 0
+rhold_right xcol.right hold_right 1e15
+vhold_right hold_right 0 0
+hsense_left sense_left 0 vhold_left 1k
+hsense_right sense_right 0 vhold_right 1k
+
+* levels for the noise operating points
+.csparam vdd_level={vdd}
+.csparam one_set={lone}
+.csparam zero_set={lzero}
+.csparam unselected_set={lunsel}
+
+* Cells under test, copies of the array's bit cell with its drawn junction sizes, the well
+* at VDD and WWL idle.
 * The presets set each storage node during the ramp and open before the hold. The '1'
 * starts at VDD - 0.5 V, the lowest written '1' that the write budget allows, and leaks
 * toward its write bitline at ground. The '0' starts at the written_zero limit of 150 mV
@@ -83,65 +99,65 @@ vlzero lzero_src 0 pwl(0 0 {t_ramp} {lzero})
 sone dn_one lone_src preset 0 presw
 szero dn_zero lzero_src preset 0 presw
 .model presw sw vt=0.5 vh=0.1 ron=1k roff=1e15
-xwrite_one dn_one vdd vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.0 ad=4.0 pd=8.4 as=0.25 ps=1.6
-xread_one rbl dn_one rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xwrite_zero dn_zero vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.0 ad=4.0 pd=8.4 as=0.25 ps=1.6
-xread_zero rbl dn_zero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
+xwrite_one dn_one vdd vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.0 ad=4.042 pd=8.2 as=0.1218 ps=1.42
+xread_one rbl dn_one rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xwrite_zero dn_zero vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.0 ad=4.042 pd=8.2 as=0.1218 ps=1.42
+xread_zero rbl dn_zero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 
 * The other 14 cells of the bitline, RWL idle. Their storage nodes are held at -0.4 V,
 * below every written '0' so far, where they sink the most RBL current, for the '0' read,
 * and then at a '1' (off) for the '1' read.
 vunsel unsel 0 pwl(0 0 {t_ramp} {lunsel} {r1+12e-9} {lunsel} {r1+12e-9+edge} {lone})
-xu3 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xu4 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xu5 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xu6 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xu7 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xu8 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xu9 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xu10 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xu11 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xu12 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xu13 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xu14 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xu15 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xu16 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
+xu3 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xu4 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xu5 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xu6 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xu7 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xu8 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xu9 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xu10 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xu11 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xu12 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xu13 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xu14 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xu15 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xu16 rbl unsel vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 crbl rbl vss 5f
 
 * Rest of each word, with its bitlines at ground. The '0' word is all '0' so that
 * its RWL rises slowest, and the '1' word all '1' so that its RWL rises fastest.
 vwone wone 0 pwl(0 0 {t_ramp} {lone})
 vwzero wzero 0 pwl(0 0 {t_ramp} {lzero})
-xa1 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xa2 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xa3 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xa4 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xa5 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xa6 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xa7 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xa8 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xa9 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xa10 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xa11 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xa12 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xa13 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xa14 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xa15 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xb1 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xb2 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xb3 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xb4 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xb5 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xb6 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xb7 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xb8 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xb9 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xb10 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xb11 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xb12 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xb13 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xb14 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
-xb15 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 pd=1.6 as=0.25 ps=1.6
+xa1 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xa2 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xa3 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xa4 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xa5 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xa6 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xa7 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xa8 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xa9 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xa10 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xa11 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xa12 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xa13 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xa14 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xa15 vss wzero rwl_zero vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xb1 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xb2 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xb3 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xb4 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xb5 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xb6 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xb7 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xb8 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xb9 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xb10 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xb11 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xb12 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xb13 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xb14 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xb15 vss wone rwl_one vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 crwl_zero rwl_zero vss 7f
 crwl_one rwl_one vss 7f
 
@@ -233,8 +249,60 @@ if $decided = 1
   let margin_mv = 0.5*(zero_margin_mv + one_margin_mv - abs(zero_margin_mv - one_margin_mv))
   print offset_mv zero_level_mv one_level_mv zero_rbl_mv one_rbl_mv zero_reference_mv one_reference_mv
   print zero_margin_mv one_margin_mv margin_mv
+  set margin_text = "$&margin_mv"
 else
   echo "sense: the offset search did not read '1' at RBL = VREF - 60 mV and '0' at VREF + 60 mV"
+end
+
+* Noise estimate. ngspice has no periodic noise analysis and its devices are silent in
+* transient, so the read's noise is estimated by .noise at two operating points with every
+* rail settled. The first tracks RBL forced to VREF through the read select and gives the
+* noise that the two sample capacitors freeze (their kT/C and the bitline's devices). The
+* second fires the latch with the pair's drains held at ground, as when a decision starts,
+* and refers the pair's output current noise up to 10 GHz to its input through the
+* transresistance at 1 kHz. 10 GHz is the noise bandwidth of a 50 ps integration window,
+* and the pair takes about 120 ps at tt to lift a drain by 0.45 V. The samples stay
+* connected in the second run, so their kT/C is counted twice and the sum errs high. The
+* margin after noise keeps 7 sigma of the sum, one read error in 7.8e11 reads of a bit.
+alter vvdd dc = $&vdd_level
+alter vvref dc = 0.1
+alter vforce dc = 0.1
+alter vforce ac = 1
+alter rforce = 10e3
+alter vrs dc = $&vdd_level
+alter vlone dc = $&one_set
+alter vwone dc = $&one_set
+alter vlzero dc = $&zero_set
+alter vwzero dc = $&zero_set
+alter vunsel dc = $&unselected_set
+noise v(xcol.sample, xcol.reference) vforce dec 10 1k 100G
+let sample_noise = onoise_total
+set sample_text = "$&sample_noise"
+
+* latch firing, drains held
+alter vsae dc = $&vdd_level
+alter rhold_left = 1
+alter rhold_right = 1
+op
+let firing = (v(xcol.tail) gt 0.5*vdd_level) * (abs(v(xcol.left)) lt 0.01) * (abs(v(xcol.right)) lt 0.01)
+set firing_text = "$&firing"
+noise v(sense_left, sense_right) vforce dec 10 1k 10G
+let pair_noise = onoise_total
+set pair_text = "$&pair_noise"
+ac lin 1 1k 1k
+let transresistance = abs(v(sense_left) - v(sense_right))
+set transresistance_text = "$&transresistance"
+
+if $decided = 1
+  if $firing_text = 1
+    let ktc_mv = 1000*$sample_text
+    let latch_noise_mv = 1000*$pair_text/$transresistance_text
+    let noise_mv = sqrt(ktc_mv^2 + latch_noise_mv^2)
+    let margin_noise_mv = $margin_text - 7*noise_mv
+    print ktc_mv latch_noise_mv noise_mv margin_noise_mv
+  else
+    echo "sense: the latch's noise operating point is not firing with its drains held"
+  end
 end
 .endc
 .end
