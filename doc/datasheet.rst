@@ -120,7 +120,8 @@ Layout
 
 The 16 x 16 array is drawn by a gdstk script (``layout/dahwell_array.py``) and passes DRC in Magic
 and KLayout and LVS in netgen. It measures 3,769 um2, 14.7 um2 a bit, with a 3.40 um by 3.69 um
-cell. The periphery is not drawn yet.
+cell. The periphery is not drawn yet. Each storage pad lies under a metal 1 plate on VSS that
+shields it from the write bitline above, so a write bitline couples 8 aF into each of its cells.
 
 .. image:: array_layout.png
 
@@ -187,6 +188,38 @@ OpenROAD on its routed result. The slowest read of any bench is 6.76 ns (MATS+ a
 after the read bench's figure, which is within the macro decks' time step.
 
 .. include:: results.rst
+
+The disturb figure above comes from the CI run before the storage pads were shielded from the
+write bitlines. With the shield, disturb at ff_hot and 85 C is 4.9 mV against 31.6 mV before
+(``signoff sim`` of ``disturb``, extracted array, schematic periphery). Most of the old figure
+was the reversible kick of the last write's bitline, which is still high when the bench reads
+the '0'.
+
+Sense margin and noise
+~~~~~~~~~~~~~~~~~~~~~~
+
+The ``sense`` bench finds each mismatch sample's latch offset by bisection, then holds a '0'
+from 150 mV and a '1' from VDD - 0.5 V for 100 us and reads both. The margin is the worse of
+the two bitline levels against the reference sample plus the offset. ngspice has no periodic
+noise analysis and its devices are silent in transient, so the read's noise is an estimate
+from ``.noise`` at two operating points. The first gives the noise that the two sample
+capacitors freeze when the read select opens (their kT/C and the bitline's devices). The
+second gives the latch pair's noise at the start of a decision, with its drains held at
+ground, integrated up to 10 GHz (a 50 ps integration window, where the pair takes about
+120 ps at tt). Both runs include the samples' kT/C, so the sum errs high. The
+``sense_noise_margin`` row keeps 7 sigma of the sum off the margin, which allows one read
+error in 7.8e11 reads of a bit.
+
+=======  ===========  ================  =========  ==========  ==========  ==================
+Corner   Margin       Offset            kT/C       Latch       Noise       Margin after noise
+=======  ===========  ================  =========  ==========  ==========  ==================
+tt       81.5 mV      -7.2 to 5.7 mV    0.64 mV    1.08 mV     1.26 mV     72.7 mV
+ss_cold  104.6 mV     -3.4 to 7.4 mV    0.56 mV    1.06 mV     1.21 mV     96.2 mV
+=======  ===========  ================  =========  ==========  ==========  ==================
+
+Each line is the worst of five mismatch samples from ``signoff sim`` of ``sense`` (schematic
+read column, kit buffers and copies of the bit cell with its drawn junctions). Noise figures
+are rms, and the offsets are the range over the samples.
 
 .. image:: read_access_corners.png
 

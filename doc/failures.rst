@@ -182,6 +182,24 @@ Sense hold crawled
    The 100 us hold ran at a 1 ns maximum step, because the ``tran`` step limits the maximum step.
    A 500 ns maximum step brought the whole run to 37 s at tt.
 
+Sense cells with other junctions than the drawn cell
+   The sense bench's copies of the bit cell carried 4.0 um2 and 8.4 um on the storage junction
+   and 0.25 um2 and 1.6 um on every other, where the drawn cell and the array schematic have
+   4.042 um2 and 8.2 um, and 0.1218 um2 and 1.42 um. They now carry the drawn sizes. Over five
+   samples the worst margin went from 82.10 to 81.52 mV at tt and from 102.69 to 104.65 mV at
+   ss_cold, and the offsets from -6.26 to 5.42 mV to -7.20 to 5.68 mV at tt, which is within the
+   offset search's own time-step error (see above).
+
+No noise in the sense margin
+   The sense margin held the latch's offset against the signal but counted no noise. The bench
+   now estimates the read's noise by ``.noise`` at two operating points and keeps 7 sigma of it
+   off the margin (``sense_noise_margin``). The kT/C of the two samples is 0.64 mV at tt and
+   0.56 mV at ss_cold, the latch pair 1.08 and 1.06 mV, and the sum 1.26 and 1.21 mV, so the
+   noise takes 8.8 and 8.5 mV off margins of 81.5 and 104.6 mV. The first cut set the latch at
+   its balanced point with outa and outb tied for the operating point. It resolved again as
+   soon as the tie was opened, and at balance the pair's drains sat 36 mV under its tail, far
+   from the saturated pair of a real decision. The bench holds the drains at ground instead.
+
 March C- past the time limit
    March C- simulates 3,275 ns and ran past the default 30 minutes at ss_cold without a figure.
    Its bench entry allows 90 minutes.
@@ -222,6 +240,27 @@ Array bench bitlines kicked by the well
    Bitlines floating on 100 Mohm were kicked to -20 mV when the well returned, which flattered the
    '1' margin of ``array_read``. The read column's own precharge device now holds them until the
    read.
+
+Write bitline over the storage pad
+   Each write bitline's metal 2 ran over the whole storage pad of its cells, 50.6 to 64.0 aF
+   from WBL to the storage node in Magic's extraction. The disturb bench reads its '0' while
+   the last write's bitline is still high, so this reversible kick was nearly all of its figure
+   (31.6 mV at ff_hot, where 1.98 V times 64 aF over 3.9 fF is 32 mV). A metal 1 plate on VSS
+   now covers the pad under WBL. It hangs from a VSS strap along each row over the pads' upper
+   edge and the write drains, and the straps end on the substrate tap on the right side. RWL
+   moved down to the pad's lower edge, and a local-interconnect patch under WBL, tied to the
+   plate, closes the gap between the two. The cell pitch is unchanged. A plate 0.56 um wide
+   under WBL alone left 38 aF, and a plate over the whole pad without the patch 18 aF.
+
+   With the shield every cell has 8.0 aF from its WBL, and the disturb figure at ff_hot and
+   85 C fell from 31.62 to 4.91 mV (``signoff sim`` of ``disturb``, extracted array, schematic
+   periphery). The plate adds about 0.24 fF from the storage node to VSS and takes its coupling
+   to RWL from 125 to 43 aF, so the disturb bench's written '0' rose from -328.3 to -313.7 mV.
+   ``read_signal`` on the extracted array went from 100.70 to 102.63 mV at ss_cold, 101.06 to
+   103.41 mV at tt and 102.67 to 104.56 mV at ff_hot. DRC in Magic and KLayout and LVS stay
+   clean. The plate and straps load every line (RWL 8.3 to 13.7 fF, WBL 8.5 to 12.0 fF, RBL 8.7
+   to 10.9 fF and WWL 14.2 to 16.0 fF on a middle column or row), and the read bench at ss_cold
+   gives 6.721 ns against 6.7203 ns before.
 
 Logic and benches
 -----------------
