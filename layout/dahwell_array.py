@@ -162,7 +162,7 @@ for first in range(0, COLUMNS, 4):
 # Wordlines. WWL is the write gates' poly itself, contacted only at the left edge where
 # the shifters sit: 57 squares of poly (2.7 kohm) against 14 fF is about 20 ps, far
 # below the shifter's edge. RWL carries a whole word's read current on metal 1 along the
-# pad's lower edge, 0.14 um from the landings of the row below.
+# pad's lower edge, 0.15 um from the landings of the row below.
 for row in range(ROWS):
     y = row * PITCH_Y
     box(top, POLY, -1.08, y + 2.1, tap_columns[-1] - 0.1, y + 3.1)
@@ -205,10 +205,11 @@ contact_column(top, MCON, bottom + 0.41, top_edge - 0.41, right - 0.23)
 label(top, MET1_LABEL, "VSS", (left + right) / 2, bottom + 0.145)
 
 # VSS straps. Each row's strap runs over the pads' upper edge and the write drains, holds
-# the cells' shield fingers, and ends on the substrate tap along the right side.
+# the cells' shield plates, and ends on the substrate tap along the right side.
 for row in range(ROWS):
     y = row * PITCH_Y
     box(top, MET1, 0.0, y + 1.80, right, y + 2.20)
+
 box(top, HVI, left - 0.6, bottom - 0.4, right + 0.5, top_edge + 0.5)
 
 if __name__ == "__main__":
