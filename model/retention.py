@@ -89,6 +89,79 @@ class Leakage:
         return math.copysign(magnitude, numpy.interp(level, levels, currents))
 
 
+# leakage against the write device's threshold offset
+
+@dataclass
+class Law:
+    """Leakage against the write device's |Vt| offset (V, positive for a larger |Vt|).
+
+    ln|I| is interpolated between the block-run points and carried on at the end slopes beyond
+    them. SCALE is the current over the current at zero offset.
+    """
+    offsets: list
+    currents: list
+
+    def __post_init__(self):
+        if len(self.offsets) < 3 or len(self.offsets) != len(self.currents):
+            raise ModelError("a leakage law needs at least three offsets, one current each")
+        if any(b <= a for a, b in zip(self.offsets, self.offsets[1:])):
+            raise ModelError("law offsets must rise")
+        if not self.offsets[0] < 0 < self.offsets[-1]:
+            raise ModelError("law offsets must span both signs")
+        currents = numpy.asarray(self.currents, dtype=float)
+        if not numpy.all(numpy.isfinite(currents)) or numpy.any(currents == 0):
+            raise ModelError("a law current is zero or not a number")
+        if numpy.any(numpy.sign(currents) != numpy.sign(currents[0])):
+            raise ModelError("law currents change sign")
+        self.logs = numpy.log(numpy.abs(currents))
+        self.base = float(numpy.interp(0.0, self.offsets, self.logs))
+
+    def log_scale(self, offset):
+        offsets = numpy.asarray(self.offsets, dtype=float)
+        offset = numpy.asarray(offset, dtype=float)
+        inside = numpy.interp(offset, offsets, self.logs)
+        low = (self.logs[1] - self.logs[0]) / (offsets[1] - offsets[0])
+        high = (self.logs[-1] - self.logs[-2]) / (offsets[-1] - offsets[-2])
+        value = numpy.where(offset < offsets[0], self.logs[0] + low * (offset - offsets[0]),
+                            numpy.where(offset > offsets[-1], self.logs[-1] + high * (offset - offsets[-1]), inside))
+        return value - self.base
+
+    def scale(self, offset):
+        return numpy.exp(self.log_scale(offset))
+
+    def spread(self, sigma, count, seed):
+        """Standard deviation of ln I over COUNT normal offsets of SIGMA."""
+        offsets = numpy.random.default_rng(seed).normal(0.0, sigma, count)
+        return float(numpy.std(self.log_scale(offsets), ddof=1))
+
+
+def fixture_miss(exact, law, offset):
+    """Relative miss of LAW's retention ratio at OFFSET against the EXACT law's."""
+    return abs(float(exact.scale(offset) / law.scale(offset)) - 1)
+
+
+def read_fixture(path):
+    """Offsets (V) and currents (A) of a fixture table: a comment line, a header, then one row an offset."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines()]
+    if len(lines) < 2 or not lines[0] or lines[0][0] != "#":
+        raise ModelError(f"{path}: no line naming the run that made it")
+    if lines[1] != ["offset_mv", "shifted_fa", "nudged_fa"]:
+        raise ModelError(f"{path}: unexpected header {' '.join(lines[1])!r}")
+    offsets, shifted, nudged = [], [], []
+    for number, fields in enumerate(lines[2:], 3):
+        try:
+            offset, one, other = (float(field) for field in fields)
+        except ValueError as error:
+            raise ModelError(f"{path}:{number}: unreadable row {' '.join(fields)!r}") from error
+        offsets.append(offset / 1000)
+        shifted.append(one * 1e-15)
+        nudged.append(other * 1e-15)
+    return Law(offsets, shifted), Law(offsets, nudged)
+
+
 # worse of the two values
 
 def worst(zero, one):
@@ -186,10 +259,10 @@ def hold_time(cell, written, trip, scale=1.0, step=1e-3):
     return seconds
 
 
-def population(cell, slope_per_v, level_per_v, trip_per_v, sigma_write, sigma_read, temp, count, seed):
+def population(cell, law, level_per_v, trip_per_v, sigma_write, sigma_read, temp, count, seed):
     """Retention of COUNT cells with drawn threshold offsets and kT/C on the written level.
 
-    A write-device offset dVt (|Vt| up) scales leakage by exp(slope dVt) and moves the written level
+    A write-device offset dVt (|Vt| up) scales leakage by LAW.scale(dVt) and moves the written level
     by level_per_v dVt. A read-device offset moves the trip point by trip_per_v dVt.
     """
     generator = numpy.random.default_rng(seed)
@@ -198,5 +271,24 @@ def population(cell, slope_per_v, level_per_v, trip_per_v, sigma_write, sigma_re
     read_offset = generator.normal(0.0, sigma_read, count)
     written = cell.written + level_per_v * write_offset + generator.normal(0.0, noise, count)
     trip = cell.trip + trip_per_v * read_offset
-    scale = numpy.exp(slope_per_v * write_offset)
+    scale = law.scale(write_offset)
     return hold_time(cell, written, trip, scale), written, noise
+
+
+def array_worst(times, cells=256):
+    """Shortest retention of each array of CELLS consecutive cells; a remainder is left out."""
+    times = numpy.asarray(times, dtype=float)
+    arrays = len(times) // cells
+    if arrays == 0:
+        raise ModelError(f"{len(times)} cells do not fill one array of {cells}")
+    return times[:arrays * cells].reshape(arrays, cells).min(axis=1)
+
+
+def log_spread(values):
+    """Sample standard deviation of ln|VALUES|."""
+    values = numpy.asarray(values, dtype=float)
+    if len(values) < 2 or not numpy.all(numpy.isfinite(values)) or numpy.any(values == 0):
+        raise ModelError("a spread needs two or more finite, non-zero currents")
+    if numpy.any(numpy.sign(values) != numpy.sign(values[0])):
+        raise ModelError("the currents change sign")
+    return float(numpy.std(numpy.log(numpy.abs(values)), ddof=1))

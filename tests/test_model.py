@@ -1,14 +1,22 @@
 import math
+from pathlib import Path
 
 import numpy
 import pytest
 
-from model.retention import (Cell, Curve, Leakage, ModelError, Write, hold_time, kit_mismatch, percentile,
-                             population, threshold_sigma, worst)
+from model.retention import (Cell, Curve, Law, Leakage, ModelError, Write, array_worst, fixture_miss, hold_time,
+                             kit_mismatch, log_spread, percentile, population, read_fixture, threshold_sigma, worst)
+
+CASES = Path(__file__).parent / "cases"
 
 
 def flat(value):
     return Curve([-1.0, 3.0], [value, value])
+
+
+def exponential(slope, low=-0.1, high=0.1, points=11):
+    offsets = list(numpy.linspace(low, high, points))
+    return Law(offsets, [1e-13 * math.exp(slope * offset) for offset in offsets])
 
 
 def test_worst_in_both_orders():
@@ -94,14 +102,14 @@ def test_hold_time_blocked_part_way():
 def test_population_without_mismatch_is_the_nominal_cell():
     # a 1 nF node makes kT/C negligible, so every cell keeps the nominal 0.6 V at 10 nA, 60 ms
     cell = Cell(flat(1e-9), flat(10e-9), 0.0, 0.6)
-    times, written, noise = population(cell, -30.0, 0.2, -1.0, 0.0, 0.0, 85.0, 1000, 7)
+    times, written, noise = population(cell, exponential(-30.0), 0.2, -1.0, 0.0, 0.0, 85.0, 1000, 7)
     assert noise < 1e-5
     assert numpy.allclose(times, 60e-3, rtol=1e-3)
 
 
 def test_population_slower_leak_lives_longer():
     cell = Cell(flat(1e-9), flat(10e-9), 0.0, 0.6)
-    times, _, _ = population(cell, -30.0, 0.0, -1.0, 0.02, 0.0, 85.0, 2000, 7)
+    times, _, _ = population(cell, exponential(-30.0), 0.0, -1.0, 0.02, 0.0, 85.0, 2000, 7)
     fast = percentile(times, 0.01)
     slow = percentile(times, 0.99)
     # exp(30 * 2.33 * 0.02) is about 4 either way
@@ -111,8 +119,8 @@ def test_population_slower_leak_lives_longer():
 
 def test_same_seed_same_population():
     cell = Cell(flat(3e-15), flat(10e-15), 0.0, 0.6)
-    first, _, _ = population(cell, -30.0, 0.2, -1.0, 0.02, 0.03, 85.0, 500, 7)
-    second, _, _ = population(cell, -30.0, 0.2, -1.0, 0.02, 0.03, 85.0, 500, 7)
+    first, _, _ = population(cell, exponential(-30.0), 0.2, -1.0, 0.02, 0.03, 85.0, 500, 7)
+    second, _, _ = population(cell, exponential(-30.0), 0.2, -1.0, 0.02, 0.03, 85.0, 500, 7)
     assert numpy.array_equal(first, second)
 
 
@@ -140,3 +148,85 @@ def test_hold_start_follows_the_bitline():
                 ratio_bitline=0.01, bitline_step=-1.8)
     assert zero.hold_start() == pytest.approx(-0.055 + 0.018, abs=1e-9)
     assert one.hold_start() == pytest.approx(1.745 - 0.018, abs=1e-9)
+
+
+# leakage law against the write device's offset
+
+def test_law_known_answer():
+    law = exponential(-15.0)
+    assert law.scale(0.0) == pytest.approx(1.0)
+    assert law.scale(-0.1) == pytest.approx(math.exp(1.5), rel=1e-9)
+    assert law.scale(0.06) == pytest.approx(math.exp(-0.9), rel=1e-9)
+
+
+def test_law_follows_each_side_and_carries_on_past_the_ends():
+    # 16 per volt for a smaller |Vt|, 8 for a larger one, negative currents as into a '1'
+    offsets = [-0.1, -0.05, 0.0, 0.05, 0.1]
+    law = Law(offsets, [-1e-13 * math.exp(-16.0 * x if x < 0 else -8.0 * x) for x in offsets])
+    assert law.scale(-0.1) == pytest.approx(math.exp(1.6))
+    assert law.scale(0.1) == pytest.approx(math.exp(-0.8))
+    assert law.scale(-0.15) == pytest.approx(math.exp(2.4))
+    assert law.scale(0.15) == pytest.approx(math.exp(-1.2))
+    assert numpy.allclose(law.scale(numpy.array([0.1, -0.1])), [math.exp(-0.8), math.exp(1.6)])
+
+
+def test_law_spread_of_a_linear_law():
+    # ln I moves 30 per volt, so 20 mV of sigma spreads it by 0.6
+    assert exponential(-30.0).spread(0.02, 200_000, 7) == pytest.approx(0.6, rel=0.01)
+
+
+def test_garbled_law_raises():
+    with pytest.raises(ModelError):
+        Law([0.0, 0.1], [1e-13, 1e-14])
+    with pytest.raises(ModelError):
+        Law([0.0, 0.05, 0.1], [1e-13, 1e-14, 1e-15])
+    with pytest.raises(ModelError):
+        Law([-0.1, 0.1, 0.0], [1e-13, 1e-14, 1e-15])
+    with pytest.raises(ModelError):
+        Law([-0.1, 0.0, 0.1], [1e-13, 0.0, 1e-15])
+    with pytest.raises(ModelError):
+        Law([-0.1, 0.0, 0.1], [1e-13, -1e-14, 1e-15])
+    with pytest.raises(ModelError):
+        Law([-0.1, 0.0, 0.1], [1e-13, float("nan"), 1e-15])
+
+
+def test_law_meets_the_fixture_at_minus_100_mv():
+    exact, law = read_fixture(CASES / "model_fixture_fs_cold.txt")
+    assert exact.offsets[0] <= -0.1 and exact.offsets[-1] >= 0.1
+    # a larger |Vt| leaks less, on the device and on the law alike
+    assert exact.scale(-0.1) > 1 > exact.scale(0.1)
+    assert law.scale(-0.1) > 1 > law.scale(0.1)
+    assert fixture_miss(exact, law, -0.1) < 0.10
+
+
+def test_fixture_miss_known_answer_and_order():
+    steep, shallow = exponential(-16.0), exponential(-12.0)
+    assert fixture_miss(steep, shallow, -0.1) == pytest.approx(math.exp(0.4) - 1)
+    assert fixture_miss(shallow, steep, -0.1) == pytest.approx(1 - math.exp(-0.4))
+    assert fixture_miss(steep, steep, -0.1) == pytest.approx(0.0)
+
+
+def test_garbled_or_missing_fixture_raises():
+    for name in ["model_fixture_garbled.txt", "model_fixture_unnamed.txt", "model_fixture_missing.txt"]:
+        with pytest.raises(ModelError):
+            read_fixture(CASES / name)
+
+
+# worst cell of each array
+
+def test_array_worst_in_both_orders():
+    times = numpy.arange(1.0, 9.0)
+    assert list(array_worst(times, 4)) == [1.0, 5.0]
+    assert list(array_worst(times[::-1], 4)) == [5.0, 1.0]
+    # a remainder short of an array is left out
+    assert list(array_worst(numpy.arange(1.0, 11.0), 4)) == [1.0, 5.0]
+    with pytest.raises(ModelError):
+        array_worst([1.0, 2.0], 4)
+
+
+def test_log_spread_known_answer():
+    assert log_spread([math.exp(-1) * 1e-13, math.exp(1) * 1e-13]) == pytest.approx(math.sqrt(2))
+    assert log_spread([-2e-13, -2e-13 * math.e ** 2]) == pytest.approx(math.sqrt(2))
+    for garbled in ([1e-13], [1e-13, 0.0], [1e-13, -1e-13], [1e-13, float("nan")]):
+        with pytest.raises(ModelError):
+            log_spread(garbled)
