@@ -13,8 +13,8 @@ sys.path.insert(1, str(ROOT))
 import numpy  # noqa: E402
 
 import retention as bench  # noqa: E402
-from model.retention import (Cell, Curve, Leakage, ModelError, Write, hold_time, kit_mismatch,  # noqa: E402
-                             percentile, population, threshold_sigma, worst)
+from model.retention import (Cell, Curve, Law, Leakage, ModelError, Write, array_worst, fixture_miss,  # noqa: E402
+                             hold_time, kit_mismatch, log_spread, percentile, population, threshold_sigma, worst)
 
 COOL_TEMP = 25.0
 LEVEL_LOW = -0.8
@@ -22,6 +22,10 @@ LEVEL_STEP = 0.05
 RAMP_NS = 20.0
 STEP_V = 0.1
 NUDGE_V = 0.05
+# The law's sweep reaches 6.5 sigma of the write device either way, past the population's widest draw.
+OFFSET_MAX_V = 0.12
+OFFSET_STEP_V = 0.01
+FIXTURE_CHECK_V = -0.1
 WWL_EDGE_NS = 0.3
 WRITE_W, WRITE_L = 0.42, 1.0
 READ_W, READ_L = 0.42, 0.5
@@ -31,6 +35,10 @@ COUNT = 2_000_000
 SEED = 7
 PLOT_POINTS = 400
 WELL_NOISE_V = 0.01
+ARRAY_CELLS = 256
+DRAWS = 500
+DRAW_SEED = 11
+WRITE_DEVICE = "xwrite.msky130_fd_pr__pfet_g5v0d10v5"
 
 
 # block-run deck: the extracted array with one storage net brought out
@@ -52,9 +60,21 @@ def array_with_port(netlist_text, net):
     return "\n".join(lines) + "\n.ends model_array", ports
 
 
+def subcircuit(netlist_text, name):
+    found = re.search(rf"^\.subckt {name}\b.*?^\.ends\b[^\n]*", netlist_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise bench.MeasureError(f"the netlist has no {name}")
+    return found.group(0)
+
+
 def cell_deck(corner, net, held):
-    """Every array port on a source; the target row's word lines on their own sources."""
-    array, ports = array_with_port(Path(corner.netlist).read_text(), net)
+    """Every array port on a source; the target row's word lines on their own sources.
+
+    The floating deck drives the write bitlines through 16 write drivers, as the core does, and
+    puts the other rows' WWL on a source of their own, so that a write can raise every row at once.
+    """
+    netlist = Path(corner.netlist).read_text()
+    array, ports = array_with_port(netlist, net)
     row = int(re.search(r"xr(\d+)c\d+_dn", net).group(1))
     connections = []
     for port in ports:
@@ -68,7 +88,7 @@ def cell_deck(corner, net, held):
         elif name == f"rwl{row}":
             connections.append("rwl")
         elif name.startswith("wwl"):
-            connections.append("vdd")
+            connections.append("vdd" if held else "wwo")
         elif name.startswith("rwl") or name == "vss":
             connections.append("0")
         elif name == "bdc":
@@ -78,16 +98,103 @@ def cell_deck(corner, net, held):
     title = "held" if held else "floating"
     lines = [f"Dahwell model: the extracted array with storage net {net} {title}",
              "", f'.include "{corner.header}"', "", array, "",
-             "v_vdd vdd 0 dc {vdd}",
-             "v_wbl wbl 0 dc 0 pwl(0 0 1 0)", "v_rbl rbl 0 dc 0",
+             "v_vdd vdd 0 dc {vdd}", "v_rbl rbl 0 dc 0",
              "v_wwl wwl 0 dc {vdd} pwl(0 {vdd} 1 {vdd})", "v_rwl rwl 0 dc 0 pwl(0 0 1 0)",
              "v_bdc bdc 0 dc {vdd} pwl(0 {vdd} 1 {vdd})"]
     if held:
-        lines.append("v_dn dn 0 dc 0 pwl(0 0 1 0)")
+        lines += ["v_wbl wbl 0 dc 0 pwl(0 0 1 0)", "v_dn dn 0 dc 0 pwl(0 0 1 0)"]
+    else:
+        # All 16 columns share one bitline net, so it takes 16 drivers to keep each column's drive.
+        lines += ["", subcircuit(netlist, "dahwell_write_driver"), "",
+                  "v_wwo wwo 0 dc {vdd} pwl(0 {vdd} 1 {vdd})", "v_ws ws 0 dc {vdd}", "v_wbl data 0 dc 0 pwl(0 0 1 0)",
+                  *[f"xwd{bit} ws data wbl vdd 0 dahwell_write_driver" for bit in range(16)]]
     lines += ["xarray " + " ".join(connections) + " dn model_array", "",
               "* Trapezoidal integration rings on a node held by an ideal source, so Gear here.",
               ".option method=gear", "", ".control", "set num_threads=1", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def fixture_deck(corner, level, wbl, offsets, mismatch):
+    """Copies of the one-cell leakage fixture with the storage node held at LEVEL and the hold's bias.
+
+    With MISMATCH, DRAWS copies each draw their own devices. Without it, each offset has a copy
+    whose write device gets its threshold shifted and one whose WWL is nudged instead.
+    """
+    header = Path(corner.header).read_text()
+    if mismatch:
+        if not re.search(r"^\.param MC_MM_SWITCH=0$", header, re.MULTILINE):
+            raise bench.MeasureError(f"{corner.header} does not set MC_MM_SWITCH=0")
+        header = header.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+        header = re.sub(r"\bseed=\d+", f"seed={DRAW_SEED}", header)
+    bitcell = bench.bench_bitcell((ROOT / "spice" / "dahwell_array.spice").read_text())
+    title = "mismatch draws" if mismatch else "threshold shifts and WWL nudges"
+    lines = [f"Dahwell model: one-cell leakage fixture, {title}", "", header, "", bitcell, "",
+             "v_vdd vdd 0 dc {vdd}", "v_vss vss 0 dc 0", f"v_wbl wbl 0 dc {wbl:.6g}",
+             f"v_level level 0 dc {level:.6g}", ""]
+    if mismatch:
+        for k in range(DRAWS):
+            lines += [f"v_draw{k} draw{k} level dc 0", f"xdraw{k} wbl vss vdd vss vdd draw{k} retention_bitcell"]
+    else:
+        for k, offset in enumerate(offsets):
+            lines += [f"v_shift{k} shift{k} level dc 0", f"xshift{k} wbl vss vdd vss vdd shift{k} retention_bitcell",
+                      f"v_gate{k} gate{k} 0 dc {corner.vdd + offset:.6g}",
+                      f"v_nudge{k} nudge{k} level dc 0", f"xnudge{k} wbl vss gate{k} vss vdd nudge{k} retention_bitcell"]
+    lines += ["", ".control", "set num_threads=1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+class FixtureRuns:
+    """The one-cell fixture's copies in one session; currents into the copies' storage nodes are signed."""
+
+    def __init__(self, corner, level, wbl, offsets, mismatch):
+        self.level = level
+        name = "model_draws" if mismatch else "model_fixture"
+        self.session = bench.Session(fixture_deck(corner, level, wbl, offsets, mismatch), name, corner.folder)
+
+    def currents(self, names, what):
+        # A sweep of two points, since a table needs two samples; the first is the level itself.
+        self.session.run([f"dc v_level {self.level:.6g} {self.level + 1e-4:.6g} 1e-4"], what)
+        currents = []
+        for start in range(0, len(names), 50):
+            chunk = names[start:start + 50]
+            table = self.session.table([f"i(v_{name})" for name in chunk], f"{what}{start}")
+            currents += [bench.column(table, f"i(v_{name})")[0] for name in chunk]
+        return currents
+
+    def delvto(self, copy):
+        device = f"@m.{copy}.{WRITE_DEVICE}[delvto]"
+        lines = self.session.run([f"print {device}"], f"delvto of {copy}")
+        for line in lines:
+            found = re.search(r"\[delvto\]\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if found:
+                return float(found.group(1))
+        raise bench.MeasureError(f"no delvto printed for {copy}")
+
+    def shift(self, copy, offset, nominal):
+        # BSIM4 adds delvto to a PMOS's negative vth0, so a larger |Vt| is a smaller delvto.
+        self.session.run([f"alter @m.{copy}.{WRITE_DEVICE}[delvto] = {nominal - offset:.9g}"], f"shift of {copy}")
+
+    def close(self):
+        self.session.close()
+
+
+def fixture_table(corner, level, wbl, offsets):
+    """Currents of the fixture against the write device's |Vt| offset: shifted, and nudged at the gate."""
+    runs = FixtureRuns(corner, level, wbl, offsets, mismatch=False)
+    nominal = runs.delvto("xshift0")
+    for k, offset in enumerate(offsets):
+        runs.shift(f"xshift{k}", offset, nominal)
+    count = len(offsets)
+    currents = runs.currents([f"shift{k}" for k in range(count)] + [f"nudge{k}" for k in range(count)], "fixture")
+    runs.close()
+    return currents[:count], currents[count:]
+
+
+def drawn_currents(corner, level, wbl):
+    runs = FixtureRuns(corner, level, wbl, [], mismatch=True)
+    currents = runs.currents([f"draw{k}" for k in range(DRAWS)], "draws")
+    runs.close()
+    return currents
 
 
 def flat(source, level):
@@ -129,6 +236,23 @@ class HeldRuns:
         table = self.session.table(["i(v_dn)"], what)
         names = list(table)
         return table[names[0]], bench.column(table, "i(v_dn)")
+
+    def law(self, wbl, level, temp):
+        """Leakage at LEVEL against the write device's |Vt| offset, from a sweep of its gate.
+
+        A gate raised by dV leaves the write device's channel as a |Vt| raised by dV does, and moves
+        nothing else that sets the node's current.
+        """
+        vdd = self.corner.vdd
+        what = self.what("law")
+        count = round(OFFSET_MAX_V / OFFSET_STEP_V)
+        commands = self.bias(wbl, vdd, vdd, dn=level)
+        commands += [f"option temp={temp:g}", "save i(v_dn)",
+                     f"dc v_wwl {vdd - count * OFFSET_STEP_V:.6g} {vdd + count * OFFSET_STEP_V:.6g} {OFFSET_STEP_V:g}"]
+        self.session.run(commands, what)
+        table = self.session.table(["i(v_dn)"], what)
+        gates = table[list(table)[0]]
+        return Law([gate - vdd for gate in gates], bench.column(table, "i(v_dn)"))
 
     def capacitance(self, wbl, temp):
         """C_DN against level from the charging current of a slow ramp on the net."""
@@ -176,18 +300,22 @@ class FloatingRuns:
         self.session = bench.Session(cell_deck(corner, net, False), "model_floating", corner.folder)
         self.count = 0
 
-    def write(self, wbl, edges, temp, wwl_shift=0.0, well=None):
+    def write(self, wbl, edges, temp, wwl_shift=0.0, well=None, every_row=False):
         """Net level while WWL is low, just before the well's return, and once the well has settled.
 
         WWL at its low level holds the net at the bitline through the write device at the operating
         point, so the net starts from where a write leaves it. WELL replaces the hold's BD_C waveform.
+        With EVERY_ROW the other rows' WWL move with the target's, unshifted, as in a write of all
+        16 rows in one access.
         """
         self.count += 1
         what = f"write{self.count}"
         wwl = [(t, v + wwl_shift) for t, v in edges.wwl]
+        others = edges.wwl if every_row else [(0.0, self.corner.vdd), (1.0, self.corner.vdd)]
         bdc = edges.bdc if well is None else well
         commands = [flat("v_wbl", wbl), f"alter v_wbl dc = {wbl:.6g}", flat("v_rwl", 0.0),
                     f"alter v_wwl dc = {wwl[0][1]:.6g}", f"alter @v_wwl[pwl] = {bench.pwl_vector(wwl)}",
+                    f"alter v_wwo dc = {others[0][1]:.6g}", f"alter @v_wwo[pwl] = {bench.pwl_vector(others)}",
                     f"alter v_bdc dc = {bdc[0][1]:.6g}", f"alter @v_bdc[pwl] = {bench.pwl_vector(bdc)}",
                     f"option temp={temp:g}", "save v(dn)", f"tran 10p {edges.end_ns + 0.5:g}n 0 50p"]
         self.session.run(commands, what)
@@ -269,28 +397,31 @@ def main():
         _, cool = held.leakage(bitline[data], COOL_TEMP)
         leak[data] = Leakage(list(levels), list(hot), list(cool), temp, COOL_TEMP)
         capacitance[data] = held.capacitance(bitline[data], temp)
-    nudged = {data: held.leakage(bitline[data], temp, wwl=vdd + NUDGE_V)[1] for data in (0, 1)}
     ratios = {
         "wwl": held.ratio("v_wwl", vdd, STEP_V, capacitance[0], temp, wbl=vdd, wwl=vdd, bdc=vdd),
         "rwl": held.ratio("v_rwl", 0.0, STEP_V, capacitance[0], temp, wbl=vdd, wwl=vdd, bdc=vdd),
     }
 
-    # block runs on that cell, floating: the WWL rise and the well's return
+    # block runs on that cell, floating: the WWL rise and the well's return, with the '0' written
+    # into every row in one access and the '1' one row an access, as the hold writes them
     floating = FloatingRuns(corner, net)
     writes, landed, edges = {}, {}, {}
+    every_row = {0: True, 1: False}
     for data in (0, 1):
         edges[data] = Edges(corner, data)
-        start, risen, returned = floating.write(vdd * data, edges[data], temp)
+        start, risen, returned = floating.write(vdd * data, edges[data], temp, every_row=every_row[data])
         swing = edges[data].high - edges[data].low
         c_inject = capacitance[data].mean(start, risen)
 
         # The coupling ratio comes from the corner's nominal VBB stepped down to VDD, so that it stays
         # defined when the real driver hardly moves the well.
-        _, step_risen, step_returned = floating.write(vdd * data, edges[data], temp, well=edges[data].step(vbb, vdd))
+        _, step_risen, step_returned = floating.write(vdd * data, edges[data], temp, well=edges[data].step(vbb, vdd),
+                                                      every_row=every_row[data])
         ratio_well = (step_risen - step_returned) / (vbb - vdd)
         writes[data] = Write(swing, ratio_well, c_inject * (risen - start), c_inject, start)
         landed[data] = returned
-    nudge_risen = {data: floating.write(vdd * data, edges[data], temp, NUDGE_V)[1] for data in (0, 1)}
+    nudge_risen = {data: floating.write(vdd * data, edges[data], temp, NUDGE_V, every_row=every_row[data])[1]
+                   for data in (0, 1)}
     floating.close()
 
     # the hold moves the bitline to the opposite level, and DN follows through its coupling to WBL
@@ -299,6 +430,7 @@ def main():
         write.bitline_step = bitline[data] - vdd * data
         write.ratio_bitline = held.ratio("v_wbl", vdd * data, write.bitline_step, capacitance[data], temp,
                                          wbl=vdd * data, wwl=vdd, bdc=vdd, dn=write.level())
+    laws = {data: held.law(bitline[data], writes[data].hold_start(), temp) for data in (0, 1)}
     held.close()
 
     # model retention of each value from its written level to its trip point
@@ -316,15 +448,24 @@ def main():
     coefficient = kit_mismatch(os.environ.get("PDK_ROOT", ""))
     sigma_write = threshold_sigma(coefficient, WRITE_W, WRITE_L)
     sigma_read = threshold_sigma(coefficient, READ_W, READ_L)
-    index = min(range(len(leak[data].levels)), key=lambda k: abs(leak[data].levels[k] - writes[data].hold_start()))
-    # A gate nudged up by dV leaves the write device as a |Vt| raised by dV does.
-    slope = numpy.log(abs(nudged[data][index]) / abs(leak[data].current_hot[index])) / NUDGE_V
+    law = laws[data]
     risen = writes[data].start + writes[data].injected / writes[data].capacitance
     level_per_v = (nudge_risen[data] - risen) / NUDGE_V
     population_times, population_written, noise = population(
-        cells[data], slope, level_per_v, TRIP_PER_V, sigma_write, sigma_read, temp, COUNT, SEED)
+        cells[data], law, level_per_v, TRIP_PER_V, sigma_write, sigma_read, temp, COUNT, SEED)
     p1 = percentile(population_times, 0.01)
     ppm = percentile(population_times, 1e-6)
+    arrays = array_worst(population_times, ARRAY_CELLS)
+    array_points = {share: percentile(arrays, share / 100) for share in (10, 50, 90)}
+
+    # the law against the one-cell fixture: a real threshold shift, and the kit's own mismatch draws
+    hold_level = writes[data].hold_start()
+    shifted, fixture_nudged = fixture_table(corner, hold_level, bitline[data], law.offsets)
+    exact, fixture_law = Law(law.offsets, shifted), Law(law.offsets, fixture_nudged)
+    drawn = drawn_currents(corner, hold_level, bitline[data])
+    spread_transistor = log_spread(drawn)
+    spread_model = law.spread(sigma_write, COUNT, SEED)
+    spread_error = 100 * abs(spread_model - spread_transistor) / spread_transistor
 
     # report
     print(f"# cell {net}, the first to cross in the transistor hold of '{transistor_data}'")
@@ -344,9 +485,16 @@ def main():
               f"{1e15 * leak[data_value].at(level, COOL_TEMP):.3f} fA at {COOL_TEMP:g} C; "
               f"C_DN {1e15 * capacitance[data_value](level):.3f} fF")
     print(f"# mismatch: sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5 {coefficient:g} V um, sigma write "
-          f"{1000 * sigma_write:.1f} mV, read {1000 * sigma_read:.1f} mV; leakage {slope:.2f} /V; "
+          f"{1000 * sigma_write:.1f} mV, read {1000 * sigma_read:.1f} mV; "
           f"written level {level_per_v:.4f} V/V; trip {TRIP_PER_V:g} V/V; kT/C {1000 * noise:.2f} mV")
-    print(f"# population {COUNT} cells of the '{data}', seed {SEED}")
+    print(f"# leakage law of the '{data}' at {1000 * hold_level:.1f} mV: write |Vt| offset (mV), retention ratio "
+          "of the law, of the fixture's shifted device and of its nudged gate")
+    for offset in (-0.1, -0.08, -0.06, -0.04, 0.04, 0.1):
+        print(f"#   {1000 * offset:+5.0f}  {1 / law.scale(offset):.3f}  {1 / exact.scale(offset):.3f}  "
+              f"{1 / fixture_law.scale(offset):.3f}")
+    print(f"# spread of ln I at the hold level: {DRAWS} fixture draws with the kit's mismatch (seed {DRAW_SEED}) "
+          f"against the law over {COUNT} offsets")
+    print(f"# population {COUNT} cells of the '{data}', seed {SEED}; worst of {len(arrays)} arrays of {ARRAY_CELLS}")
     print(f"zero_mv = {1000 * writes[0].level():.1f}")
     print(f"one_mv = {1000 * writes[1].level():.1f}")
     print(f"hold_zero_mv = {1000 * writes[0].hold_start():.1f}")
@@ -366,7 +514,21 @@ def main():
         print(f"retention_error_pct = {error:.2f}")
     print(f"retention_p1_us = {1e6 * p1:.1f}")
     print(f"retention_ppm_us = {1e6 * ppm:.1f}")
+    for share, seconds in array_points.items():
+        print(f"array_worst_p{share}_us = {1e6 * seconds:.1f}")
+    print(f"leak_spread_model = {spread_model:.4f}")
+    print(f"leak_spread_transistor = {spread_transistor:.4f}")
+    print(f"leak_spread_error_pct = {spread_error:.2f}")
+    print(f"fixture_miss_pct = {100 * fixture_miss(exact, fixture_law, FIXTURE_CHECK_V):.2f}")
+    print(f"law_miss_pct = {100 * fixture_miss(exact, law, FIXTURE_CHECK_V):.2f}")
     print(f"cpu_s = {bench.cpu_seconds():.0f}")
+
+    with open(corner.folder / "model_fixture.txt", "w") as out:
+        out.write(f"# benches/model_bench.py (signoff sim signoff/dahwell.toml model --corner {corner.name} "
+                  f"--at temp={temp:g}): one-cell leakage fixture, '{data}' held at {1000 * hold_level:.1f} mV\n")
+        out.write("offset_mv shifted_fa nudged_fa\n")
+        for offset, one, other in zip(law.offsets, shifted, fixture_nudged):
+            out.write(f"{1000 * offset:.1f} {1e15 * one:.6g} {1e15 * other:.6g}\n")
 
     with open(corner.folder / "model_plot.txt", "w") as out:
         out.write(f"transistor_us {1e6 * transistor.seconds:.3f}\n")
@@ -380,6 +542,8 @@ def main():
             out.write(f"fit {temp_point} {leak[0].at(level, temp_point):.6e}\n")
         for temp_point in (temp, COOL_TEMP):
             out.write(f"run {temp_point:g} {leak[0].at(level, temp_point):.6e}\n")
+        for offset in law.offsets:
+            out.write(f"law {1000 * offset:.1f} {1 / law.scale(offset):.6g} {1 / exact.scale(offset):.6g}\n")
 
 
 if __name__ == "__main__":

@@ -8,8 +8,8 @@ from retention import Corner, MeasureError
 CASES = Path(__file__).parent / "cases"
 
 
-def corner(folder, netlist="model_array.spice"):
-    return Corner("tt", 1.8, 0.6, CASES / folder, CASES / "nokit.spice", CASES / netlist)
+def corner(folder, netlist="model_array.spice", header="nokit.spice"):
+    return Corner("tt", 1.8, 0.6, CASES / folder, CASES / header, CASES / netlist)
 
 
 def test_array_port_added():
@@ -31,8 +31,44 @@ def test_cell_deck_puts_the_target_row_on_its_sources():
     deck = model_bench.cell_deck(corner("model_hold"), "xr01c00_dn", held=True)
     assert "xarray wbl rbl vdd wwl 0 rwl bdc 0 dn model_array" in deck
     assert "v_dn dn 0" in deck
-    floating = model_bench.cell_deck(corner("model_hold"), "xr01c00_dn", held=False)
+    floating = model_bench.cell_deck(corner("model_hold", "model_array_drivers.spice"), "xr01c00_dn", held=False)
     assert "v_dn" not in floating
+    assert "xarray wbl rbl wwo wwl 0 rwl bdc 0 dn model_array" in floating
+    assert ".subckt dahwell_write_driver WS DATA WBL VDD VSS" in floating
+    drivers = [line for line in floating.splitlines() if line.startswith("xwd")]
+    assert len(drivers) == 16 and len(set(drivers)) == 16
+    assert all(line.endswith(" ws data wbl vdd 0 dahwell_write_driver") for line in drivers)
+
+
+def test_floating_deck_needs_the_write_driver():
+    with pytest.raises(MeasureError):
+        model_bench.cell_deck(corner("model_hold"), "xr01c00_dn", held=False)
+
+
+def test_fixture_deck_of_mismatch_draws():
+    deck = model_bench.fixture_deck(corner("model_hold", header="model_header.spice"), -0.14, 1.8, [], True)
+    assert ".param MC_MM_SWITCH=1" in deck and "MC_MM_SWITCH=0" not in deck
+    assert f"seed={model_bench.DRAW_SEED} " in deck
+    copies = [line for line in deck.splitlines() if line.startswith("xdraw")]
+    assert len(copies) == model_bench.DRAWS == len(set(copies))
+    assert "v_draw7 draw7 level dc 0" in deck
+    assert "v_level level 0 dc -0.14" in deck and "v_wbl wbl 0 dc 1.8" in deck
+    assert " m=" not in deck
+
+
+def test_fixture_deck_of_shifts_and_nudges():
+    deck = model_bench.fixture_deck(corner("model_hold", header="model_header.spice"), -0.14, 0.0, [-0.1, 0.0, 0.1],
+                                    False)
+    assert "MC_MM_SWITCH=0" in deck
+    assert "xshift2 wbl vss vdd vss vdd shift2 retention_bitcell" in deck
+    # the nudged copy's gate is VDD plus the offset, the shifted copy's gate stays at VDD
+    assert "v_gate0 gate0 0 dc 1.7" in deck and "v_gate2 gate2 0 dc 1.9" in deck
+    assert "xnudge0 wbl vss gate0 vss vdd nudge0 retention_bitcell" in deck
+
+
+def test_fixture_deck_needs_the_mismatch_switch():
+    with pytest.raises(MeasureError):
+        model_bench.fixture_deck(corner("model_hold", header="model_header_no_switch.spice"), -0.14, 1.8, [], True)
 
 
 def test_edges_of_the_last_write():
