@@ -9,8 +9,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 
 def load(path):
-    sections = {"population_us": [], "transistor_us": [], "written_mv": [], "fit": [], "run": []}
-    sizes = {"population_us": 2, "transistor_us": 1, "written_mv": 1, "fit": 2, "run": 2}
+    sections = {"population_us": [], "transistor_us": [], "written_mv": [], "fit": [], "run": [], "law": []}
+    sizes = {"population_us": 2, "transistor_us": 1, "written_mv": 1, "fit": 2, "run": 2, "law": 3}
     for number, line in enumerate(open(path), 1):
         fields = line.split()
         if not fields:
@@ -30,7 +30,7 @@ def load(path):
 
 def main(source, target, title):
     data = load(source)
-    figure, (left, middle, right) = plt.subplots(1, 3, figsize=(10, 3.2))
+    figure, (left, middle, right, law) = plt.subplots(1, 4, figsize=(13, 3.2))
 
     # retention over the population
     finite = [(t, f) for t, f in data["population_us"] if math.isfinite(t)]
@@ -52,6 +52,14 @@ def main(source, target, title):
     right.hist(data["written_mv"], bins=30)
     right.set_xlabel("modelled '0' at the hold's start (mV)")
     right.set_ylabel("cells")
+
+    # retention against the write device's offset
+    law.semilogy([o for o, _, _ in data["law"]], [r for _, r, _ in data["law"]], label="model's law (WWL sweep)")
+    law.semilogy([o for o, _, _ in data["law"]], [r for _, _, r in data["law"]], "o", markersize=3,
+                 label="fixture, delvto shifted")
+    law.set_xlabel("write device |Vt| offset (mV)")
+    law.set_ylabel("retention ratio")
+    law.legend(fontsize=7)
 
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()
