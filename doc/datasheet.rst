@@ -254,6 +254,13 @@ leakage against temperature and the written levels over mismatch at tt (``make m
 
 .. image:: model_tt.png
 
+The model scales each cell's leakage by a table of ``ln I`` against the write device's threshold
+offset, from a sweep of WWL on both sides, and the bench checks its spread against 500 mismatch
+draws of the one-cell fixture (``model_spread``, at most 10 %). At fs_cold, 85 C the model gives a
+1 ppm cell of 2,185 us, and the worst cell of a 256-cell array at 3,303, 3,925 and 4,440 us for
+the 10th, 50th and 90th percentile of arrays (doc/model.rst, one ``signoff sim`` run on the
+extracted array). The fourth panel of the plot compares the law with a real threshold shift.
+
 Not met
 -------
 

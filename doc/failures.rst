@@ -410,6 +410,23 @@ Hold stopped at once
    level at its last sample, and the model bench prints no error figure for it, so the row fails
    as not measured.
 
+Mismatch law too shallow for a low threshold
+   At fs_cold, 85 C the '0' leaks 309 fA at -142 mV, and most of it flows through the write
+   device's channel. The model scaled the leakage by exp(slope dVt) with one slope from a
+   +50 mV WWL nudge (11.9 per volt), the flat side, where a real threshold shift of -100 mV on the
+   one-cell fixture gives 16 per volt. The model's 1 ppm point read 3,256 us. The law is now a
+   table of ln I from a WWL sweep over +-120 mV, it meets the shifted device within 2.6 % at
+   -100 mV, and its spread of ln I meets 500 mismatch draws of the fixture within 0.6 %. The 1 ppm
+   point is 2,185 us (model run at fs_cold, extracted array).
+
+Model's '0' written into one row
+   The model wrote its '0' into the target row alone, where the retention hold writes all 16 rows
+   in one access, so the model's '0' held from -226.6 mV against -130.5 mV on transistors at
+   fs_cold and its retention read 12.6 % long. The 16 WWLs rising together kick the write bitline
+   through the write devices. The model's write now raises every row's WWL and drives the
+   bitlines through 16 write drivers, which puts the '0' at -142.0 mV and the error at 2.4 % (1.5 %
+   at tt; model runs, extracted array).
+
 Core power
 ----------
 
