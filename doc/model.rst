@@ -21,7 +21,10 @@ move it, and the model adds them as a charge balance on C_DN:
 own: a '0' goes into all 16 rows in one access, so every row's WWL rises together, and a '1' goes
 in one row an access. The write bitlines are driven by 16 copies of the write driver in that run,
 since the 16 WWLs rising together kick the bitline through the write devices, and the cell
-follows it until its write device turns off. ``swing`` is BD_C's real drop at the
+follows it until its write device turns off. Both are needed: at fs_cold the '0' lands at -260 mV
+from one row on an ideal bitline, -247 mV from every row on an ideal bitline, -251 mV from one
+row through the drivers and -175 mV from every row through the drivers (floating runs of the
+bench's deck on the files of the fs_cold run below). ``swing`` is BD_C's real drop at the
 well's return, through the real well driver. ``ratio_well`` is C(DN, BD_C) / C_DN for a step from
 the corner's VBB to VDD. In the retention hold the write bitline then moves to the level opposite
 the data, and DN follows it through ``ratio_wbl``. ``model.zero_mv`` is V_written of a '0', which
