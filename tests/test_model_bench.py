@@ -112,3 +112,34 @@ def test_edges_of_a_hold_that_stopped_at_once():
     assert edges.low == pytest.approx(1.8)
     assert edges.high == pytest.approx(2.43)
     assert edges.end_ns == pytest.approx(1.0 + 12.1)
+
+
+class FakeSession:
+    def __init__(self, lines):
+        self.lines = lines
+        self.commands = []
+
+    def run(self, commands, what):
+        self.commands += commands
+        return self.lines
+
+
+def fake_runs(lines):
+    runs = model_bench.FixtureRuns.__new__(model_bench.FixtureRuns)
+    runs.session = FakeSession(lines)
+    return runs
+
+
+def test_delvto_read_and_shifted_the_right_way():
+    runs = fake_runs(["@m.xshift0.xwrite.msky130_fd_pr__pfet_g5v0d10v5[delvto] = 9.7736802240e-02"])
+    nominal = runs.delvto("xshift0")
+    assert nominal == pytest.approx(0.0977368)
+    # a PMOS's |Vt| rises as delvto falls, so +100 mV of |Vt| is delvto less 0.1
+    runs.shift("xshift3", 0.1, nominal)
+    assert runs.session.commands[-1] == "alter @m.xshift3.xwrite.msky130_fd_pr__pfet_g5v0d10v5[delvto] = -0.00226319776"
+
+
+def test_delvto_missing_or_garbled():
+    for lines in ([], ["@m.xshift0.xwrite.msky130_fd_pr__pfet_g5v0d10v5[delvto] = nan?"]):
+        with pytest.raises(MeasureError):
+            fake_runs(lines).delvto("xshift0")
