@@ -143,3 +143,24 @@ def test_delvto_missing_or_garbled():
     for lines in ([], ["@m.xshift0.xwrite.msky130_fd_pr__pfet_g5v0d10v5[delvto] = nan?"]):
         with pytest.raises(MeasureError):
             fake_runs(lines).delvto("xshift0")
+
+
+class FakeTable(FakeSession):
+    def __init__(self, table):
+        super().__init__([])
+        self.table_value = table
+
+    def table(self, vectors, what):
+        return self.table_value
+
+
+def test_law_offsets_are_the_gate_above_vdd():
+    held = model_bench.HeldRuns.__new__(model_bench.HeldRuns)
+    held.corner, held.count = corner("model_hold"), 0
+    # the sweep variable comes first, and a raised gate leaks less, as a larger |Vt| does
+    held.session = FakeTable({"v-sweep": [1.7, 1.8, 1.9], "i(v_dn)": [4e-13, 1e-13, 5e-14]})
+    law = held.law(1.8, -0.14, 85.0)
+    assert law.offsets == pytest.approx([-0.1, 0.0, 0.1])
+    assert law.scale(-0.1) == pytest.approx(4.0)
+    assert law.scale(0.1) == pytest.approx(0.5)
+    assert "dc v_wwl 1.68 1.92 0.01" in held.session.commands
