@@ -175,4 +175,7 @@ Fault
 
 With the well driver fed from VDD (``tests/faults/well_supply_vdd.patch``, the fault entry
 ``well_supply_vdd_model``) the well hardly moves (a 14 mV swing at tt), the '0' keeps the WWL
-rise's injection, and ``model.zero_mv`` passes the 150 mV limit.
+rise's injection, and ``model.zero_mv`` passes the 150 mV limit. With the '0' written into every row through the
+drivers, the patched copy gives ``model.zero_mv`` = 295.9 mV at tt against 328.5 mV on transistors
+(one ``signoff sim`` run of the model bench, extracted array), so ``model_zero_typical`` still
+catches it.
