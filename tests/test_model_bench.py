@@ -8,8 +8,8 @@ from retention import Corner, MeasureError
 CASES = Path(__file__).parent / "cases"
 
 
-def corner(folder, netlist="model_array.spice"):
-    return Corner("tt", 1.8, 0.6, CASES / folder, CASES / "nokit.spice", CASES / netlist)
+def corner(folder, netlist="model_array.spice", header="nokit.spice"):
+    return Corner("tt", 1.8, 0.6, CASES / folder, CASES / header, CASES / netlist)
 
 
 def test_array_port_added():
@@ -31,8 +31,44 @@ def test_cell_deck_puts_the_target_row_on_its_sources():
     deck = model_bench.cell_deck(corner("model_hold"), "xr01c00_dn", held=True)
     assert "xarray wbl rbl vdd wwl 0 rwl bdc 0 dn model_array" in deck
     assert "v_dn dn 0" in deck
-    floating = model_bench.cell_deck(corner("model_hold"), "xr01c00_dn", held=False)
+    floating = model_bench.cell_deck(corner("model_hold", "model_array_drivers.spice"), "xr01c00_dn", held=False)
     assert "v_dn" not in floating
+    assert "xarray wbl rbl wwo wwl 0 rwl bdc 0 dn model_array" in floating
+    assert ".subckt dahwell_write_driver WS DATA WBL VDD VSS" in floating
+    drivers = [line for line in floating.splitlines() if line.startswith("xwd")]
+    assert len(drivers) == 16 and len(set(drivers)) == 16
+    assert all(line.endswith(" ws data wbl vdd 0 dahwell_write_driver") for line in drivers)
+
+
+def test_floating_deck_needs_the_write_driver():
+    with pytest.raises(MeasureError):
+        model_bench.cell_deck(corner("model_hold"), "xr01c00_dn", held=False)
+
+
+def test_fixture_deck_of_mismatch_draws():
+    deck = model_bench.fixture_deck(corner("model_hold", header="model_header.spice"), -0.14, 1.8, [], True)
+    assert ".param MC_MM_SWITCH=1" in deck and "MC_MM_SWITCH=0" not in deck
+    assert f"seed={model_bench.DRAW_SEED} " in deck
+    copies = [line for line in deck.splitlines() if line.startswith("xdraw")]
+    assert len(copies) == model_bench.DRAWS == len(set(copies))
+    assert "v_draw7 draw7 level dc 0" in deck
+    assert "v_level level 0 dc -0.14" in deck and "v_wbl wbl 0 dc 1.8" in deck
+    assert " m=" not in deck
+
+
+def test_fixture_deck_of_shifts_and_nudges():
+    deck = model_bench.fixture_deck(corner("model_hold", header="model_header.spice"), -0.14, 0.0, [-0.1, 0.0, 0.1],
+                                    False)
+    assert "MC_MM_SWITCH=0" in deck
+    assert "xshift2 wbl vss vdd vss vdd shift2 retention_bitcell" in deck
+    # the nudged copy's gate is VDD plus the offset, the shifted copy's gate stays at VDD
+    assert "v_gate0 gate0 0 dc 1.7" in deck and "v_gate2 gate2 0 dc 1.9" in deck
+    assert "xnudge0 wbl vss gate0 vss vdd nudge0 retention_bitcell" in deck
+
+
+def test_fixture_deck_needs_the_mismatch_switch():
+    with pytest.raises(MeasureError):
+        model_bench.fixture_deck(corner("model_hold", header="model_header_no_switch.spice"), -0.14, 1.8, [], True)
 
 
 def test_edges_of_the_last_write():
@@ -76,3 +112,55 @@ def test_edges_of_a_hold_that_stopped_at_once():
     assert edges.low == pytest.approx(1.8)
     assert edges.high == pytest.approx(2.43)
     assert edges.end_ns == pytest.approx(1.0 + 12.1)
+
+
+class FakeSession:
+    def __init__(self, lines):
+        self.lines = lines
+        self.commands = []
+
+    def run(self, commands, what):
+        self.commands += commands
+        return self.lines
+
+
+def fake_runs(lines):
+    runs = model_bench.FixtureRuns.__new__(model_bench.FixtureRuns)
+    runs.session = FakeSession(lines)
+    return runs
+
+
+def test_delvto_read_and_shifted_the_right_way():
+    runs = fake_runs(["@m.xshift0.xwrite.msky130_fd_pr__pfet_g5v0d10v5[delvto] = 9.7736802240e-02"])
+    nominal = runs.delvto("xshift0")
+    assert nominal == pytest.approx(0.0977368)
+    # a PMOS's |Vt| rises as delvto falls, so +100 mV of |Vt| is delvto less 0.1
+    runs.shift("xshift3", 0.1, nominal)
+    assert runs.session.commands[-1] == "alter @m.xshift3.xwrite.msky130_fd_pr__pfet_g5v0d10v5[delvto] = -0.00226319776"
+
+
+def test_delvto_missing_or_garbled():
+    for lines in ([], ["@m.xshift0.xwrite.msky130_fd_pr__pfet_g5v0d10v5[delvto] = nan?"]):
+        with pytest.raises(MeasureError):
+            fake_runs(lines).delvto("xshift0")
+
+
+class FakeTable(FakeSession):
+    def __init__(self, table):
+        super().__init__([])
+        self.table_value = table
+
+    def table(self, vectors, what):
+        return self.table_value
+
+
+def test_law_offsets_are_the_gate_above_vdd():
+    held = model_bench.HeldRuns.__new__(model_bench.HeldRuns)
+    held.corner, held.count = corner("model_hold"), 0
+    # the sweep variable comes first, and a raised gate leaks less, as a larger |Vt| does
+    held.session = FakeTable({"v-sweep": [1.7, 1.8, 1.9], "i(v_dn)": [4e-13, 1e-13, 5e-14]})
+    law = held.law(1.8, -0.14, 85.0)
+    assert law.offsets == pytest.approx([-0.1, 0.0, 0.1])
+    assert law.scale(-0.1) == pytest.approx(4.0)
+    assert law.scale(0.1) == pytest.approx(0.5)
+    assert "dc v_wwl 1.68 1.92 0.01" in held.session.commands
