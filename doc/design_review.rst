@@ -196,6 +196,19 @@ eased.
        register. Setup is -0.022 ns, still open.
      - ``flow_setup_slack`` and ``flow_hold_slack``; ``flow_gate_bench`` runs the logic bench on the
        routed netlist with the slow and fast SDF.
+   * - T3
+     - The model scaled leakage by exp(slope dVt) with the slope from a +50 mV nudge of WWL, the
+       low-leakage side. At fs_cold the '0' leaks mostly through the write device's channel, so the
+       model's 1 ppm and first percentile read long, and it wrote its '0' into one row where the
+       hold writes all 16.
+     - model tail optimistic
+     - The leakage law is a table of ln I against the write device's offset from a WWL sweep over
+       6.5 sigma each way. The model writes its '0' into every row through the write drivers, as
+       the hold does. The model bench draws 500 copies of the one-cell fixture with the kit's
+       mismatch, and the spread of ln I must match the law's within 10 %. It prints the 10th, 50th
+       and 90th percentile of the worst cell of a 256-cell array.
+     - ``model_spread`` and ``model_agreement`` at every corner; ``tests/test_model.py`` holds
+       the law within 10 % of a real threshold shift at -100 mV (fs_cold fixture).
    * - T5 (bitlines)
      - ``ws`` and the write data change at the access edge, 3.4 to 4.4 ns before the well reaches
        VBB, so the unselected cells never see their bitlines move under the reverse body bias that
@@ -205,6 +218,14 @@ eased.
        and the well's bias helps for the rest of the write. The sequence is unchanged, so
        written_zero and disturb keep their figures.
      - ``disturb`` (64 write-'1' cycles on an unselected '0', every corner at 85 C).
+   * - T6
+     - The write bitline's metal 2 passed over the storage pad (0.064 fF), about 32 mV of the
+       31.6 mV disturb figure at ff_hot.
+     - halves the disturb margin
+     - A metal 1 plate on VSS covers the pad under WBL, and RWL moved to the pad's lower edge.
+       WBL to its storage node is 8 aF against 51 to 64 aF, at the same cell pitch. Disturb at
+       ff_hot, 85 C, went from 31.6 to 4.9 mV.
+     - ``disturb`` at every corner; DRC (Magic, KLayout) and LVS of ``dahwell_array``.
    * - T7
      - .ci/run installed neither numpy nor matplotlib, which the model bench and the plot tests
        import, so CI stopped on a fresh machine.
@@ -216,3 +237,12 @@ eased.
        figures in doc/ci_time.rst. The retention bench is not cut yet, so ci:time stays pending.
      - A clean-clone .ci/run with an empty HOME and an empty venv's python3 first on PATH, whose
        printed times are in the README.
+   * - T8
+     - The sense path had no noise estimate, and sense.sp's cells carried other junction sizes
+       than the drawn cell.
+     - margin unproven
+     - The sense bench runs ``.noise`` at two operating points: the sample capacitors as the read
+       select opens (their kT/C and the bitline's devices), and the latch pair with its drains
+       held as a decision starts. 7 sigma of the sum comes off the margin. The cells carry the
+       drawn junction sizes. About 1.2 mV rms at tt and ss_cold.
+     - ``sense_noise_margin`` at every corner.
