@@ -113,6 +113,18 @@ def write_controls():
     return controls
 
 
+def well_gap_lines(wwl, well, reference, after):
+    """Measures of BD_C's distance from VBB as the selected WWL falls through VDD/2.
+
+    The vectors ``half`` and ``reference`` (the corner's VBB) must be set before these lines. A
+    WWL that never falls leaves ``well_at_wwl`` undefined, and the figure with it.
+    """
+    return [f"meas tran wwl_fall when {wwl}=$&half fall=1 td={after}n",
+            f"meas tran well_at_wwl find {well} when {wwl}=$&half fall=1 td={after}n",
+            f"let well_gap_mv = 1000*abs({reference} - well_at_wwl)",
+            "print well_gap_mv"]
+
+
 def write_bench():
     controls = write_controls()
     settle = START + 25
@@ -122,7 +134,8 @@ def write_bench():
              STAMP, *includes(), *harness(controls),
              "* corner's VBB, for the well's rise", "vkvbb kvbb 0 {vbb}", "",
              ".control", "set num_threads=1",
-             "save " + " ".join(node(WRITE_ROW, bit) for bit in BITS) + " v(bdc_en) v(xcore.bdc) v(vdd) v(kvbb)",
+             "save " + " ".join(node(WRITE_ROW, bit) for bit in BITS)
+             + f" v(bdc_en) v(xcore.bdc) v(xcore.wwl{WRITE_ROW}) v(vdd) v(kvbb)",
              f"tran 100p {settle + 1}n"]
     for bit in BITS:
         lines.append(f"meas tran level{bit} find {node(WRITE_ROW, bit)} at={settle}n")
@@ -145,6 +158,9 @@ def write_bench():
               "let well_residual_mv = 1000*abs(well_late - supply)",
               "print well_residual_mv",
               "",
+              "* Well's distance from VBB when the selected WWL starts to open the write devices",
+              *well_gap_lines(f"v(xcore.wwl{WRITE_ROW})", "v(xcore.bdc)", "v(kvbb)[0]", START),
+              "",
               "* Rise to within 20 mV of VBB and return to within 20 mV of VDD, from bdc_en. A well",
               "* that never rose has neither, and then neither is printed.",
               "let well_up = 0",
@@ -155,6 +171,14 @@ def write_bench():
               f" targ v(xcore.bdc) val=$&near fall=1 td={START + 10}n",
               "if well_up > 0", "  let well_rise_ns = 1e9*well_up", "  print well_rise_ns", "end",
               "if well_back > 0", "  let well_return_ns = 1e9*well_back", "  print well_return_ns", "end",
+              "",
+              "* the same rise from the access edge, and its lead on the WWL",
+              "let well_ready = 0",
+              f"meas tran well_ready when v(xcore.bdc)=$&top rise=1 td={START}n",
+              "if well_ready > 0",
+              f"  let well_ready_ns = 1e9*well_ready - {START}",
+              "  let well_lead_ns = 1e9*(wwl_fall - well_ready)",
+              "  print well_ready_ns well_lead_ns", "end",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

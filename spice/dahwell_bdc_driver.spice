@@ -3,8 +3,9 @@
 .subckt dahwell_bdc_driver EN BDC VDD VBB VSS
 
 * input inverter at VDD
-xinp enb EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
-xinn enb EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
+* enb also drives the pull-up's gate NOR, and its rise starts the return, so the PMOS is the wider one
+xinp enb EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 pd=8.58 as=1.16 ps=8.58
+xinn enb EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 pd=4.58 as=0.58 ps=4.58
 
 * level shifter to VBB
 * Each pull-up has a series PMOS gated by the VDD-level input. With that input high its Vsg is
@@ -19,36 +20,37 @@ xlsp2 lsm2 shb VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 
 
 * break-before-make
 * gd = NAND(shb, gu): the pull-down turns on only once EN is low and gu is back at VBB.
-* gu = NAND(sh, gd): the pull-up turns on only once EN is high and gd is up at VBB.
-* The stages toward the well's return (gua up, gu1 down, gu up, gda down, gd1 up, gd down) are
-* about twice their opposite device, because 2.3 of the 3.35 ns return at ss, 1.62 V and 85 C
-* went by before gd fell. With the pull-down below, the return at ss_cold is 2.68 ns against
-* 3.04 ns, and the rise is 0.14 ns slower (blk_bdc).
-xgdap gda shb VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
+* gu = NOT NOR(enb, gd1): the pull-up turns on only once EN is high and gd1 has fallen, one
+* stage before gd reaches VBB. BD_C sits at VDD at that moment, so the pull-down, whose drain is
+* VDD, carries no current while gd finishes its rise.
+* enb is a VDD-level input at a VBB gate. Its PMOS sees only VBB - VDD (0.57 to 0.69 V) when enb
+* is high, and the series PMOS on gd1 is hard off then, so the NOR draws nothing at rest.
+* The NOR skips the shifter and three stages on the way to the pull-up, whose gate fell 1.75 ns
+* after bdc_en at ss_cold and now falls after 1.14 ns (blk_bdc).
+xgdap gda shb VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 pd=4.58 as=0.58 ps=4.58
 xgdaq gda gu VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
 xgdan gda shb gdm VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 pd=4.58 as=0.58 ps=4.58
 xgdam gdm gu VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 pd=4.58 as=0.58 ps=4.58
-xguap gua sh VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 pd=4.58 as=0.58 ps=4.58
-xguaq gua gd VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
-xguan gua sh gum VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
-xguam gum gd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xgup1 gum enb VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 pd=8.58 as=1.16 ps=8.58
+xgup2 gux gd1 gum VBB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 pd=8.58 as=1.16 ps=8.58
+xgun1 gux enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 pd=4.58 as=0.58 ps=4.58
+xgun2 gux gd1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 pd=2.58 as=0.29 ps=2.58
 
 * pull-down gate drive, fanout near 4 per stage into the pull-down's 150 fF of gate
 xgd1p gd1 gda VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 pd=8.58 as=1.16 ps=8.58
-xgd1n gd1 gda VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 pd=4.58 as=0.58 ps=4.58
+xgd1n gd1 gda VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 pd=6.58 as=0.87 ps=6.58
 xgd2p gd gd1 VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=12.0 l=0.5 ad=3.48 pd=24.58 as=3.48 ps=24.58
 xgd2n gd gd1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 pd=16.58 as=2.32 ps=16.58
 
-* pull-up gate drive, fanout near 5 into the pull-up's 60 fF of gate
-xgu1p gu1 gua VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 pd=5.58 as=0.725 ps=5.58
-xgu1n gu1 gua VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 pd=4.58 as=0.58 ps=4.58
-xgu2p gu gu1 VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 pd=12.58 as=1.74 ps=12.58
-xgu2n gu gu1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 pd=6.58 as=0.87 ps=6.58
+* pull-up gate drive into the pull-up's 70 fF of gate
+xgu2p gu gux VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 pd=12.58 as=1.74 ps=12.58
+xgu2n gu gux VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 pd=8.58 as=1.16 ps=8.58
 
 * output stage
-* pull-up: 30 um lifts the extracted 0.75 pF well to VBB in 3.6 ns at ss_cold, inside the first
-* phase; 40 um was 0.4 ns faster and cost 3 uW of VBB in gate charge (blk_bdc)
-xup BDC gu VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=4 ad=9 pd=33 as=13.5 ps=49.5
+* pull-up: 36 um lifts the extracted 0.75 pF well to within 20 mV of VBB 2.93 ns after bdc_en at
+* ss_cold, so the well is up about 0.5 ns before the P1 edge even with bdc_en 1.4 ns late. 40 um
+* was 0.08 ns faster for 1 uW more of VBB in gate charge (blk_bdc).
+xup BDC gu VBB VBB sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.5 nf=4 ad=10.8 pd=39.6 as=16.2 ps=59.4
 * pull-down: its own n-well on BD_C, which is always its source side, so it pulls down without
 * the 0.57 V of body bias that a VBB well gives, and its drain junction is off VBB. 80 um returns
 * the well to within 20 mV in 2.98 ns at ss, 1.62 V and 85 C (blk_bdc), where 100 um in the VBB
