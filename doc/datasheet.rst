@@ -5,9 +5,13 @@ Dahwell is a 16-word by 16-bit gain-cell eDRAM macro on SKY130. Each bit is an a
 (a long write device and a small read device, both pfet_g5v0d10v5) in one common n-well, BD_C. A
 write boosts the well to VBB = 1.35 VDD, pulls the selected write wordline to NVPP = -2.2 V and
 back, and returns the well to VDD, which couples the written level down. The unselected cells'
-write devices are held off by their wordlines at VDD. The write bitlines move at the access
-edge, before the well is up, so the well's reverse bias helps only for the rest of the write
-(the ``disturb`` row covers the whole sequence). Reads are non-destructive. The macro needs no refresh for at
+write devices are held off by their wordlines at VDD. A bitline at VDD gives such a device no
+gate drive whether the well is up or not, and it reaches the storage node only through
+capacitance (the device's overlap and the bitline's metal over the storage pad), which the
+well's level hardly changes. The write bitlines therefore move at the access edge, 2 to 3 ns
+before the well is up, and in that time a cell leaks no more than in any retention hold, which
+keeps the well at VDD and the bitline opposite the data (the ``disturb`` row covers the whole
+sequence). Reads are non-destructive. The macro needs no refresh for at
 least 100 us at 85 C after a write, and a refresh controller is left to the system.
 
 The macro runs from a 200 MHz phase clock. An access takes four 5 ns phases, so accesses follow

@@ -51,6 +51,41 @@ VBB over its budget on the extracted array
    schematic's diode, and VBB rose to 80.1 uW on the power bench at tt. The pull-up went from
    40 um to 30 um, which saves its gate charge, and VBB is 76.9 uW.
 
+Well up after the P1 edge
+   At ss_cold the well came within 20 mV of VBB 3.77 ns after ``bdc_en``, or 5.34 ns after the
+   access edge with ``bdc_en`` at logic_ns. That is past the P1 edge at which the WWL select may
+   rise, so the order held only through the controller's and the WWL shifter's own delays. The
+   pull-up's gate fell 1.75 ns after ``bdc_en``, through the shifter and six break-before-make
+   stages, and the 30 um pull-up then took 2 ns to lift the 0.75 pF well. The pull-up's gate is
+   now driven from a NOR of the VDD-level ``enb`` and ``gd1``, which skips the shifter and three
+   stages (1.14 ns), and the pull-up went to 36 um. The well is now up 4.57 ns after the access
+   edge at ss_cold. Doubling the rising stages of the old drive, or a 40 um pull-up alone, gained
+   0.4 and 0.25 ns and cost 3.7 and 2.6 uW of VBB at tt (``blk_bdc``). About 1 pF more of VBB
+   decoupling in the driver did not help, since the tail of the rise is the pull-up's own
+   resistance into the well.
+
+   The write bench, nominal devices at each corner with the extracted array and schematic
+   periphery (``signoff sim`` of ``write``), before and after:
+
+   =======  ===============  ===============  ==============  ===============  ================
+   Corner   well up (ns)     well_gap_mv      lead on WWL     zero_mv          well_residual_mv
+   =======  ===============  ===============  ==============  ===============  ================
+   tt       4.14 / 3.47      14.85 / 13.80    2.26 / 2.94     -308.8 / -308.7  0.035 / 0.054
+   ss_cold  5.34 / 4.57      11.41 / 10.40    2.27 / 3.04     -293.1 / -293.1  4.896 / 4.472
+   ff_hot   3.71 / 3.09      17.43 / 16.42    2.34 / 2.96     -316.7 / -316.6  0.011 / 0.005
+   sf_cold  5.11 / 4.42      10.65 / 9.72     2.33 / 3.03     -297.7 / -297.6  3.945 / 3.857
+   fs_cold  4.88 / 4.22      12.13 / 11.36    2.54 / 3.20     -243.2 / -243.1  0.440 / 0.434
+   =======  ===============  ===============  ==============  ===============  ================
+
+   "Well up" is ``well_ready_ns``, from the access edge, and the lead is the time from there to
+   the WWL's fall through VDD/2 (``well_lead_ns``). ``well_gap_mv`` is the figure of the
+   ``well_up_at_wwl`` row. It hardly moves, because in the bench the WWL falls logic_ns after the
+   P1 edge and more than 2 ns after the well is up, and most of it is the selected WWL pulling the
+   well down through its own poly over the well. With the old driver at ss_cold the well was
+   1 mV from VBB just before the WWL began to fall (the same deck with BD_C and WWL15 saved). Over the ten mismatch samples of each corner the
+   old driver gave ``well_gap_mv`` up to 17.47 mV (ff_hot) and ``zero_mv`` up to -240.2 mV
+   (fs_cold).
+
 WWL shifter and write driver
 ----------------------------
 
