@@ -82,9 +82,17 @@ Well up after the P1 edge
    ``well_up_at_wwl`` row. It hardly moves, because in the bench the WWL falls logic_ns after the
    P1 edge and more than 2 ns after the well is up, and most of it is the selected WWL pulling the
    well down through its own poly over the well. With the old driver at ss_cold the well was
-   1 mV from VBB just before the WWL began to fall (the same deck with BD_C and WWL15 saved). Over the ten mismatch samples of each corner the
-   old driver gave ``well_gap_mv`` up to 17.47 mV (ff_hot) and ``zero_mv`` up to -240.2 mV
-   (fs_cold).
+   1 mV from VBB just before the WWL began to fall, and with the new one at ff_hot 0.3 mV (the
+   same deck with BD_C and WWL15 saved). Over the ten mismatch samples of every corner,
+   ``well_gap_mv`` reaches 17.47 mV before and 16.48 mV after (ff_hot), and ``zero_mv``
+   -240.2 mV before and -240.6 mV after (fs_cold).
+
+   The cost is on the power bench at tt, where VBB went from 76.9 to 77.11 uW against the 80 uW
+   of ``vbb_power``, and the core from 230 to 232.6 uW, mostly the wider enable inverter on VDD
+   (total 0.4735 mW). The stress bench gives 4.874 V at ff_hot and 4.389 V at ss_cold as before,
+   with 2.94 V on the driver's own devices, and the disturb bench at ff_hot and 85 C gives
+   31.62 mV before and 31.64 mV after. Every run is on the extracted array with the periphery
+   as schematics.
 
 WWL shifter and write driver
 ----------------------------
