@@ -9,7 +9,7 @@ GENERATED := benches/logic_if.spice benches/macro.inc benches/march.sp benches/c
 	benches/patterns/read.txt
 CHAR := $(filter-out char/flop_energy.sp,$(wildcard char/*.sp))
 
-.PHONY: all cosim generate layout layout-plots char sim test pytest signoff pending clean waves crossings march-c sense \
+.PHONY: all cosim generate layout layout-plots char sim test pytest signoff pending clean waves crossings march-c sense retention-words \
 	logic flow model pumps corners-plot power-breakdown flop-energy
 
 all: cosim generate layout
@@ -103,6 +103,12 @@ march-c: all
 # read column offset and VREF margin over 20 mismatch samples at tt and ss_cold
 sense: all
 	signoff sim $(CONFIG) sense --corner tt,ss_cold --samples 20 -j 2 --out build/signoff/sense
+
+# every word's trip point at tt and ss_cold with mismatch, outside CI, for the read margin of
+# the retention bench; about 45 CPU minutes a run
+retention-words: all
+	signoff sim $(CONFIG) retention --corner tt,ss_cold --samples 2 --at temp=85 -D trip_rows=every -j 4 \
+		--out build/signoff/retention_words
 
 # retention model against the transistor hold at every corner, 85 C, and its plots (needs matplotlib)
 model: all

@@ -24,8 +24,14 @@ CLEAR_EDGE = START
 LEVEL_EDGE = START + 20
 READ_EDGE = START + 60
 TRIP_END = READ_EDGE + 20
-# the second round's level write and read, in the same transient after a pause
+# each later round's level write and read, in the same transient after a pause
 ROUND_NS = 80
+# One coarse round, then a bisection in every column from a bracket of five coarse steps. The
+# columns' trips spread over 120 mV at fs_cold, more than a bracket of three steps holds.
+TRIP_ROUNDS = 9
+# A held cell's own read device moves its trip from its column's, which the trip search measures
+# on row 15 alone; the spread was measured over every word (make retention-words, doc/retention.rst).
+READ_MARGIN_V = 0.060
 SUPPLY_BACK_NS = 22
 TRIP_STEP = "0.5n"
 CLOCK_NS = 5.0
@@ -141,12 +147,9 @@ def coarse_levels(vdd, count=16):
 def trip_limits(readings):
     """Lowest level at which a rising '0' may read as '1', and highest at which a falling '1' may read as '0'.
 
-    Each column has its own read device and latch offset, so under mismatch the columns can disagree
-    over a small band of levels. A level that read '0' anywhere bounds the '1' from below, one that read
-    '1' anywhere bounds the '0' from above, and an undecided read counts both ways. Each hold is then
-    judged at the edge of that band which comes first for its data. The holds share the trip search's
-    mismatch draw, but only the target row is read, so its 16 columns stand in for the spread of
-    every held cell's read path.
+    A level that read '0' bounds the '1' from below, one that read '1' bounds the '0' from above, and
+    an undecided read counts both ways, so reads that disagree over a band of levels widen the result
+    to the whole band.
     """
     zeros = [r.level for r in readings if r.bit in (0, None)]
     ones = [r.level for r in readings if r.bit in (1, None)]
@@ -163,20 +166,53 @@ def check_polarity(readings):
                            "not 0 and 1")
 
 
-def fine_levels(readings, count=16):
-    """Bitline levels spread over the coarse bracket, ends included."""
+def bracket(readings, vdd):
+    """Bitline levels two coarse steps either side of the band where the coarse round changed its data."""
     low, high = trip_limits(readings)
+    levels = sorted(r.wbl for r in readings)
+    step = levels[1] - levels[0]
     below = max(r.wbl for r in readings if r.level <= low)
     above = min(r.wbl for r in readings if r.level >= high)
-    return [below + (above - below) * k / (count - 1) for k in range(count)]
+    return max(0.0, below - 2 * step), min(vdd, above + 2 * step)
 
 
-def search_trip(read_word, vdd):
-    """Two rounds of one word read at 16 levels: READ_WORD(bitline levels) gives one Reading a column."""
+def next_level(history, start, vdd):
+    """Bisection of one column's bitline level between its highest '0' and its lowest '1'.
+
+    START is the common bracket, which stands in for the ends the column has not read yet. Once the
+    column reads the same value at one end, the bracket slides that way by half its width a round.
+    """
+    low, high = start
+    half = 0.5 * (high - low)
+    top_zero = max((r.wbl for r in history if r.bit in (0, None)), default=0.0)
+    bottom_one = min((r.wbl for r in history if r.bit in (1, None)), default=vdd)
+    lower = max(top_zero, min(low, bottom_one - half))
+    upper = min(bottom_one, max(high, lower + half))
+    return 0.5 * (lower + upper)
+
+
+def search_trip(read_word, vdd, rounds=None):
+    """Each column's trip point: one coarse round across the columns, then a bisection in every column.
+
+    READ_WORD(bitline levels, one a column) gives one Reading a column. Returns each column's
+    trip_limits and every reading, by column.
+    """
+    rounds = TRIP_ROUNDS if rounds is None else rounds
     coarse = read_word(coarse_levels(vdd))
     check_polarity(coarse)
-    fine = read_word(fine_levels(coarse))
-    return trip_limits(coarse + fine), coarse + fine
+    start = bracket(coarse, vdd)
+    history = [[reading] for reading in coarse]
+    for _ in range(rounds - 1):
+        levels = [next_level(past, start, vdd) for past in history]
+        for past, reading in zip(history, read_word(levels)):
+            past.append(reading)
+    limits = []
+    for bit, past in enumerate(history):
+        try:
+            limits.append(trip_limits(past))
+        except MeasureError as error:
+            raise MeasureError(f"column {bit}: {error}") from error
+    return limits, history
 
 
 # holds
@@ -317,21 +353,25 @@ def dn(row, bit):
     return f"v(xcore.xarray.xr{row:02d}c{bit:02d}_dn)"
 
 
-def trip_controls():
-    """Both rounds of the trip search in one transient: a clear, then a level write and a read each."""
+def trip_controls(row=TARGET_ROW, rounds=TRIP_ROUNDS):
+    """Every round of the trip search in one transient: a clear, then a level write and a read each."""
     # Every row takes its '0' in one access, some 40 mV higher than from one-row writes. Those cells
     # clamp RBL only from a threshold above their level, far above VREF, so the trip point hardly moves.
     controls = Controls()
-    for row in ROWS:
-        controls.write(CLEAR_EDGE, row, 0x0000)
+    for each in ROWS:
+        controls.write(CLEAR_EDGE, each, 0x0000)
 
-    for offset in (0, ROUND_NS):
-        controls.write(LEVEL_EDGE + offset, TARGET_ROW, 0xFFFF)
-        for name, level, start, stop in [(f"rwl{TARGET_ROW}", 1, 0, 10), ("rs_en", 1, 0, 10), ("sae_en", 1, 0, 5),
+    for offset in round_offsets(rounds):
+        controls.write(LEVEL_EDGE + offset, row, 0xFFFF)
+        for name, level, start, stop in [(f"rwl{row}", 1, 0, 10), ("rs_en", 1, 0, 10), ("sae_en", 1, 0, 5),
                                          ("pre", 0, 0, 10), ("sae_clr", 0, 0, 15)]:
             controls.set(name, READ_EDGE + offset + start, level)
             controls.set(name, READ_EDGE + offset + stop, 1 - level)
     return controls
+
+
+def round_offsets(rounds):
+    return [ROUND_NS * k for k in range(rounds)]
 
 
 def supply_points(levels, corner):
@@ -342,7 +382,7 @@ def supply_points(levels, corner):
     grounds WBL again before the read.
     """
     points = [(0.0, 0.0), (ramp_ns(), corner.vdd)]
-    for offset, level in zip((0, ROUND_NS), levels):
+    for offset, level in zip(round_offsets(len(levels)), levels):
         on = LEVEL_EDGE + offset + corner.logic_ns
         off = on + SUPPLY_BACK_NS
         points += [(on, corner.vdd), (on + EDGE, level), (off, level), (off + EDGE, corner.vdd)]
@@ -500,25 +540,28 @@ class Session:
             raise MeasureError(f"ngspice {self.name} exited with {status}")
 
 
-def characterise(session, corner):
-    """The trip search: both rounds in one transient, which pauses after the first round's read."""
-    nodes = [dn(TARGET_ROW, bit) for bit in BITS]
+def characterise(session, corner, row=TARGET_ROW, rounds=TRIP_ROUNDS):
+    """The trip search on ROW: every round in one transient, which pauses after each round's read."""
+    nodes = [dn(row, bit) for bit in BITS]
     outputs = [f"v(rdata{bit})" for bit in BITS]
     vectors = nodes + outputs + ["v(sae)"]
-    rounds = []
+    offsets = round_offsets(rounds)
+    reads = [READ_EDGE + offset for offset in offsets]
+    done = []
 
     def read_word(levels):
-        offset = ROUND_NS * len(rounds)
-        what = f"round{len(rounds) + 1}"
-        supplies = supply_commands(corner, [[reading.wbl for reading in past] for past in rounds] + [list(levels)])
-        if rounds:
-            # Only the supplies change: the second round's controls were in place from the start.
-            commands = supplies + ["delete all", "resume"]
+        offset = offsets[len(done)]
+        what = f"row{row}_round{len(done) + 1}"
+        supplies = supply_commands(corner, [[reading.wbl for reading in past] for past in done] + [list(levels)])
+        if done:
+            # Only the supplies change: every round's controls were in place from the start.
+            commands = supplies + ["delete all"]
         else:
-            commands = control_commands(trip_controls(), corner, [READ_EDGE, READ_EDGE + ROUND_NS]) + supplies
-            commands += ["delete all", "save " + " ".join(vectors),
-                         f"stop when time > {TRIP_END * 1e-9:.6e}",
-                         f"tran 20p {TRIP_END + ROUND_NS}n 0 {TRIP_STEP}"]
+            commands = control_commands(trip_controls(row, rounds), corner, reads) + supplies
+            commands += ["delete all", "save " + " ".join(vectors)]
+        if len(done) < rounds - 1:
+            commands.append(f"stop when time > {(TRIP_END + offset) * 1e-9:.6e}")
+        commands.append("resume" if done else f"tran 20p {TRIP_END + offsets[-1]}n 0 {TRIP_STEP}")
         session.run(commands, what)
         table = session.table(vectors, f"trip_{what}")
         times = column(table, "time")
@@ -532,21 +575,27 @@ def characterise(session, corner):
         readings = [Reading(level, value_at(times, column(table, node), level_at),
                             classify(value_at(times, column(table, output), sample_at), corner.vdd))
                     for level, node, output in zip(levels, nodes, outputs)]
-        rounds.append(readings)
+        done.append(readings)
         return readings
 
-    return search_trip(read_word, corner.vdd)
+    return search_trip(read_word, corner.vdd, rounds)
 
 
-def hold(session, corner, limits, extreme=None):
-    """Both holds; with a dict EXTREME, also the storage net nearest its limit at each hold's end
-    and its level at the start of the hold."""
-    zero_limit, one_limit = limits
+def hold(session, corner, columns, extreme=None):
+    """Both holds, each cell judged at its own column's trip point less the read side's margin.
+
+    COLUMNS holds each column's trip_limits. Returns, by data value, the hold at the margin, the hold
+    at the column's trip alone, the well's return and the worst start level. With a dict EXTREME,
+    also the storage net nearest its limit at each hold's end, its start level and its limit.
+    """
     nodes = [dn(row, bit) for row in ROWS for bit in BITS]
     step = HOLD_BOUND / HOLD_STEPS
     results = {}
 
-    for data, limit, rising in [(0, zero_limit, True), (1, one_limit, False)]:
+    for data, rising in [(0, True), (1, False)]:
+        # '0' rises toward the zero limit, '1' falls toward the one limit
+        limit = {dn(row, bit): columns[bit][data] for row in ROWS for bit in BITS}
+        margin = -READ_MARGIN_V if rising else READ_MARGIN_V
         controls, last = hold_controls(0xFFFF * data)
         well_after = (last + 15 + corner.logic_ns) * 1e-9
         start_at = (last + 25 + corner.logic_ns) * 1e-9
@@ -554,7 +603,7 @@ def hold(session, corner, limits, extreme=None):
         length = start_at + HOLD_BOUND
         if data == 1:
             # The row needs only the shorter hold, so the '1' may stop once it has outlived the '0'.
-            zero = results[0][0]
+            zero = results[0][1]
             if zero.crossed:
                 length = start_at + 1.02 * zero.seconds
         # A stop on every node, not a behavioural observer: with 256 nodes in one expression
@@ -562,36 +611,50 @@ def hold(session, corner, limits, extreme=None):
         comparison = "gt" if rising else "lt"
         commands = control_commands(controls, corner) + supply_commands(corner)
         commands += ["delete all", "save " + " ".join(nodes + ["v(xcore.bdc)", "v(vdd)", WRITE_LINE])]
-        commands += [f"stop when time > {arm:.6e} when {node} {comparison} {limit:.6g}" for node in nodes]
+        commands += [f"stop when time > {arm:.6e} when {node} {comparison} {limit[node]:.6g}" for node in nodes]
         commands.append(f"tran 100p {length:.6e} 0 {step:.3e}")
         session.run(commands, f"hold{data}")
-        session.run(envelope("worst", nodes, rising), f"hold{data} envelope")
-        table = session.table(["worst", "v(xcore.bdc)", "v(vdd)", WRITE_LINE], f"hold{data}")
+        distances = [f"({node} - {limit[node]:.6g})" for node in nodes]
+        session.run(envelope("worst", distances, rising), f"hold{data} envelope")
+        session.run(envelope("level", nodes, rising), f"hold{data} level")
+        table = session.table(["worst", "level", "v(xcore.bdc)", "v(vdd)", WRITE_LINE], f"hold{data}")
         times, worst = column(table, "time"), column(table, "worst")
-        result, back = hold_time(times, worst, column(table, "v(xcore.bdc)"), column(table, "v(vdd)"),
-                                 limit, rising, well_after)
+        well, supply = column(table, "v(xcore.bdc)"), column(table, "v(vdd)")
+        judged, back = hold_time(times, worst, well, supply, margin, rising, well_after)
+        alone, _ = hold_time(times, worst, well, supply, 0.0, rising, well_after)
         # A level already past its limit stops the hold before it starts, so the start level is
         # then taken where the hold stopped.
         start_at = min(start_at, times[-1])
-        results[data] = (result, back, value_at(times, worst, start_at))
+        results[data] = (judged, alone, back, value_at(times, column(table, "level"), start_at))
         if extreme is not None:
             path = corner.folder / f"{session.name}_hold{data}_nodes.txt"
             levels = session.table(nodes, f"hold{data}_nodes")
             path.unlink()
             pick = max if rising else min
-            node = pick(nodes, key=lambda name: column(levels, name)[-1])
-            extreme[data] = (node, value_at(column(levels, "time"), column(levels, node), start_at))
+            node = pick(nodes, key=lambda name: column(levels, name)[-1] - limit[name])
+            extreme[data] = (node, value_at(column(levels, "time"), column(levels, node), start_at),
+                             limit[node] + margin)
     return results
+
+
+@dataclass
+class Trip:
+    columns: list   # trip_limits of each column
+    history: list   # every reading, by column
 
 
 def measure(corner, extreme=None):
     """Trip search and both holds in one ngspice session, so that they share one parse and one
-    mismatch draw: the held cells are judged against read paths of the same draw."""
+    mismatch draw: the held cells are judged against read paths of the same draw.
+
+    Returns the limits that judged each hold's worst cell, the trip search and both holds.
+    """
+    extreme = {} if extreme is None else extreme
     session = Session(deck(corner), "retention", corner.folder)
-    limits, readings = characterise(session, corner)
-    results = hold(session, corner, limits, extreme)
+    columns, history = characterise(session, corner)
+    results = hold(session, corner, columns, extreme)
     session.close()
-    return limits, readings, results
+    return (extreme[0][2], extreme[1][2]), Trip(columns, history), results
 
 
 def leakage(corner, level):
@@ -617,25 +680,76 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def spread(words, reference=TARGET_ROW):
+    """Each cell's trip (the middle of its limits) less that of the REFERENCE row's cell in its column."""
+    middle = {key: 0.5 * (low + high) for key, (low, high) in words.items()}
+    rows = sorted({row for row, _ in words})
+    bits = sorted({bit for _, bit in words})
+    if reference not in rows or len(rows) < 2:
+        raise MeasureError(f"the word trips need row {reference} and at least one other row")
+    return [middle[(row, bit)] - middle[(reference, bit)] for row in rows if row != reference for bit in bits]
+
+
+def every_word(corner):
+    """Every word's trip points in one session, for the spread of a cell's trip about its column's."""
+    session = Session(deck(corner), "retention_words", corner.folder)
+    words = {}
+    with open(corner.folder / "trip_words.txt", "w") as out:
+        out.write("row bit zero_mv one_mv\n")
+        for row in ROWS:
+            columns, _ = characterise(session, corner, row)
+            for bit, (low, high) in enumerate(columns):
+                words[(row, bit)] = (low, high)
+                out.write(f"{row} {bit} {1000 * low:.2f} {1000 * high:.2f}\n")
+            out.flush()
+    session.close()
+    deviations = spread(words)
+    mean = sum(deviations) / len(deviations)
+    sd = (sum((d - mean) ** 2 for d in deviations) / (len(deviations) - 1)) ** 0.5
+    print(f"word_cells = {len(deviations)}")
+    print(f"word_spread_mean_mv = {1000 * mean:.2f}")
+    print(f"word_spread_sd_mv = {1000 * sd:.2f}")
+    print(f"word_spread_low_mv = {1000 * min(deviations):.2f}")
+    print(f"word_spread_high_mv = {1000 * max(deviations):.2f}")
+    print(f"word_resolution_mv = {1000 * max(high - low for low, high in words.values()):.2f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+
+
 def main():
     corner = Corner.from_environment()
-    (zero_limit, one_limit), readings, results = measure(corner)
-    for reading in sorted(readings, key=lambda r: r.level):
-        print(f"# read: bitline {reading.wbl:.4f} V, node {1000 * reading.level:.1f} mV, data {reading.bit}")
+    arguments = sys.argv[1:]
+    if arguments == ["--trip-rows", "every"]:
+        every_word(corner)
+        return
+    if arguments not in ([], ["--trip-rows", "target"]):
+        raise MeasureError(f"unknown arguments {' '.join(arguments)}")
 
-    zero, _, zero_start = results[0]
-    one, _, one_start = results[1]
+    limits, trip, results = measure(corner)
+    for bit, past in enumerate(trip.history):
+        reads = ", ".join(f"{1000 * r.level:.1f}:{r.bit}" for r in sorted(past, key=lambda r: r.level))
+        print(f"# column {bit} reads (node mV:data): {reads}")
+    middles = sorted(0.5 * (low + high) for low, high in trip.columns)
+
+    zero, zero_alone, _, zero_start = results[0]
+    one, one_alone, _, one_start = results[1]
     worst = worst_of(zero, one)
+    worst_alone = worst_of(zero_alone, one_alone)
     currents = leakage(corner, zero_start)
 
-    print(f"trip_mv = {500 * (zero_limit + one_limit):.1f}")
-    print(f"trip_band_mv = {1000 * (one_limit - zero_limit):.1f}")
+    print(f"trip_mv = {500 * (middles[7] + middles[8]):.1f}")
+    print(f"trip_band_mv = {1000 * (middles[-1] - middles[0]):.1f}")
+    print(f"trip_resolution_mv = {1000 * max(high - low for low, high in trip.columns):.1f}")
+    print(f"read_margin_mv = {1000 * READ_MARGIN_V:.1f}")
+    print(f"zero_limit_mv = {1000 * limits[0]:.1f}")
+    print(f"one_limit_mv = {1000 * limits[1]:.1f}")
     print(f"zero_start_mv = {1000 * zero_start:.1f}")
     print(f"one_start_mv = {1000 * one_start:.1f}")
     print(f"zero_us = {1e6 * zero.seconds:.1f}")
     print(f"one_us = {1e6 * one.seconds:.1f}")
     print(f"worst_us = {1e6 * worst.seconds:.1f}")
-    for name, result in [("zero_us", zero), ("one_us", one), ("worst_us", worst)]:
+    print(f"column_us = {1e6 * worst_alone.seconds:.1f}")
+    print(f"read_share_pct = {100 * (worst_alone.seconds - worst.seconds) / worst_alone.seconds:.1f}")
+    for name, result in [("zero_us", zero), ("one_us", one), ("worst_us", worst), ("column_us", worst_alone)]:
         if not result.crossed:
             print(f"# {name} is a lower bound: no storage node crossed before the hold ended")
     print(f"leak_fa = {1e15 * currents[0]:.2f}")

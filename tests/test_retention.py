@@ -15,12 +15,20 @@ def written(wbl):
     return 0.93 * wbl - 0.33
 
 
+def column_trips(spread=0.0):
+    # unequal trips, so that a search that mixes up its columns is caught
+    return [TRIP + spread * ((7 * bit) % 16 - 7.5) / 7.5 for bit in retention.BITS]
+
+
 def fake_word(trip, polarity=1):
+    """READ_WORD for a word whose columns trip at TRIP (one value, or one a column)."""
+    trips = trip if isinstance(trip, list) else [trip] * 16
     calls = []
 
     def read_word(levels):
         calls.append(list(levels))
-        return [Reading(wbl, written(wbl), int(written(wbl) > trip) ^ (1 - polarity)) for wbl in levels]
+        return [Reading(wbl, written(wbl), int(written(wbl) > limit) ^ (1 - polarity))
+                for wbl, limit in zip(levels, trips)]
 
     return read_word, calls
 
@@ -33,27 +41,55 @@ def ramp(start, stop, low, high, end=10.0, step=0.1):
 
 # trip search
 
-def test_search_brackets_known_trip():
-    read_word, calls = fake_word(TRIP)
-    (low, high), readings = retention.search_trip(read_word, VDD)
-    assert len(calls) == 2 and len(readings) == 32
-    assert low <= TRIP <= high
-    assert high - low < 0.01
+def test_search_resolves_every_column():
+    trips = column_trips(0.04)
+    read_word, calls = fake_word(trips)
+    columns, history = retention.search_trip(read_word, VDD)
+    assert len(calls) == retention.TRIP_ROUNDS and len(history) == 16
+    for (low, high), trip in zip(columns, trips):
+        assert low <= trip <= high
+        assert high - low < 0.004
 
 
-def test_fine_round_lies_inside_coarse_bracket():
+def test_bisection_stays_inside_coarse_bracket():
     read_word, calls = fake_word(TRIP)
     retention.search_trip(read_word, VDD)
-    coarse, fine = calls
+    coarse, later = calls[0], calls[1:]
     step = coarse[1] - coarse[0]
-    assert coarse[0] <= min(fine) and max(fine) - min(fine) == pytest.approx(step)
-    assert written(min(fine)) <= TRIP <= written(max(fine))
+    low, high = retention.bracket([Reading(w, written(w), int(written(w) > TRIP)) for w in coarse], VDD)
+    assert high - low == pytest.approx(5 * step)
+    assert all(low <= level <= high for levels in later for level in levels)
 
 
 def test_search_follows_trip_near_either_end():
     for trip in (-0.25, 1.2):
-        (low, high), _ = retention.search_trip(fake_word(trip)[0], VDD)
-        assert low <= trip <= high and high - low < 0.01
+        columns, _ = retention.search_trip(fake_word(trip)[0], VDD)
+        assert all(low <= trip <= high and high - low < 0.004 for low, high in columns)
+
+
+def test_column_outside_the_bracket_is_followed():
+    trips = [TRIP] * 16
+    trips[3] = 0.95
+    columns, history = retention.search_trip(fake_word(trips)[0], VDD, rounds=12)
+    low, high = columns[3]
+    assert low <= 0.95 <= high and high - low < 0.01
+    assert all(low <= TRIP <= high for low, high in columns[:3] + columns[4:])
+
+
+def test_next_level_bisects_between_last_zero_and_one():
+    history = [Reading(0.5, 0.1, 0), Reading(0.9, 0.5, 1), Reading(0.7, 0.3, 0)]
+    assert retention.next_level(history, (0.2, 1.0), VDD) == pytest.approx(0.8)
+    assert retention.next_level([Reading(0.5, 0.1, 0)], (0.2, 1.0), VDD) == pytest.approx(0.75)
+    assert retention.next_level([Reading(0.5, 0.1, 1)], (0.2, 1.0), VDD) == pytest.approx(0.3)
+    # a column that has read '0' at the top of the bracket goes on upward
+    assert retention.next_level([Reading(1.0, 0.6, 0)], (0.2, 1.0), VDD) == pytest.approx(1.2)
+
+
+def test_column_that_never_changes_fails():
+    trips = [TRIP] * 16
+    trips[9] = 5.0
+    with pytest.raises(MeasureError, match="column 9"):
+        retention.search_trip(fake_word(trips)[0], VDD)
 
 
 def test_disagreeing_columns_widen_band():
@@ -203,12 +239,15 @@ def test_clock_runs_only_around_reads():
     assert max(v for _, v in points) == VDD
 
 
-def test_trip_rounds_write_ones_and_read_twice():
-    controls = retention.trip_controls()
-    assert [at for at, _, new in controls.changes("sae_en") if new] == [100, 180]
-    assert [at for at, _, new in controls.changes(f"wwl{retention.TARGET_ROW}") if new] == [45, 65, 145]
+def test_trip_rounds_write_ones_then_read():
+    controls = retention.trip_controls(rounds=3)
+    assert [at for at, _, new in controls.changes("sae_en") if new] == [100, 180, 260]
+    assert [at for at, _, new in controls.changes(f"wwl{retention.TARGET_ROW}") if new] == [45, 65, 145, 225]
     assert controls.changes("wdq0") == [(60, 0, 1)]
-    assert controls.changes("ws") == [(40, 0, 1), (80, 1, 0), (140, 0, 1), (160, 1, 0)]
+    assert controls.changes("ws")[:4] == [(40, 0, 1), (80, 1, 0), (140, 0, 1), (160, 1, 0)]
+    other = retention.trip_controls(row=4, rounds=2)
+    assert [at for at, _, new in other.changes("rwl4") if new] == [100, 180]
+    assert not [change for change in other.changes(f"rwl{retention.TARGET_ROW}") if change[2]]
 
 
 def test_deck_feeds_each_driver_from_its_own_supply(tmp_path):
@@ -232,8 +271,9 @@ class FakeSession:
 
     name = "retention"
 
-    def __init__(self, stop_at=None, latch=True):
+    def __init__(self, stop_at=None, latch=True, trips=None):
         self.commands, self.stop_at, self.latch = [], stop_at, latch
+        self.trips = trips or [TRIP] * 16
         self.supplies = {}
 
     def run(self, commands, what):
@@ -246,10 +286,11 @@ class FakeSession:
         return []
 
     def table(self, vectors, what):
-        end = 200.0 if self.stop_at is None else self.stop_at
+        offsets = retention.round_offsets(retention.TRIP_ROUNDS)
+        end = retention.TRIP_END + offsets[-1] if self.stop_at is None else self.stop_at
         times = [k * 0.5e-9 for k in range(int(end / 0.5) + 1)]
         table = {"time": times}
-        rounds = [(retention.LEVEL_EDGE + offset, retention.READ_EDGE + offset) for offset in (0, retention.ROUND_NS)]
+        rounds = [(retention.LEVEL_EDGE + offset, retention.READ_EDGE + offset) for offset in offsets]
         for bit in retention.BITS:
             offsets = self.supplies[bit][1::4]
             node, output = [], []
@@ -259,7 +300,7 @@ class FakeSession:
                     if t * 1e9 > write + 10:
                         level = written(VDD + offset)
                     if t * 1e9 > read + 8:
-                        bit_out = VDD if level > TRIP else 0.0
+                        bit_out = VDD if level > self.trips[bit] else 0.0
                 node.append(level)
                 output.append(bit_out)
             table[retention.dn(retention.TARGET_ROW, bit)] = node
@@ -271,15 +312,19 @@ class FakeSession:
 
 def test_trip_search_in_one_transient():
     corner = retention.Corner("tt", VDD, 0.6, Path("."), Path("h"), Path("n"))
-    session = FakeSession()
-    (low, high), readings = retention.characterise(session, corner)
-    assert low <= TRIP <= high and high - low < 0.01
-    assert len(readings) == 32
-    first, second = session.commands
-    assert first[0] == "round1" and any(c.startswith("tran 20p 200") for c in first[1])
+    trips = column_trips(0.04)
+    session = FakeSession(trips=trips)
+    columns, history = retention.characterise(session, corner)
+    for (low, high), trip in zip(columns, trips):
+        assert low <= trip <= high and high - low < 0.004
+    assert [len(past) for past in history] == [retention.TRIP_ROUNDS] * 16
+    first, *later = session.commands
+    last_end = retention.TRIP_END + retention.ROUND_NS * (retention.TRIP_ROUNDS - 1)
+    assert first[0] == "row15_round1" and any(c == f"tran 20p {last_end}n 0 0.5n" for c in first[1])
     assert any(c.startswith("stop when time > 1.2") for c in first[1])
-    assert second[0] == "round2" and second[1][-1] == "resume"
-    assert not [c for c in second[1] if c.startswith("alter @v_ws")]
+    assert all(what.startswith("row15_round") and commands[-1] == "resume" for what, commands in later)
+    assert not [c for _, commands in later for c in commands if c.startswith("alter @v_ws")]
+    assert not [c for c in later[-1][1] if c.startswith("stop")]
 
 
 def test_trip_search_that_stops_early_or_never_latches_fails():
@@ -305,3 +350,81 @@ def test_later_access_wins_where_two_meet():
     times = [t for t, _ in points]
     assert times == sorted(times)
     assert [v for _, v in points][-2:] == [VDD, 0.0] and len(points) == 6
+
+
+class FakeHold:
+    """Stands in for ngspice in both holds: the well returns at 60 ns, and every node moves linearly
+    from its start toward its data's far rail, each column at its own rate."""
+
+    name = "retention"
+
+    def __init__(self, folder, start, rate, columns):
+        self.folder, self.start, self.rate, self.columns = folder, start, rate, columns
+        self.commands = []
+
+    def run(self, commands, what):
+        self.commands.append((what, list(commands)))
+        return []
+
+    def level(self, data, node, t):
+        bit = int(node.split("c")[-1].split("_")[0])
+        sign = 1 if data == 0 else -1
+        return self.start[data] + sign * self.rate[bit] * max(t - 100e-9, 0.0)
+
+    def table(self, vectors, what):
+        data = int(what[4])
+        times = [k * 1e-6 for k in range(0, 2001)]
+        times = sorted(set([0.0, 50e-9, 60e-9, 70e-9, 100e-9] + times))
+        nodes = [retention.dn(row, bit) for row in retention.ROWS for bit in retention.BITS]
+        table = {"time": times}
+        if what.endswith("_nodes"):
+            for node in nodes:
+                table[node] = [self.level(data, node, t) for t in times]
+            (self.folder / f"{self.name}_{what}.txt").write_text("x\n")
+            return table
+        limits = {node: self.columns[int(node.split("c")[-1].split("_")[0])][data] for node in nodes}
+        distance = [[self.level(data, node, t) - limits[node] for t in times] for node in nodes]
+        pick = max if data == 0 else min
+        table["worst"] = [pick(column[k] for column in distance) for k in range(len(times))]
+        table["level"] = [pick(self.level(data, node, t) for node in nodes) for t in times]
+        table["v(xcore.bdc)"] = [VDD + 0.6 if t < 60e-9 else VDD for t in times]
+        table["v(vdd)"] = [VDD] * len(times)
+        table[retention.WRITE_LINE] = [VDD] * len(times)
+        return table
+
+
+def test_each_cell_held_to_its_own_column_less_margin(tmp_path):
+    corner = retention.Corner("tt", VDD, 0.6, tmp_path, tmp_path / "h", tmp_path / "n")
+    # column 2 leaks fastest and ends highest, but column 5's lower trip makes it fail first
+    columns = [(0.60, 0.61)] * 16
+    columns[5] = (0.50, 0.51)
+    rate = [1e3] * 16
+    rate[2] = 1.05e3
+    session = FakeHold(tmp_path, {0: -0.2, 1: 1.4}, rate, columns)
+    extreme = {}
+    margin = retention.READ_MARGIN_V
+    results = retention.hold(session, corner, columns, extreme)
+    zero, zero_alone, back, start = results[0]
+    assert back == pytest.approx(60e-9, abs=1e-9)
+    assert start == pytest.approx(-0.2)
+    assert zero.crossed and zero.seconds == pytest.approx((0.50 - margin + 0.2) / 1e3 + 40e-9, rel=2e-3)
+    assert zero_alone.seconds == pytest.approx((0.50 + 0.2) / 1e3 + 40e-9, rel=2e-3)
+    assert extreme[0][0].endswith("c05_dn)") and extreme[0][2] == pytest.approx(0.50 - margin)
+    stops = [c for c in session.commands[0][1] if c.startswith("stop when")]
+    assert len(stops) == 256
+    assert stops[5].endswith("gt 0.5") and stops[2].endswith("gt 0.6")
+
+    # the '1' falls to its column's upper limit plus the margin, column 2 first
+    one, one_alone, _, one_start = results[1]
+    assert one_start == pytest.approx(1.4, abs=1e-3)
+    assert one.seconds == pytest.approx((1.4 - 0.61 - margin) / 1.05e3 + 40e-9, rel=2e-3)
+    assert extreme[1][0].endswith("c02_dn)") and extreme[1][2] == pytest.approx(0.61 + margin)
+    assert [c for c in session.commands if c[0] == "hold1"][0][1][-257].endswith("lt 0.61")
+
+
+def test_word_spread_about_the_reference_row():
+    words = {(15, 0): (0.60, 0.62), (15, 1): (0.70, 0.70), (3, 0): (0.64, 0.66), (3, 1): (0.65, 0.65)}
+    assert retention.spread(words) == pytest.approx([0.04, -0.05])
+    assert retention.spread({**words, (3, 0): (0.56, 0.58)})[0] == pytest.approx(-0.04)
+    with pytest.raises(MeasureError):
+        retention.spread({(3, 0): (0.6, 0.6), (4, 0): (0.6, 0.6)})
