@@ -585,17 +585,22 @@ def hold(session, corner, columns, extreme=None):
     """Both holds, each cell judged at its own column's trip point less the read side's margin.
 
     COLUMNS holds each column's trip_limits. Returns, by data value, the hold at the margin, the hold
-    at the column's trip alone, the well's return and the worst start level. With a dict EXTREME,
-    also the storage net nearest its limit at each hold's end, its start level and its limit.
+    at the column's trip alone, the hold at the word's median trip for every cell, the well's return
+    and the worst start level. With a dict EXTREME, also the storage net nearest its limit at each
+    hold's end, its start level and its limit.
     """
     nodes = [dn(row, bit) for row in ROWS for bit in BITS]
     step = HOLD_BOUND / HOLD_STEPS
+    middles = sorted(0.5 * (low + high) for low, high in columns)
+    median = 0.5 * (middles[7] + middles[8])
     results = {}
 
     for data, rising in [(0, True), (1, False)]:
         # '0' rises toward the zero limit, '1' falls toward the one limit
         limit = {dn(row, bit): columns[bit][data] for row in ROWS for bit in BITS}
         margin = -READ_MARGIN_V if rising else READ_MARGIN_V
+        # The hold runs on until every cell could have reached the word's median trip as well.
+        stop = max(max(limit.values()), median) if rising else min(min(limit.values()), median)
         controls, last = hold_controls(0xFFFF * data)
         well_after = (last + 15 + corner.logic_ns) * 1e-9
         start_at = (last + 25 + corner.logic_ns) * 1e-9
@@ -603,15 +608,15 @@ def hold(session, corner, columns, extreme=None):
         length = start_at + HOLD_BOUND
         if data == 1:
             # The row needs only the shorter hold, so the '1' may stop once it has outlived the '0'.
-            zero = results[0][1]
-            if zero.crossed:
-                length = start_at + 1.02 * zero.seconds
+            zero = results[0][:3]
+            if all(h.crossed for h in zero):
+                length = start_at + 1.02 * max(h.seconds for h in zero)
         # A stop on every node, not a behavioural observer: with 256 nodes in one expression
         # the observer's derivatives doubled the time of every Newton step.
         comparison = "gt" if rising else "lt"
         commands = control_commands(controls, corner) + supply_commands(corner)
         commands += ["delete all", "save " + " ".join(nodes + ["v(xcore.bdc)", "v(vdd)", WRITE_LINE])]
-        commands += [f"stop when time > {arm:.6e} when {node} {comparison} {limit[node]:.6g}" for node in nodes]
+        commands += [f"stop when time > {arm:.6e} when {node} {comparison} {stop:.6g}" for node in nodes]
         commands.append(f"tran 100p {length:.6e} 0 {step:.3e}")
         session.run(commands, f"hold{data}")
         distances = [f"({node} - {limit[node]:.6g})" for node in nodes]
@@ -622,10 +627,11 @@ def hold(session, corner, columns, extreme=None):
         well, supply = column(table, "v(xcore.bdc)"), column(table, "v(vdd)")
         judged, back = hold_time(times, worst, well, supply, margin, rising, well_after)
         alone, _ = hold_time(times, worst, well, supply, 0.0, rising, well_after)
+        common, _ = hold_time(times, column(table, "level"), well, supply, median, rising, well_after)
         # A level already past its limit stops the hold before it starts, so the start level is
         # then taken where the hold stopped.
         start_at = min(start_at, times[-1])
-        results[data] = (judged, alone, back, value_at(times, column(table, "level"), start_at))
+        results[data] = (judged, alone, common, back, value_at(times, column(table, "level"), start_at))
         if extreme is not None:
             path = corner.folder / f"{session.name}_hold{data}_nodes.txt"
             levels = session.table(nodes, f"hold{data}_nodes")
@@ -730,10 +736,11 @@ def main():
         print(f"# column {bit} reads (node mV:data): {reads}")
     middles = sorted(0.5 * (low + high) for low, high in trip.columns)
 
-    zero, zero_alone, _, zero_start = results[0]
-    one, one_alone, _, one_start = results[1]
+    zero, zero_alone, zero_common, _, zero_start = results[0]
+    one, one_alone, one_common, _, one_start = results[1]
     worst = worst_of(zero, one)
     worst_alone = worst_of(zero_alone, one_alone)
+    worst_common = worst_of(zero_common, one_common)
     currents = leakage(corner, zero_start)
 
     print(f"trip_mv = {500 * (middles[7] + middles[8]):.1f}")
@@ -748,8 +755,10 @@ def main():
     print(f"one_us = {1e6 * one.seconds:.1f}")
     print(f"worst_us = {1e6 * worst.seconds:.1f}")
     print(f"column_us = {1e6 * worst_alone.seconds:.1f}")
-    print(f"read_share_pct = {100 * (worst_alone.seconds - worst.seconds) / worst_alone.seconds:.1f}")
-    for name, result in [("zero_us", zero), ("one_us", one), ("worst_us", worst), ("column_us", worst_alone)]:
+    print(f"median_trip_us = {1e6 * worst_common.seconds:.1f}")
+    print(f"read_share_pct = {100 * (worst_common.seconds - worst.seconds) / worst_common.seconds:.1f}")
+    for name, result in [("zero_us", zero), ("one_us", one), ("worst_us", worst), ("column_us", worst_alone),
+                         ("median_trip_us", worst_common)]:
         if not result.crossed:
             print(f"# {name} is a lower bound: no storage node crossed before the hold ended")
     print(f"leak_fa = {1e15 * currents[0]:.2f}")

@@ -404,7 +404,7 @@ def test_each_cell_held_to_its_own_column_less_margin(tmp_path):
     extreme = {}
     margin = retention.READ_MARGIN_V
     results = retention.hold(session, corner, columns, extreme)
-    zero, zero_alone, back, start = results[0]
+    zero, zero_alone, zero_common, back, start = results[0]
     assert back == pytest.approx(60e-9, abs=1e-9)
     assert start == pytest.approx(-0.2)
     assert zero.crossed and zero.seconds == pytest.approx((0.50 - margin + 0.2) / 1e3 + 40e-9, rel=2e-3)
@@ -412,14 +412,16 @@ def test_each_cell_held_to_its_own_column_less_margin(tmp_path):
     assert extreme[0][0].endswith("c05_dn)") and extreme[0][2] == pytest.approx(0.50 - margin)
     stops = [c for c in session.commands[0][1] if c.startswith("stop when")]
     assert len(stops) == 256
-    assert stops[5].endswith("gt 0.5") and stops[2].endswith("gt 0.6")
+    assert stops[5].endswith("gt 0.605") and stops[2].endswith("gt 0.605")
+    # every cell at the word's median trip: column 2, the highest level, sets it
+    assert zero_common.seconds == pytest.approx((0.605 + 0.2) / 1.05e3 + 40e-9, rel=2e-3)
 
     # the '1' falls to its column's upper limit plus the margin, column 2 first
-    one, one_alone, _, one_start = results[1]
+    one, one_alone, _, _, one_start = results[1]
     assert one_start == pytest.approx(1.4, abs=1e-3)
     assert one.seconds == pytest.approx((1.4 - 0.61 - margin) / 1.05e3 + 40e-9, rel=2e-3)
     assert extreme[1][0].endswith("c02_dn)") and extreme[1][2] == pytest.approx(0.61 + margin)
-    assert [c for c in session.commands if c[0] == "hold1"][0][1][-257].endswith("lt 0.61")
+    assert [c for c in session.commands if c[0] == "hold1"][0][1][-257].endswith("lt 0.51")
 
 
 def test_word_spread_about_the_reference_row():
