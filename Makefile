@@ -105,9 +105,9 @@ sense: all
 	signoff sim $(CONFIG) sense --corner tt,ss_cold --samples 20 -j 2 --out build/signoff/sense
 
 # every word's trip point at tt and ss_cold with mismatch, outside CI, for the read margin of
-# the retention bench; about 45 CPU minutes a run
+# the retention bench; about 55 CPU minutes a run
 retention-words: all
-	signoff sim $(CONFIG) retention --corner tt,ss_cold --samples 2 --at temp=85 -D trip_rows=every -j 4 \
+	signoff sim $(CONFIG) retention_words --corner tt,ss_cold --samples 2 --at temp=85 -j 4 \
 		--out build/signoff/retention_words
 
 # retention model against the transistor hold at every corner, 85 C, and its plots (needs matplotlib)

@@ -27,8 +27,9 @@ TRIP_END = READ_EDGE + 20
 # each later round's level write and read, in the same transient after a pause
 ROUND_NS = 80
 # One coarse round, then a bisection in every column from a bracket of five coarse steps. The
-# columns' trips spread over 120 mV at fs_cold, more than a bracket of three steps holds.
-TRIP_ROUNDS = 9
+# columns' trips spread over 120 mV at fs_cold, more than a bracket of three steps holds, and a
+# column outside the bracket spends a round or two sliding it, so nine bisections.
+TRIP_ROUNDS = 10
 # A held cell's own read device moves its trip from its column's, which the trip search measures
 # on row 15 alone; the spread was measured over every word (make retention-words, doc/retention.rst).
 READ_MARGIN_V = 0.060
@@ -724,10 +725,10 @@ def every_word(corner):
 def main():
     corner = Corner.from_environment()
     arguments = sys.argv[1:]
-    if arguments == ["--trip-rows", "every"]:
+    if arguments == ["--every-word"]:
         every_word(corner)
         return
-    if arguments not in ([], ["--trip-rows", "target"]):
+    if arguments:
         raise MeasureError(f"unknown arguments {' '.join(arguments)}")
 
     limits, trip, results = measure(corner)
