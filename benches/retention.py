@@ -31,8 +31,9 @@ ROUND_NS = 80
 # column outside the bracket spends a round or two sliding it, so nine bisections.
 TRIP_ROUNDS = 10
 # A held cell's own read device moves its trip from its column's, which the trip search measures
-# on row 15 alone; the spread was measured over every word (make retention-words, doc/retention.rst).
-READ_MARGIN_V = 0.060
+# on row 15 alone. Over every word of four arrays (tt and ss_cold, 960 cells) the largest move was
+# 148.7 mV, 3.8 times its standard deviation (make retention-words, doc/retention.rst).
+READ_MARGIN_V = 0.150
 SUPPLY_BACK_NS = 22
 TRIP_STEP = "0.5n"
 CLOCK_NS = 5.0

@@ -490,11 +490,12 @@ Trip levels out of reach of the write driver
    The trip search writes each level through the column's own write driver, with the driver's
    supply pin lowered to the level and the data at '1'. The driver's output PMOS then has a gate
    drive equal to the level, so at ss and 85 C a 0.5 V supply brings a 12 fF WBL to only 0.28 V
-   in 20 ns, while 0.7 V and above are reached (a one-off run of the driver alone). Storage
-   levels between about 350 and 410 mV are therefore hard to write at ss_cold, and where a
-   column's trip falls there its bisection ends on a band of up to 57 mV in place of 1 to 2 mV.
-   Each hold is judged at the band's edge that comes first, so the figure stays on the safe
-   side. Still open: a write of low levels through the driver's NMOS, with its VSS pin raised.
+   in 20 ns, while 0.7 V and above are reached (a one-off run of the driver alone). At ss_cold
+   and sf_cold, storage levels between about 320 and 430 mV are therefore hard to write, and
+   where a column's trip falls there its bisection ends on a band of up to 113 mV (sf_cold) in
+   place of 1 to 2 mV. Each hold is judged at the band's edge that comes first, so the figure
+   stays on the safe side. Still open: a write of low levels through the driver's NMOS, with its
+   VSS pin raised.
 
 Hold stopped at once
    A planted fault that leaves the written level past the trip point made the retention hold
