@@ -7,8 +7,8 @@ write boosts the well to VBB = 1.35 VDD, pulls the selected write wordline to NV
 back, and returns the well to VDD, which couples the written level down. The unselected cells'
 write devices are held off by their wordlines at VDD. A bitline at VDD gives such a device no
 gate drive whether the well is up or not, and it reaches the storage node only through
-capacitance (the device's overlap and the bitline's metal over the storage pad), which the
-well's level hardly changes. The write bitlines therefore move at the access edge, 2 to 3 ns
+capacitance (mostly the device's overlap, since a VSS plate shields the storage pad from the
+bitline's metal), which the well's level hardly changes. The write bitlines therefore move at the access edge, 2 to 3 ns
 before the well is up, and in that time a cell leaks no more than in any retention hold, which
 keeps the well at VDD and the bitline opposite the data (the ``disturb`` row covers the whole
 sequence). Reads are non-destructive. The macro needs no refresh for at

@@ -209,6 +209,27 @@ eased.
        and 90th percentile of the worst cell of a 256-cell array.
      - ``model_spread`` and ``model_agreement`` at every corner; ``tests/test_model.py`` holds
        the law within 10 % of a real threshold shift at -100 mV (fs_cold fixture).
+   * - T4
+     - The trip search and the hold were parsed apart and drew different mismatch, and the trip
+       was one column's coarse reading, so the held cells' own read devices never entered the
+       figure.
+     - retention optimistic
+     - One ngspice session runs the trip search and both holds. Every column's trip is bisected
+       in nine rounds after a coarse one. Every cell is held to its own column's trip less
+       150 mV, the largest move of a cell's trip about its column's over every word of four
+       arrays at tt and ss_cold (doc/retention.rst).
+     - ``retention`` at every corner with ten samples; ``retention_words`` (outside CI) for the
+       margin.
+   * - T5 (well)
+     - The well rise took 3.68 ns at ss_cold, so with the controller's 1.4 ns it reached VBB
+       about 5.1 ns after the access edge, after the P1 edge at which the selected WWL starts to
+       fall.
+     - costs written_zero margin
+     - The pull-up's gate is driven from a NOR of the VDD-level enable, skipping the shifter, and
+       the pull-up went from 30 to 36 um. The well is within 20 mV of VBB 4.57 ns after the edge
+       at ss_cold, about 0.4 ns before the P1 edge. VBB stays under its 80 uW at tt.
+     - ``well_up_at_wwl`` (BD_C's distance from VBB as the selected WWL crosses VDD/2, at every
+       corner with ten samples), ``vbb_power`` and ``device_stress``.
    * - T5 (bitlines)
      - ``ws`` and the write data change at the access edge, 3.4 to 4.4 ns before the well reaches
        VBB, so the unselected cells never see their bitlines move under the reverse body bias that

@@ -5,8 +5,8 @@ load/store unit of a small accelerator. Each bit is an all-PMOS 2T cell (write a
 both pfet_g5v0d10v5) in one common n-well, BD_C. A write boosts the well to VBB = 1.35 VDD, pulls
 the selected write wordline to NVPP = -2.2 V and back, and then returns the well to VDD, which
 couples the written level down. The unselected cells' write devices are held off by their
-wordlines at VDD. The write bitlines move at the access edge, 3.4 to 4.4 ns before the well
-reaches VBB, so the well's reverse bias helps only for the rest of the write. This
+wordlines at VDD, which leaves them no gate drive whether the well is up or not, so the write
+bitlines move at the access edge, 2 to 3 ns before the well reaches VBB. This
 body-toggled write-back follows "A Gain Cell Array with Retention Increment Design for Bit-Area
 Efficient On-Chip Memory Applications" (Manisankar, Kim, Chung), section 2 and its Figs. 2 and 3.
 
@@ -84,16 +84,18 @@ AC run at tt in standby for C_DN):
 
 | Net | Extracted | Schematic estimate |
 |---|---|---|
-| RBL | 8.7 fF (9.9 fF beside a tap strap) | 5 fF |
-| WBL | 8.5 to 9.0 fF | 5 fF |
-| WWL | 14.2 fF, 10.4 fF of it poly over the well | 7 fF |
-| RWL | 8.3 to 8.7 fF | 7 fF |
+| RBL | 8.7 to 10.9 fF | 5 fF |
+| WBL | 8.5 to 12.0 fF | 5 fF |
+| WWL | 14.2 to 16.0 fF, 10.4 fF of it poly over the well | 7 fF |
+| RWL | 8.3 to 13.7 fF | 7 fF |
 | BD_C | 754 fF, 431 fF of it well to substrate | 0.29 pF diode and 20 fF |
 | C_DN with a '0' | 3.39 fF | 2.90 fF |
 
 The well-to-substrate diode of the first schematic is gone, because Magic extracts the n-well's
-capacitance to substrate and no drawn device matches a parasitic diode model. The write bitline's
-metal 2 passes over the storage pad (0.064 fF), which shows up in the disturb figure.
+capacitance to substrate and no drawn device matches a parasitic diode model. A metal 1 plate on
+VSS covers each storage pad under its write bitline, so WBL reaches its storage node through 8 aF
+in place of the 51 to 64 aF of the unshielded pad. The plate and its straps load the lines of the
+middle rows and columns most, which sets the upper ends of the ranges above.
 
 ## Results
 
@@ -159,7 +161,9 @@ Controller below). doc/power_breakdown.rst splits the core by block: the read co
 the well driver 48 uW and the RWL drivers 38 uW.
 
 The disturb figure is taken while the last write's bitline is still high, so it includes the
-reversible kick of WBL's metal 2 over the storage pad, which is most of it (1.98 V times 0.064 fF over 3.9 fF is about 32 mV).
+reversible kick of WBL through its coupling to the storage node. With the storage pad shielded
+that coupling is 8 aF, and the figure fell from 31.6 to 4.9 mV at ff_hot (disturb bench, 85 C,
+before and after the plate).
 
 Five faults are planted in copies of the project: the well driver fed from VDD, caught by
 written_zero_typical on transistors and by model_zero_typical on the model; the WWL shifters'
