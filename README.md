@@ -89,7 +89,7 @@ AC run at tt in standby for C_DN):
 | WWL | 14.2 to 16.0 fF, 10.4 fF of it poly over the well | 7 fF |
 | RWL | 8.3 to 13.7 fF | 7 fF |
 | BD_C | 754 fF, 431 fF of it well to substrate | 0.29 pF diode and 20 fF |
-| C_DN with a '0' | 3.39 fF | 2.90 fF |
+| C_DN with a '0' | 3.39 fF before the shield plate, which adds about 0.24 fF to VSS | 2.90 fF |
 
 The well-to-substrate diode of the first schematic is gone, because Magic extracts the n-well's
 capacitance to substrate and no drawn device matches a parasitic diode model. A metal 1 plate on
