@@ -139,8 +139,9 @@ row has samples. Figures not met yet, and parts not built, are listed in `signof
 doc/results.rst gives every row at every corner, and doc/read_access_corners.png plots read access.
 
 Retention is the worst cell of the whole array, from the well's return until its storage node
-crosses the read trip point found by real reads in the same run. The '0' with its write bitline at
-VDD sets it at every corner. Halving gmin moves the storage node's leakage at 85 C by about 1 % at
+crosses its own column's read trip point, found by real reads in the same ngspice session, less a
+150 mV margin for its own read device (doc/retention.rst). The '0' with its write bitline at VDD
+sets it at every corner. Halving gmin moves the storage node's leakage at 85 C by about 1 % at
 tt. The model rows come from the Python model with its parameters from block runs of the extracted
 array in the same run; every other row is the extracted array with the periphery as schematics.
 
