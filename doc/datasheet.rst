@@ -139,11 +139,11 @@ The controller runs from VDD.
 =================  ===================================  ===============================
 Supply             At 50 MHz, alternating R and W, tt   Standby, after power-up
 =================  ===================================  ===============================
-VDD, core          140 uW (78 uA)                       17 nA at tt, 5.4 uA at ff_hot
-VBB                76 uW (31 uA)                        0.6 nA or less at tt, 0.7 to 1.7 nA at ff_hot
-NVPP               14 uW (6.2 uA)                       0.07 nA at tt, 4.5 nA at ff_hot
+VDD, core          145 uW (80 uA)                       17 nA at tt, 5.4 uA at ff_hot
+VBB                79 uW (32 uA)                        0.6 nA or less at tt, 0.7 to 1.7 nA at ff_hot
+NVPP               14 uW (6.4 uA)                       0.07 nA at tt, 4.5 nA at ff_hot
 VDD, controller    241 uW (134 uA)                      not measured
-Macro              0.4713 mW
+Macro              0.4784 mW
 =================  ===================================  ===============================
 
 The core's figures come from ngspice on the extracted array with the periphery as schematics,
@@ -176,12 +176,12 @@ Row                 Limit             Worst        At             Bench
 ==================  ================  ===========  =============  =====================
 read_access         at most 8 ns      6.72 ns      ss_cold        ``read``
 checkerboard        0 bits            0 bits       every corner   ``checker``
-written_zero        at most 150 mV    -240 mV      fs_cold        ``write``
-retention           at least 100 us   3,141 us     fs_cold, 85 C  ``retention``
-disturb             at most 60 mV     31.6 mV      ff_hot, 85 C   ``disturb``
-power               at most 0.4 mW    0.4713 mW    tt             ``power``, not met
-model_agreement     at most 20 %      15.7 %       ss_cold, 85 C  ``model``
-retention_p1        at least 500 us   6,014 us     fs_cold, 85 C  ``model`` (stretch)
+written_zero        at most 150 mV    -233 mV      fs_cold        ``write``
+retention           at least 100 us   3,043 us     fs_cold, 85 C  ``retention``
+disturb             at most 60 mV     4.9 mV       ff_hot, 85 C   ``disturb``
+power               at most 0.4 mW    0.4784 mW    tt             ``power``, not met
+model_agreement     at most 20 %      4.9 %        ss_cold, 85 C  ``model``
+retention_p1        at least 500 us   3,981 us     fs_cold, 85 C  ``model`` (stretch)
 function_corners    0 bits            0 bits       every corner   ``march`` (MATS+)
 flow_setup_slack    at least 0 ns     -0.022 ns    slow Liberty   ``flow``, not met
 flow_gate_bench     0 checks          0            slow and fast  ``flow``
@@ -193,11 +193,9 @@ after the read bench's figure, which is within the macro decks' time step.
 
 .. include:: results.rst
 
-The disturb figure above comes from the CI run before the storage pads were shielded from the
-write bitlines. With the shield, disturb at ff_hot and 85 C is 4.9 mV against 31.6 mV before
-(``signoff sim`` of ``disturb``, extracted array, schematic periphery). Most of the old figure
-was the reversible kick of the last write's bitline, which is still high when the bench reads
-the '0'.
+Disturb at ff_hot and 85 C was 31.6 mV before the storage pads were shielded from the write
+bitlines and is 4.9 mV with the shield. Most of the old figure was the reversible kick of the last
+write's bitline, which is still high when the bench reads the '0'.
 
 Sense margin and noise
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -293,18 +291,42 @@ leakage against temperature and the written levels over mismatch at tt (``make m
 
 The model scales each cell's leakage by a table of ``ln I`` against the write device's threshold
 offset, from a sweep of WWL on both sides, and the bench checks its spread against 500 mismatch
-draws of the one-cell fixture (``model_spread``, at most 10 %). At fs_cold, 85 C the model gives a
-1 ppm cell of 2,185 us, and the worst cell of a 256-cell array at 3,303, 3,925 and 4,440 us for
-the 10th, 50th and 90th percentile of arrays (doc/model.rst, one ``signoff sim`` run on the
-extracted array). The fourth panel of the plot compares the law with a real threshold shift.
+draws of the one-cell fixture (``model_spread``, at most 10 %, met within 0.7 % at every corner).
+The fourth panel of the plot compares the law with a real threshold shift.
+
+The table sets the model's worst cell of a 256-cell array (the 10th, 50th and 90th percentile over
+the arrays of its population) beside the retention row's ten transistor samples, each the worst
+cell of one simulated array judged against its own read path (doc/retention.rst). Both come from
+the clean-clone CI run that the README names, at 85 C, with the model fed by block runs of the
+extracted array and the transistors on the extracted array.
+
+=========  =========================  =========================  ==========  ==========
+Corner     Model, worst of 256 (us)   Transistors, ten arrays    Model       Model
+           10th / 50th / 90th         (us) lowest / median /     first       1 ppm
+                                      highest                    percentile  (us)
+                                                                 (us)
+=========  =========================  =========================  ==========  ==========
+tt         14,455 / 16,258 / 17,615   14,701 / 18,509 / 20,099   17,743      10,614
+ss_cold    13,697 / 14,795 / 15,589   14,473 / 15,735 / 17,543   15,669      11,239
+ff_hot     10,038 / 11,707 / 13,016   9,794 / 12,200 / 14,582    13,143      6,946
+sf_cold    16,978 / 17,830 / 18,436   16,736 / 19,123 / 20,811   18,501      15,013
+fs_cold    2,924 / 3,478 / 3,938      3,043 / 3,920 / 4,554      3,981       1,929
+=========  =========================  =========================  ==========  ==========
+
+The ten transistor arrays cover the model's spread at every corner, with their median 4 to 14 %
+above the model's. The read side takes 9 to 42 % of each transistor figure
+(``read_share_pct``, the figure against the word's median trip for every cell): the columns' own
+trips spread over 55 to 195 mV of storage level across a word, and the 150 mV read margin comes
+off each of them. The model holds every cell to the trip of the transistor hold's worst cell, so
+it carries the margin but not the spread of the columns.
 
 Not met
 -------
 
 Every row not met and every part not built is listed in ``signoff/pending`` with its reason, and
 CI prints that list. Two rows of the specification are open, both set by the controller. The
-macro draws 0.4713 mW at tt against the 0.4 mW of the ``power`` row, because the routed controller
-takes 241 uW beside the core's 230 uW. Its six flip-flops on the free clock alone take 62 uW. The
+macro draws 0.4784 mW at tt against the 0.4 mW of the ``power`` row, because the routed controller
+takes 241 uW beside the core's 237 uW. Its six flip-flops on the free clock alone take 62 uW. The
 gated selects and write data reach the core up to 1.42 ns after ``clk`` at the slow Liberty
 corner, 22 ps past the 1.4 ns budget (``flow_setup_slack``). doc/failures.rst lists every attempt
 on both with its figures.

@@ -492,7 +492,7 @@ Trip levels out of reach of the write driver
    drive equal to the level, so at ss and 85 C a 0.5 V supply brings a 12 fF WBL to only 0.28 V
    in 20 ns, while 0.7 V and above are reached (a one-off run of the driver alone). At ss_cold
    and sf_cold, storage levels between about 320 and 430 mV are therefore hard to write, and
-   where a column's trip falls there its bisection ends on a band of up to 113 mV (sf_cold) in
+   where a column's trip falls there its bisection ends on a band of up to 132 mV (sf_cold) in
    place of 1 to 2 mV. Each hold is judged at the band's edge that comes first, so the figure
    stays on the safe side. Still open: a write of low levels through the driver's NMOS, with its
    VSS pin raised.

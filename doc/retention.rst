@@ -22,12 +22,13 @@ starting from a bracket of five coarse steps around that band. A column that rea
 at one end of the bracket slides the bracket that way. Each column's trip is the pair of levels
 (highest '0', lowest '1'), and a level that read undecided counts both ways.
 
-After nine bisections the pair is 1 to 2 mV apart in most columns. At ss_cold and sf_cold the
+After nine bisections the pair is 1 to 2 mV apart in most columns, and up to 20 mV at tt and
+40 mV at ff_hot in a column whose trip lies outside the first bracket. At ss_cold and sf_cold the
 write driver cannot put storage levels of about 320 to 430 mV on the cell within a write (its
 output PMOS runs from the lowered supply), so a column whose trip lies there ends on a wider pair,
-up to 113 mV in the runs so far. This is listed in ``signoff/pending`` as
-``bench:retention:trip_resolution``. The hold always uses the edge of the pair that comes first,
-so a wide pair only shortens the figure.
+up to 132 mV in the clean-clone CI run that the README names. This is listed in
+``signoff/pending`` as ``bench:retention:trip_resolution``. The hold always uses the edge of the
+pair that comes first, so a wide pair only shortens the figure.
 
 Holds
 -----

@@ -99,7 +99,7 @@ middle rows and columns most, which sets the upper ends of the ranges above.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of this tree at commit 68408c8, with 8
+The figures below come from one `.ci/run` on a clean clone of this tree at commit c9518a9, with 8
 cores, an empty HOME and an empty venv's python3 first on PATH. Every bench simulates the array as
 extracted by Magic from the drawn layout (capacitance only), with the periphery as schematics and
 the short feeds from the periphery to the array's edge estimated. The controller's power comes from
@@ -111,12 +111,12 @@ row has samples. Figures not met yet, and parts not built, are listed in `signof
 |---|---|---|---|---|---|
 | read_access | at most 8 ns | 6.72 ns | ss_cold | 5.63 to 6.72 ns | `read` |
 | checkerboard | 0 bits | 0 bits | every corner | | `checker` |
-| written_zero | at most 150 mV | -240 mV | fs_cold | -317 to -240 mV | `write` |
-| retention | at least 100 us | 3,141 us | fs_cold, 85 C | 3,141 to 26,606 us | `retention` |
-| disturb | at most 60 mV | 31.6 mV | ff_hot, 85 C | 22.8 to 31.6 mV | `disturb` |
-| power | at most 0.4 mW | 0.4713 mW | tt only | not met | `power` |
-| model_agreement | at most 20 % | 15.7 % | ss_cold, 85 C | 4.6 to 15.7 % | `model` |
-| retention_p1 (stretch) | at least 500 us | 6,014 us | fs_cold, 85 C | 6,014 to 28,615 us | `model` |
+| written_zero | at most 150 mV | -233 mV | fs_cold | -305 to -233 mV | `write` |
+| retention | at least 100 us | 3,043 us | fs_cold, 85 C | 3,043 to 16,736 us | `retention` |
+| disturb | at most 60 mV | 4.9 mV | ff_hot, 85 C | 3.7 to 4.9 mV | `disturb` |
+| power | at most 0.4 mW | 0.4784 mW | tt only | not met | `power` |
+| model_agreement | at most 20 % | 4.9 % | ss_cold, 85 C | 0.4 to 4.9 % | `model` |
+| retention_p1 (stretch) | at least 500 us | 3,981 us | fs_cold, 85 C | 3,981 to 18,501 us | `model` |
 | function_typical | 0 bits | 0 bits | tt | | `march` |
 | function_corners | 0 bits | 0 bits | every corner | | `march` |
 | logic_bench | 0 checks | 0 | once | | `logic` |
@@ -126,15 +126,18 @@ row has samples. Figures not met yet, and parts not built, are listed in `signof
 | flow_hold_slack | at least 0 ns | 0.161 ns | slow Liberty corner | | `flow` |
 | flow_gate_bench (own row) | 0 checks | 0 | slow and fast SDF | | `flow` |
 | reset_recovery (own row) | 0 bits | 0 bits | tt | | `reset` |
-| gmin_leakage (own row) | at most 5 % | 1.06 % | tt, 85 C | | `retention` |
-| well_return (own row) | at most 20 mV | 4.9 mV | ss_cold | 0.01 to 4.9 mV | `write` |
-| vbb_power (own row) | at most 80 uW | 76.2 uW | tt only | | `power` |
+| gmin_leakage (own row) | at most 5 % | 1.08 % | tt, 85 C | | `retention` |
+| well_return (own row) | at most 20 mV | 5.0 mV | ss_cold | 0.01 to 5.0 mV | `write` |
+| well_up_at_wwl (own row) | at most 20 mV | 14.9 mV | ff_hot | 9.3 to 14.9 mV | `write` |
+| vbb_power (own row) | at most 80 uW | 78.7 uW | tt only | | `power` |
 | device_stress (own row) | at most 5.0 V | 4.87 V | ff_hot | 4.39 to 4.87 V | `stress` |
-| written_zero_typical (own row) | at most 150 mV | -309 mV | tt, nominal | | `write` |
-| model_zero (own row) | at most 150 mV | -260 mV | fs_cold, 85 C | -342 to -260 mV | `model` |
-| model_zero_typical (own row) | at most 150 mV | -321 mV | tt, 85 C | | `model` |
-| sense_margin (own row) | at least 0 mV | 75.6 mV | sf_cold | 75.6 to 102.7 mV | `sense` |
-| read_signal (array, own row) | at least 50 mV | 100.7 mV | ss_cold | 100.7 to 102.7 mV | `array_read` |
+| written_zero_typical (own row) | at most 150 mV | -301 mV | tt, nominal | | `write` |
+| model_zero (own row) | at most 150 mV | -180 mV | fs_cold, 85 C | -280 to -180 mV | `model` |
+| model_zero_typical (own row) | at most 150 mV | -266 mV | tt, 85 C | | `model` |
+| model_spread (own row) | at most 10 % | 0.68 % | tt, 85 C | 0.57 to 0.68 % | `model` |
+| sense_margin (own row) | at least 0 mV | 81.5 mV | tt | 81.5 to 104.6 mV | `sense` |
+| sense_noise_margin (own row) | at least 0 mV | 72.7 mV | tt | 72.7 to 96.2 mV | `sense` |
+| read_signal (array, own row) | at least 50 mV | 102.6 mV | ss_cold | 102.6 to 104.6 mV | `array_read` |
 
 doc/results.rst gives every row at every corner, and doc/read_access_corners.png plots read access.
 
@@ -155,11 +158,13 @@ reads carry the trtol 3 error, up to 130 ps late at sf_cold (MATS+ 6.833 ns), so
 not the slowest printed read of every bench (`signoff/pending`). Their rows count bit errors,
 and the slowest printed read of any bench is 6.83 ns, inside the 8 ns limit.
 
-Power at tt is 230 uW from the core (VDD 140 uW, VBB 76 uW and NVPP 14 uW, ngspice on the
+Power at tt is 237 uW from the core (VDD 145 uW, VBB 79 uW and NVPP 14 uW, ngspice on the
 extracted array) and 241 uW from the routed controller (OpenROAD's report_power on its own flow
-run with a VCD of the same traffic), 0.4713 mW in all against the 0.4 mW of the power row (see
-Controller below). doc/power_breakdown.rst splits the core by block: the read columns take 76 uW,
-the well driver 48 uW and the RWL drivers 38 uW.
+run with a VCD of the same traffic), 0.4784 mW in all against the 0.4 mW of the power row (see
+Controller below). doc/power_breakdown.rst splits the core by block, from a run before the storage
+pads were shielded and the well driver sped up: the read columns take 76 uW, the well driver 48 uW
+and the RWL drivers 38 uW. The shield plate loads RWL, WBL and RBL, and the core has drawn 7 uW
+more since (VBB 2.5 uW of it).
 
 The disturb figure is taken while the last write's bitline is still high, so it includes the
 reversible kick of WBL through its coupling to the storage node. With the storage pad shielded
@@ -226,7 +231,7 @@ is open. The macro benches run the controller as co-simulated RTL delayed by log
 same host pattern into the gate netlist in Icarus with the kit's functional cell models, and reads
 that VCD into OpenROAD's report_power with the tt Liberty and the flow's SPEF. The controller
 draws 241 uW at tt (the six free flip-flops 62 uW, the 16 RWL flip-flops 34 uW, the clock gates
-31 uW, the write data and address 30 uW), so the macro draws 0.471 mW against the 0.4 mW of the
+31 uW, the write data and address 30 uW), so the macro draws 0.478 mW against the 0.4 mW of the
 power row, which is open. doc/failures.rst lists every attempt on both rows, from 1.196 mW and
 -0.339 ns for the first controller. `make flop-energy` shows that the tt Liberty's clock energy
 of a flip-flop (40.3 fJ a cycle) matches a Magic extraction of the cell in ngspice (42.3 fJ);
@@ -272,7 +277,8 @@ Runs outside CI:
 | `make crossings` | each block's shortest bench at the crossings and the power-up orders, writes doc/crossings.rst (about 100 CPU minutes) |
 | `make march-c` | March C- on a word background at tt and ss_cold (about 50 CPU minutes a corner; 0 bit errors) |
 | `make sense` | the read column's offset and VREF margin over 20 mismatch samples at tt and ss_cold |
-| `make model` | the model bench at every corner at 85 C, and the model plots in doc/ (about 4 CPU minutes a corner) |
+| `make model` | the model bench at every corner at 85 C, and the model plots in doc/ (about 6 CPU minutes a corner) |
+| `make retention-words` | the retention bench's trip search on every word at tt and ss_cold, for its read margin (about 55 CPU minutes a run, four runs) |
 | `make logic` | the controller's testbench and reset test in Icarus |
 | `make flow` | the stock OpenROAD flow of the controller into build/flow |
 | `make pumps` | the charge per access and the VBB and NVPP impedance sweeps, writes doc/pumps.rst |
@@ -298,29 +304,28 @@ Runs outside CI:
 
 `.ci/run` prints the time of every bench run (from its command line to its last file,
 `doc/cpu_table.py`) and its own wall time and CPU at its end. In the run named under Results it
-took 48.6 minutes of wall time and 351 minutes of CPU on 8 cores. Every run is single-threaded
+took 69.5 minutes of wall time and 483 minutes of CPU on 8 cores. Every run is single-threaded
 and eight ran at a time, so a run's time is close to its CPU.
 
 | Bench | Simulated | Runs in CI | Time a run | Sum |
 |---|---|---|---|---|
-| `retention` | trip search and two holds | 50 | 2.5 min | 127 min |
-| `march` | 1,675 ns | 5 | 15.0 min | 75 min |
-| `read` | 515 ns | 5 | 6.3 min | 31 min |
-| `disturb` | 1,341 ns | 5 | 5.8 min | 30 min |
-| `write` | 66 ns | 55 | 0.4 min | 21 min |
-| `checker` | 395 ns | 5 | 3.8 min | 18 min |
-| `sense` | 100 us hold and a bisection | 25 | 0.7 min | 18 min |
-| `model` | block runs and a hold, 2,000,000-cell population | 5 | 3.1 min | 16 min |
-| `reset` | 715 ns | 1 | 6.1 min | 6 min |
-| `power` | 435 ns, and the controller's flow, gate-level run and report_power | 1 | 3.9 min | 4 min |
+| `retention` | ten trip rounds and two holds | 50 | 4.6 min | 235 min |
+| `march` | 1,675 ns | 5 | 15.6 min | 78 min |
+| `read` | 515 ns | 5 | 6.1 min | 30 min |
+| `disturb` | 1,341 ns | 5 | 5.6 min | 28 min |
+| `model` | block runs, the retention session, 500 fixture draws, 2,000,000-cell population | 5 | 5.3 min | 26 min |
+| `write` | 66 ns | 55 | 0.5 min | 26 min |
+| `sense` | 100 us hold, a bisection and two `.noise` runs | 25 | 0.8 min | 20 min |
+| `checker` | 395 ns | 5 | 3.6 min | 18 min |
+| `reset` | 715 ns | 1 | 6.2 min | 6 min |
+| `power` | 435 ns, and the controller's flow, gate-level run and report_power | 1 | 4.0 min | 4 min |
 | `stress` | 66 ns | 5 | 0.6 min | 3 min |
-| `flow` | stock OpenROAD flow and the logic bench on its routed netlist | 1 | 1.3 min | 1 min |
+| `flow` | stock OpenROAD flow and the logic bench on its routed netlist | 1 | 1.2 min | 1 min |
 | `array_read` | one write and a read | 3 | 0.3 min | 1 min |
 | `logic` | Icarus testbench and reset test | 1 | under 0.1 min | |
-| four faults | one write, one write, one model run, one logic run | 4 | | 4 min |
+| four faults | one write, one write, one model run, one logic run | 4 | | 6 min |
 
-The run before the cuts took 78 minutes and 533 minutes of CPU. The faults now name typical-only
-rows and cost one run each (72 minutes before), and the macro and disturb decks run at trtol 3
-with a 1 ns maximum step (doc/ci_time.rst shows that their figures hold). That is still over the
-30 minutes aimed at. The 50 retention runs are the largest share, and the march corners, which
-signoff starts last, set the wall time (`signoff/pending`, ci:time).
+The retention bench's trip search now bisects every column in ten rounds in place of two, which
+doubled its CPU (127 minutes over its 50 runs before), and the model bench runs the same session.
+The run is over the 30 minutes aimed at. The retention runs are the largest share, and the march
+corners, which signoff starts last, set the wall time (`signoff/pending`, ci:time).
