@@ -8,8 +8,10 @@ last file it wrote (``doc/cpu_table.py`` over the output folders) and then its o
 the CPU of every process it waited for. The README's CPU table is copied from that print.
 
 The clean-clone run of commit 68408c8 took 48.6 minutes of wall time and 351 minutes of CPU on 8
-cores, against 78 and 533 minutes before. The retention bench (127 minutes over its 50 runs) and
-the march (75 minutes, started last) are what remains over the 30 minutes aimed at.
+cores, against 78 and 533 minutes before. The retention bench then gained a trip search that
+bisects every column in ten rounds (doc/retention.rst), and the clean-clone run of commit c9518a9
+took 69.5 minutes of wall time and 483 minutes of CPU. The retention bench (235 minutes over its
+50 runs) and the march (78 minutes, started last) are what remains over the 30 minutes aimed at.
 
 Transient decks
 ---------------
@@ -365,12 +367,11 @@ integration. trtol 20 over the whole '1' hold saves a third of its CPU but moves
 by 43 mV. The retention bench is therefore unchanged in CI, and the step dependence is listed in
 signoff/pending (bench:retention:time_step).
 
-A version of the bench that runs the trip search and both holds in one ngspice session, with each
-write driver's supply on its own bench source so that the trip rounds write their levels through
-the real drivers, runs on four samples (tt and fs_cold, 85 C) in 115 to 140 s against 131 to
-157 s. It draws one mismatch for the trip and the holds, so its figures move with the draw (for
-example 15,989 to 17,762 us at tt sample 2 and 3,525 to 3,761 us at fs_cold sample 2). It is not
-in CI yet, since it has not run at every corner.
+The trip search and both holds now run in one ngspice session, with each write driver's supply on
+its own bench source so that the trip rounds write their levels through the real drivers (next
+section). The session's single parse saves about 4 s a run, far less than the eight bisection
+rounds it added at 17 to 18 s each, so a run now takes 4.6 minutes of CPU (median of the 50 runs
+of the c9518a9 run, 5.7 minutes the longest) against 2.5 before.
 
 Planted faults
 --------------

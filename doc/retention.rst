@@ -84,8 +84,8 @@ bisections, in runs of about 55 minutes of CPU each.
 CPU
 ---
 
-A retention run takes about 5 to 6.5 minutes of CPU with every core busy: 35 s for the parse, the
-ramp, the clear and the coarse round, 17 to 18 s for each bisection, about 10 s for the hold of
-'0' and about 90 s for the hold of '1', almost all of it its 16 one-row writes. The trip search
-went from two rounds to ten, which the single parse does not pay for, so the bench costs about
-twice its earlier CPU. The README's CPU table gives the figures of the clean-clone run.
+A retention run takes 4.6 minutes of CPU (the median of the 50 runs of the clean-clone CI run
+that the README names, 5.7 minutes the longest): about 35 s for the parse, the ramp, the clear and
+the coarse round, 17 to 18 s for each bisection, about 10 s for the hold of '0' and about 90 s for
+the hold of '1', almost all of it its 16 one-row writes. The trip search went from two rounds to
+ten, which the single parse does not pay for, so the bench takes about twice its earlier CPU.
