@@ -413,8 +413,9 @@ The retention bench runs the read trip search and both holds in one ngspice sess
 so they share one parse and one mismatch draw. Each write driver's supply pin is on its own bench
 source, which sits at VDD except in a trip round's level write. There the data is '1' and the
 source is lowered to the round's level, so the driver's second inverter puts that level on WBL
-through the transmission gate. Both trip rounds run in one transient, which pauses after the first
-round's read while the second round's levels are set. The model bench takes its transistor hold
+through the transmission gate. Every trip round runs in one transient, which pauses after each
+round's read while the next round's levels are set. The tables below compare the two-round
+version of this bench with the older two-deck bench. The model bench takes its transistor hold
 from the same session.
 
 Every figure below is from the extracted array with the periphery as schematics, at 85 C with
