@@ -47,17 +47,17 @@ fourth phase, so back-to-back accesses run at one every four clocks.
 
 The phases of one access, counted from the edge that takes ``req`` (t = 0):
 
-=========  ==========  ====================================  ======================================
-Phase      Time        Read                                  Write
-=========  ==========  ====================================  ======================================
-P0         0 to 5 ns   RBL precharge released, RWL and RS    BD_C rises to VBB, WBL takes the data
-                       rise, the bitline of a '0' charges
-P1         5 to 10 ns  RS ends and the latch fires at the    WWL falls to NVPP, the cell takes WBL
-                       5 ns edge, ``rdata`` valid by 8 ns
-P2         10 to 15 ns RWL falls, precharge returns          WWL returns to VDD
-P3         15 to 20 ns ``rdata`` held, ``ready`` high        BD_C returns to VDD and couples the
-                                                             stored level down, ``ready`` high
-=========  ==========  ====================================  ======================================
+=========  ===========  ====================================  ======================================
+Phase      Time         Read                                  Write
+=========  ===========  ====================================  ======================================
+P0         0 to 5 ns    RBL precharge released, RWL and RS    BD_C rises to VBB, WBL takes the data
+                        rise, the bitline of a '0' charges
+P1         5 to 10 ns   RS ends and the latch fires at the    WWL falls to NVPP, the cell takes WBL
+                        5 ns edge, ``rdata`` valid by 8 ns
+P2         10 to 15 ns  RWL falls, precharge returns          WWL returns to VDD
+P3         15 to 20 ns  ``rdata`` held, ``ready`` high        BD_C returns to VDD and couples the
+                                                              stored level down, ``ready`` high
+=========  ===========  ====================================  ======================================
 
 ::
 
