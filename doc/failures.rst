@@ -77,8 +77,8 @@ Well up after the P1 edge
    fs_cold  4.88 / 4.22      12.13 / 11.36    2.54 / 3.20     -243.2 / -243.1  0.440 / 0.434
    =======  ===============  ===============  ==============  ===============  ================
 
-   "Well up" is ``well_ready_ns``, from the access edge, and the well's head start is the time from there to
-   the WWL's fall through VDD/2 (``well_lead_ns``). ``well_gap_mv`` is the figure of the
+   "Well up" is ``well_ready_ns``, from the access edge, and the well's head start is the time
+   from there to the WWL's fall through VDD/2 (``well_lead_ns``). ``well_gap_mv`` is the figure of the
    ``well_up_at_wwl`` row. It hardly moves, because in the bench the WWL falls logic_ns after the
    P1 edge and more than 2 ns after the well is up, and most of it is the selected WWL pulling the
    well down through its own poly over the well. With the old driver at ss_cold the well was
