@@ -317,8 +317,10 @@ The ten transistor arrays cover the model's spread at every corner, with their m
 above the model's. The read side takes 9 to 42 % of each transistor figure
 (``read_share_pct``, the figure against the word's median trip for every cell): the columns' own
 trips spread over 55 to 195 mV of storage level across a word, and the 150 mV read margin comes
-off each of them. The model holds every cell to the trip of the transistor hold's worst cell, so
-it carries the margin but not the spread of the columns.
+off each of them. The model holds every cell to the trip of the transistor hold's worst cell,
+margin included, and then draws each cell's own read-device offset on top of it, so it counts the
+read device twice where the transistors count it once, through the margin. It leaves out the
+spread of the columns' latches.
 
 Not met
 -------
