@@ -65,17 +65,18 @@ class Controls:
         return f"v_{name} ca_{name} 0 pwl(" + " ".join(points) + ")"
 
 
-# The disturb bench's 64 writes may take steps up to MAX_STEP between edges, except just after WWL
-# returns: the write PMOS turns off slowly there, and steps past 200 ps move the written '0' by up
-# to 4 mV. A source of no load puts a breakpoint every 200 ps over the 2 ns after each WWL fall, on
-# the writes' 20 ns pitch from START. The write bench keeps its 100 ps ceiling, because its well
-# return and well rise move by 1.4 mV and 46 ps at a 1 ns maximum.
+# The disturb bench's writes may take steps up to MAX_STEP between edges, except just after the
+# victim's own WWL returns: its write PMOS turns off slowly there, and steps past 200 ps move the
+# written '0' by up to 4 mV. A source of no load puts a breakpoint every 200 ps over those 2 ns. The
+# 64 disturbing writes leave the victim's write device off, so they take no grid. The write bench
+# keeps its 100 ps ceiling, because its well return and well rise move by 1.4 mV and 46 ps at a 1 ns
+# maximum.
 MAX_STEP = "1n"
 
 
 def step_grid():
     points = " ".join(f"{0.2 * k:.1f}n {k % 2}" for k in range(11))
-    return [f"v_steps steps 0 pwl({points} 20n 0) r=0 td={{{START + 10}n+logic_ns*1n}}",
+    return [f"v_steps steps 0 pwl({points}) td={{{START + 10}n+logic_ns*1n}}",
             "r_steps steps 0 1k"]
 
 
@@ -105,11 +106,14 @@ def node(row, bit):
 
 WRITE_ROW = 15
 WRITE_DATA = 0x5A5A
+# The write and stress benches hold a 100 ps and a 50 ps ceiling from t = 0, so their write
+# follows the ramp closely: every rail and the well have settled 5 ns after it.
+WRITE_START = 25.0
 
 
 def write_controls():
     controls = Controls()
-    controls.write(START, WRITE_ROW, WRITE_DATA)
+    controls.write(WRITE_START, WRITE_ROW, WRITE_DATA)
     return controls
 
 
@@ -127,7 +131,7 @@ def well_gap_lines(wwl, well, reference, after):
 
 def write_bench():
     controls = write_controls()
-    settle = START + 25
+    settle = WRITE_START + 25
     zeros = [bit for bit in BITS if not (WRITE_DATA >> bit) & 1]
     ones = [bit for bit in BITS if (WRITE_DATA >> bit) & 1]
     lines = ["Dahwell write: one word written, levels after the well returns",
@@ -154,29 +158,29 @@ def write_bench():
               "",
               "* Well return, held at the next access edge. The deviation from VDD is printed as a",
               "* magnitude, so a well that overshoots below VDD counts as well.",
-              f"meas tran well_late find v(xcore.bdc) at={START + 20}n",
+              f"meas tran well_late find v(xcore.bdc) at={WRITE_START + 20}n",
               "let well_residual_mv = 1000*abs(well_late - supply)",
               "print well_residual_mv",
               "",
               "* Well's distance from VBB when the selected WWL starts to open the write devices",
-              *well_gap_lines(f"v(xcore.wwl{WRITE_ROW})", "v(xcore.bdc)", "v(kvbb)[0]", START),
+              *well_gap_lines(f"v(xcore.wwl{WRITE_ROW})", "v(xcore.bdc)", "v(kvbb)[0]", WRITE_START),
               "",
               "* Rise to within 20 mV of VBB and return to within 20 mV of VDD, from bdc_en. A well",
               "* that never rose has neither, and then neither is printed.",
               "let well_up = 0",
               "let well_back = 0",
-              f"meas tran well_up trig v(bdc_en) val=$&half rise=1 td={START}n"
-              f" targ v(xcore.bdc) val=$&top rise=1 td={START}n",
-              f"meas tran well_back trig v(bdc_en) val=$&half fall=1 td={START + 10}n"
-              f" targ v(xcore.bdc) val=$&near fall=1 td={START + 10}n",
+              f"meas tran well_up trig v(bdc_en) val=$&half rise=1 td={WRITE_START}n"
+              f" targ v(xcore.bdc) val=$&top rise=1 td={WRITE_START}n",
+              f"meas tran well_back trig v(bdc_en) val=$&half fall=1 td={WRITE_START + 10}n"
+              f" targ v(xcore.bdc) val=$&near fall=1 td={WRITE_START + 10}n",
               "if well_up > 0", "  let well_rise_ns = 1e9*well_up", "  print well_rise_ns", "end",
               "if well_back > 0", "  let well_return_ns = 1e9*well_back", "  print well_return_ns", "end",
               "",
               "* the same rise from the access edge, and its lead on the WWL",
               "let well_ready = 0",
-              f"meas tran well_ready when v(xcore.bdc)=$&top rise=1 td={START}n",
+              f"meas tran well_ready when v(xcore.bdc)=$&top rise=1 td={WRITE_START}n",
               "if well_ready > 0",
-              f"  let well_ready_ns = 1e9*well_ready - {START}",
+              f"  let well_ready_ns = 1e9*well_ready - {WRITE_START}",
               "  let well_lead_ns = 1e9*(wwl_fall - well_ready)",
               "  print well_ready_ns well_lead_ns", "end",
               ".endc", ".end"]
@@ -344,7 +348,7 @@ def stress_bench():
              STAMP, *includes(), *harness(controls), ".control", "set num_threads=1",
              "* Peaks on the edges are missed with larger steps (a 1 ns maximum moved them by up to 55 mV).",
              "save " + " ".join(probe(name) for name in nodes),
-             f"tran 50p {START + 26}n"]
+             f"tran 50p {WRITE_START + 26}n"]
     for group, pairs in groups.items():
         lines += ["", f"* {group}, largest magnitude over time of every terminal pair",
                   f"let {group}_peak = 0*time"]

@@ -167,11 +167,13 @@ save v(dout) v(rbl) v(vref) v(xcol.reference) v(sae) v(dn_one) v(dn_zero) v(vdd)
 
 * Offset search. Each tran makes a new plot, so the search state lives in variables.
 * A firing reads '0' (dout low at 40 ns) when RBL is above the reference sample.
+* Seven halvings of the 120 mV bracket leave 0.94 mV, so the offset, the middle of the
+* bracket's two differences, is known to 0.47 mV.
 set low = -0.06
 set high = 0.06
 set decided = 0
 set step = 0
-while $step < 12
+while $step < 9
   if $step = 0
     set level = $low
   else
