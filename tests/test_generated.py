@@ -130,9 +130,10 @@ def test_read_grid_refuses_idle_cycles():
         gen_harness.read_grid("W 0 5555\nN 3\nR 0\n")
 
 
-def test_disturb_grid_follows_every_wwl_fall():
+def test_disturb_grid_follows_the_victims_wwl_alone():
     deck = gen_core.disturb_bench()
     grid = next(line for line in deck.splitlines() if line.startswith("v_steps"))
     assert f"td={{{gen_core.START + 10}n+logic_ns*1n}}" in grid
-    assert "20n 0) r=0" in grid
+    assert "r=" not in grid
+    assert grid.count("n ") == 11
     assert "v_steps" not in gen_core.write_bench() and "v_steps" not in gen_core.stress_bench()
