@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -13,8 +14,10 @@ sys.path.insert(1, str(ROOT))
 import numpy  # noqa: E402
 
 import retention as bench  # noqa: E402
-from model.retention import (Cell, Curve, Law, Leakage, ModelError, Write, array_worst, fixture_miss,  # noqa: E402
-                             hold_time, kit_mismatch, log_spread, percentile, population, threshold_sigma, worst)
+from gen_core import Controls  # noqa: E402
+from model.retention import (Cell, Curve, Law, Leakage, ModelError, Write, array_worst,  # noqa: E402
+                             bitline_to_storage, fixture_miss, hold_time, kit_mismatch, level_slope, log_slope,
+                             log_spread, pair_sigma, percentile, population, threshold_sigma, worst)
 
 COOL_TEMP = 25.0
 LEVEL_LOW = -0.8
@@ -31,6 +34,13 @@ WRITE_W, WRITE_L = 0.42, 1.0
 READ_W, READ_L = 0.42, 0.5
 # A read-device offset that raises |Vt| by dVt lowers the level at which the read flips by dVt.
 TRIP_PER_V = -1.0
+# the latch's input pair, whose threshold difference is the read column's offset
+LATCH_PAIR = ("xpin", "xpref")
+READ_SPAN_V = 0.05
+READ_STEP_V = 0.005
+# The holds' storage nodes drift for tens of milliseconds with no edge, and the step ceiling sets
+# most of their points, so it is four times the retention bench's 50 us.
+HOLD_MAX_STEP_S = 200e-6
 COUNT = 2_000_000
 SEED = 7
 PLOT_POINTS = 400
@@ -327,6 +337,140 @@ class FloatingRuns:
         self.session.close()
 
 
+# transistor holds on the retention bench's deck
+
+@dataclass
+class TransistorHold:
+    alone: object    # bench.Hold against each cell's column trip
+    margin: object   # bench.Hold against the column trip less the read margin
+    node: str        # storage net nearest its trip at the hold's end
+    start: float     # that node's level once the well has settled
+    limit: float     # that node's column trip
+    table: Path      # worst, level, BD_C, VDD and WWL of the target row against time
+    last: float      # last access edge of the hold's write, ns
+
+
+def hold_plan(data):
+    """Controls, last access edge and held nodes (with their columns) of the hold of DATA.
+
+    The '0' goes into all 16 rows in one access, as in the retention bench, and every cell is held.
+    The '1' goes into the trip search's row alone, one access as the last of the retention bench's
+    16 one-row writes, so its 16 cells stand for the array's.
+    """
+    if data == 0:
+        controls, last = bench.hold_controls(0x0000)
+        rows = list(bench.ROWS)
+    else:
+        controls, last = Controls(), bench.HOLD_EDGE
+        controls.write(last, bench.TARGET_ROW, 0xFFFF)
+        rows = [bench.TARGET_ROW]
+    nodes = [(bench.dn(row, bit), bit) for row in rows for bit in bench.BITS]
+    return controls, last, nodes
+
+
+def nearest(finals, limit, rising):
+    """The node whose final level has gone furthest toward its limit, in the hold's direction."""
+    if not finals:
+        raise bench.MeasureError("no held node to judge")
+    pick = max if rising else min
+    return pick(finals, key=lambda node: finals[node] - limit[node])
+
+
+def transistor_holds(session, corner, columns):
+    """Both holds against the trip search's columns, each cell at its own column's trip.
+
+    Returns a TransistorHold by data value. The '1' hold stops once it has outlived the '0'.
+    """
+    middles = sorted(0.5 * (low + high) for low, high in columns)
+    median = 0.5 * (middles[7] + middles[8])
+    results = {}
+    for data, rising in [(0, True), (1, False)]:
+        controls, last, held = hold_plan(data)
+        nodes = [node for node, _ in held]
+        limit = {node: columns[bit][data] for node, bit in held}
+        margin = -bench.READ_MARGIN_V if rising else bench.READ_MARGIN_V
+        stop = max(max(limit.values()), median) if rising else min(min(limit.values()), median)
+        well_after = (last + 15 + corner.logic_ns) * 1e-9
+        start_at = (last + 25 + corner.logic_ns) * 1e-9
+        arm = (last + 21 + corner.logic_ns) * 1e-9
+        length = start_at + bench.HOLD_BOUND
+        if data == 1 and results[0].alone.crossed:
+            length = start_at + 1.02 * results[0].alone.seconds
+
+        comparison = "gt" if rising else "lt"
+        commands = bench.control_commands(controls, corner) + bench.supply_commands(corner)
+        commands += ["delete all", "save " + " ".join(nodes + ["v(xcore.bdc)", "v(vdd)", bench.WRITE_LINE])]
+        commands += [f"stop when time > {arm:.6e} when {node} {comparison} {stop:.6g}" for node in nodes]
+        commands.append(f"tran 100p {length:.6e} 0 {HOLD_MAX_STEP_S:.3e}")
+        session.run(commands, f"hold{data}")
+
+        distances = [f"({node} - {limit[node]:.6g})" for node in nodes]
+        session.run(bench.envelope("worst", distances, rising), f"hold{data} envelope")
+        session.run(bench.envelope("level", nodes, rising), f"hold{data} level")
+        table = session.table(["worst", "level", "v(xcore.bdc)", "v(vdd)", bench.WRITE_LINE], f"hold{data}")
+        times, worst_distance = bench.column(table, "time"), bench.column(table, "worst")
+        well, supply = bench.column(table, "v(xcore.bdc)"), bench.column(table, "v(vdd)")
+        alone, _ = bench.hold_time(times, worst_distance, well, supply, 0.0, rising, well_after)
+        judged, _ = bench.hold_time(times, worst_distance, well, supply, margin, rising, well_after)
+
+        levels = session.table(nodes, f"hold{data}_nodes")
+        (corner.folder / f"{session.name}_hold{data}_nodes.txt").unlink()
+        node = nearest({name: bench.column(levels, name)[-1] for name in nodes}, limit, rising)
+        start_at = min(start_at, times[-1])
+        start = bench.value_at(bench.column(levels, "time"), bench.column(levels, node), start_at)
+        results[data] = TransistorHold(alone, judged, node, start, limit[node],
+                                       corner.folder / f"{session.name}_hold{data}.txt", last)
+    return results
+
+
+# read path: the latch's offset and the read device's current at the trip
+
+def latch_pair(netlist_text):
+    """Kit device, W and L (um) of the latch's input pair; both halves must match."""
+    sizes = []
+    for name in LATCH_PAIR:
+        found = re.search(rf"^{name}\s+(?:\S+\s+){{4}}sky130_fd_pr__(\S+)\s.*?\bw=([0-9.]+)\s+l=([0-9.]+)",
+                          netlist_text, re.MULTILINE)
+        if not found:
+            raise bench.MeasureError(f"the read column has no device {name} with w and l")
+        sizes.append((found.group(1), float(found.group(2)), float(found.group(3))))
+    if sizes[0] != sizes[1]:
+        raise bench.MeasureError(f"the latch pair differs: {sizes[0]} against {sizes[1]}")
+    return sizes[0]
+
+
+def reference_volts(rails_text):
+    """VREF's settled level from the rails' PWL."""
+    found = re.search(r"^vvref\s+\S+\s+\S+\s+pwl\((.*)\)\s*$", rails_text, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise bench.MeasureError("the rails give no vvref PWL")
+    try:
+        return float(found.group(1).split()[-1])
+    except ValueError as error:
+        raise bench.MeasureError(f"unreadable VREF level {found.group(1)!r}") from error
+
+
+def read_deck(corner, reference):
+    bitcell = bench.bench_bitcell((ROOT / "spice" / "dahwell_array.spice").read_text())
+    lines = ["Dahwell model: read current of one cell against its storage level", "",
+             f'.include "{corner.header}"', "", bitcell, "",
+             "v_vdd vdd 0 dc {vdd}", f"v_rbl rbl 0 dc {reference:.6g}", "v_level level 0 dc 0",
+             "xcell 0 rbl vdd vdd vdd level retention_bitcell", "",
+             ".control", "set num_threads=1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_current(corner, trip, reference, temp):
+    """Read current against the storage level over READ_SPAN_V either side of TRIP, bitline at REFERENCE."""
+    session = bench.Session(read_deck(corner, reference), "model_read", corner.folder)
+    low, high = trip - READ_SPAN_V, trip + READ_SPAN_V
+    session.run([f"option temp={temp:g}", "save i(v_rbl)", f"dc v_level {low:.6g} {high + 1e-6:.6g} {READ_STEP_V:g}"],
+                "read sweep")
+    table = session.table(["i(v_rbl)"], "read")
+    session.close()
+    return table[list(table)[0]], bench.column(table, "i(v_rbl)")
+
+
 # the last write of each hold, through the real shifter and well driver
 
 class Edges:
@@ -335,15 +479,14 @@ class Edges:
     lead_ns = 1.0
     sample_ns = 0.1
 
-    def __init__(self, corner, data):
-        table = bench.read_table(corner.folder / f"retention_hold{data}.txt")
+    def __init__(self, path, last, logic_ns):
+        table = bench.read_table(path)
         times = bench.column(table, "time")
-        _, last = bench.hold_controls(0xFFFF * data)
-        first = last + 10 + corner.logic_ns - 0.5
-        well_return = last + 15 + corner.logic_ns
+        first = last + 10 + logic_ns - 0.5
+        well_return = last + 15 + logic_ns
         # A hold that stopped at once, with a level already past its limit, ends before the well
         # has had its full 10 ns, and then its last sample stands for the settled well.
-        settled = min(last + 25 + corner.logic_ns, 1e9 * times[-1])
+        settled = min(last + 25 + logic_ns, 1e9 * times[-1])
         count = int((settled - first) / self.sample_ns + 1e-6)
         grid = [first + k * self.sample_ns for k in range(count + 1)]
         settled = grid[-1]
@@ -361,12 +504,19 @@ class Edges:
         self.high = bench.value_at(times, well, well_return * 1e-9)
         self.low = bench.value_at(times, well, min(settled * 1e-9, times[-1]))
         if self.high < self.low - WELL_NOISE_V:
-            raise bench.MeasureError(f"BD_C rose at the well's return in hold {data}")
+            raise bench.MeasureError(f"BD_C rose at the well's return in {path}")
 
     def step(self, high, low):
         """An ideal well step from HIGH to LOW at the return's time, for the coupling ratio alone."""
         edge = self.high_ns
         return [(0.0, high), (edge, high), (edge + 0.5, low), (self.end_ns + 1, low)]
+
+
+def relative_error(modelled, transistor):
+    """Model against transistors in percent, or None when the transistor hold started past its trip."""
+    if not transistor > 0:
+        return None
+    return 100 * abs(modelled - transistor) / transistor
 
 
 def environment_float(name):
@@ -382,12 +532,15 @@ def main():
     vbb = environment_float("SIGNOFF_VBB")
     vdd = corner.vdd
 
-    # transistors: trip point from real reads, then both holds of the whole array
-    extreme = {}
-    limits, _, holds = bench.measure(corner, extreme)
-    transistor = bench.worst_of(holds[0][0], holds[1][0])
-    transistor_data = 0 if transistor.seconds == holds[0][0].seconds else 1
-    net = extreme[transistor_data][0].split(".")[-1].rstrip(")")
+    # transistors: each column's trip from real reads, then a hold of each value in the same session
+    session = bench.Session(bench.deck(corner), "model", corner.folder)
+    columns, _ = bench.characterise(session, corner)
+    holds = transistor_holds(session, corner, columns)
+    session.close()
+    transistor = bench.worst_of(holds[0].alone, holds[1].alone)
+    transistor_data = 0 if transistor.seconds == holds[0].alone.seconds else 1
+    transistor_margin = bench.worst_of(holds[0].margin, holds[1].margin)
+    net = holds[transistor_data].node.split(".")[-1].rstrip(")")
 
     # block runs on that cell, held
     held = HeldRuns(corner, net)
@@ -408,7 +561,7 @@ def main():
     writes, landed, edges = {}, {}, {}
     every_row = {0: True, 1: False}
     for data in (0, 1):
-        edges[data] = Edges(corner, data)
+        edges[data] = Edges(holds[data].table, holds[data].last, corner.logic_ns)
         start, risen, returned = floating.write(vdd * data, edges[data], temp, every_row=every_row[data])
         swing = edges[data].high - edges[data].low
         c_inject = capacitance[data].mean(start, risen)
@@ -420,9 +573,6 @@ def main():
         ratio_well = (step_risen - step_returned) / (vbb - vdd)
         writes[data] = Write(swing, ratio_well, c_inject * (risen - start), c_inject, start)
         landed[data] = returned
-    nudge_risen = {data: floating.write(vdd * data, edges[data], temp, NUDGE_V, every_row=every_row[data])[1]
-                   for data in (0, 1)}
-    floating.close()
 
     # the hold moves the bitline to the opposite level, and DN follows through its coupling to WBL
     for data in (0, 1):
@@ -433,8 +583,8 @@ def main():
     laws = {data: held.law(bitline[data], writes[data].hold_start(), temp) for data in (0, 1)}
     held.close()
 
-    # model retention of each value from its written level to its trip point
-    zero_limit, one_limit = limits
+    # model retention of each value from its written level to its column's trip
+    zero_limit, one_limit = holds[0].limit, holds[1].limit
     hot = {data: Curve(*leak[data].curve(temp)) for data in (0, 1)}
     cells = {0: Cell(capacitance[0], hot[0], writes[0].hold_start(), zero_limit),
              1: Cell(capacitance[1], hot[1], writes[1].hold_start(), one_limit)}
@@ -442,17 +592,36 @@ def main():
     finite = {data: (t if numpy.isfinite(t) else None) for data, t in times.items()}
     modelled, data_name = worst(finite[0], finite[1])
     data = int(data_name)
-    error = 100 * abs(modelled - transistor.seconds) / transistor.seconds if transistor.seconds > 0 else None
+    error = relative_error(modelled, transistor.seconds)
+
+    # the same with the read margin off each trip, as the retention bench judges its holds
+    margins = {0: -bench.READ_MARGIN_V, 1: bench.READ_MARGIN_V}
+    margin_times = {value: float(hold_time(cells[value], cells[value].written, cells[value].trip + margins[value]))
+                    for value in (0, 1)}
+    modelled_margin, _ = worst(*[(t if numpy.isfinite(t) else None) for t in (margin_times[0], margin_times[1])])
+    margin_error = relative_error(modelled_margin, transistor_margin.seconds)
+
+    # the written level against the write device's |Vt|, from WWL nudged either way on the worse value
+    nudged = [floating.write(vdd * data, edges[data], temp, shift, every_row=every_row[data])[1]
+              for shift in (-NUDGE_V, NUDGE_V)]
+    floating.close()
+    level_per_v = level_slope(nudged[0], nudged[1], NUDGE_V)
 
     # population of the worse value
     coefficient = kit_mismatch(os.environ.get("PDK_ROOT", ""))
     sigma_write = threshold_sigma(coefficient, WRITE_W, WRITE_L)
     sigma_read = threshold_sigma(coefficient, READ_W, READ_L)
     law = laws[data]
-    risen = writes[data].start + writes[data].injected / writes[data].capacitance
-    level_per_v = (nudge_risen[data] - risen) / NUDGE_V
+    device, pair_w, pair_l = latch_pair((ROOT / "spice" / "dahwell_read_column.spice").read_text())
+    coefficient_latch = kit_mismatch(os.environ.get("PDK_ROOT", ""), device)
+    sigma_latch_bitline = pair_sigma(coefficient_latch, pair_w, pair_l)
+    reference = reference_volts((HERE / "rails.inc").read_text())
+    read_levels, read_currents = read_current(corner, cells[data].trip, reference, temp)
+    read_slope = log_slope(read_levels, read_currents, cells[data].trip)
+    sigma_latch = bitline_to_storage(sigma_latch_bitline, reference, read_slope)
+    trips = [columns[bit][data] for bit in bench.BITS]
     population_times, population_written, noise = population(
-        cells[data], law, level_per_v, TRIP_PER_V, sigma_write, sigma_read, temp, COUNT, SEED)
+        cells[data], law, level_per_v, TRIP_PER_V, sigma_write, sigma_read, temp, COUNT, SEED, trips, sigma_latch)
     p1 = percentile(population_times, 0.01)
     ppm = percentile(population_times, 1e-6)
     arrays = array_worst(population_times, ARRAY_CELLS)
@@ -468,8 +637,9 @@ def main():
     spread_error = 100 * abs(spread_model - spread_transistor) / spread_transistor
 
     # report
-    print(f"# cell {net}, the first to cross in the transistor hold of '{transistor_data}'")
-    print(f"# trip points from real reads: '0' {1000 * zero_limit:.1f} mV, '1' {1000 * one_limit:.1f} mV")
+    print(f"# cell {net}, the first to cross its column's trip in the transistor hold of '{transistor_data}'")
+    print(f"# its column's trip from real reads: '0' {1000 * zero_limit:.1f} mV, '1' {1000 * one_limit:.1f} mV")
+    print("# column trips of the '{}' (mV): {}".format(data, " ".join(f"{1000 * trip:.1f}" for trip in trips)))
     for data_value in (0, 1):
         w, high, low = writes[data_value], edges[data_value].high, edges[data_value].low
         print(f"# write {data_value}: bitline {w.start:.3f} V; WWL's rise injects "
@@ -486,7 +656,13 @@ def main():
               f"C_DN {1e15 * capacitance[data_value](level):.3f} fF")
     print(f"# mismatch: sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5 {coefficient:g} V um, sigma write "
           f"{1000 * sigma_write:.1f} mV, read {1000 * sigma_read:.1f} mV; "
-          f"written level {level_per_v:.4f} V/V; trip {TRIP_PER_V:g} V/V; kT/C {1000 * noise:.2f} mV")
+          f"written level {level_per_v:.4f} V/V (WWL -{1000 * NUDGE_V:.0f} and +{1000 * NUDGE_V:.0f} mV: "
+          f"{1000 * nudged[0]:.1f} and {1000 * nudged[1]:.1f} mV); trip {TRIP_PER_V:g} V/V; kT/C {1000 * noise:.2f} mV")
+    read_at_trip = abs(float(numpy.interp(cells[data].trip, read_levels, read_currents)))
+    print(f"# latch: {device} pair {pair_w:g} um by {pair_l:g} um, sw_mm_vth0 {coefficient_latch:g} V um, "
+          f"{1000 * sigma_latch_bitline:.2f} mV at the bitline; read current {1e6 * read_at_trip:.3f} uA at the trip "
+          f"with RBL at VREF {reference:g} V, d ln I/dV {read_slope:.2f} /V, so {1000 * sigma_latch:.2f} mV "
+          "at the storage node")
     print(f"# leakage law of the '{data}' at {1000 * hold_level:.1f} mV: write |Vt| offset (mV), retention ratio "
           "of the law, of the fixture's shifted device and of its nudged gate")
     for offset in (-0.1, -0.08, -0.06, -0.04, 0.04, 0.1):
@@ -499,8 +675,8 @@ def main():
     print(f"one_mv = {1000 * writes[1].level():.1f}")
     print(f"hold_zero_mv = {1000 * writes[0].hold_start():.1f}")
     print(f"hold_one_mv = {1000 * writes[1].hold_start():.1f}")
-    print(f"transistor_zero_mv = {1000 * extreme[0][1]:.1f}")
-    print(f"transistor_one_mv = {1000 * extreme[1][1]:.1f}")
+    print(f"transistor_zero_mv = {1000 * holds[0].start:.1f}")
+    print(f"transistor_one_mv = {1000 * holds[1].start:.1f}")
     for name, value in [("model_zero_us", finite[0]), ("model_one_us", finite[1])]:
         print(f"{name} = {1e6 * value:.1f}" if value is not None else f"# {name}: never trips")
     print(f"retention_us = {1e6 * modelled:.1f}")
@@ -512,6 +688,12 @@ def main():
         print("# retention_error_pct: none, the transistor hold started past its trip point")
     else:
         print(f"retention_error_pct = {error:.2f}")
+    print(f"retention_margin_us = {1e6 * modelled_margin:.1f}")
+    print(f"transistor_margin_us = {1e6 * transistor_margin.seconds:.1f}")
+    if margin_error is not None:
+        print(f"margin_error_pct = {margin_error:.2f}")
+    print(f"latch_sigma_mv = {1000 * sigma_latch:.2f}")
+    print(f"level_per_v = {level_per_v:.4f}")
     print(f"retention_p1_us = {1e6 * p1:.1f}")
     print(f"retention_ppm_us = {1e6 * ppm:.1f}")
     for share, seconds in array_points.items():

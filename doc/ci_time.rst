@@ -415,8 +415,8 @@ source, which sits at VDD except in a trip round's level write. There the data i
 source is lowered to the round's level, so the driver's second inverter puts that level on WBL
 through the transmission gate. Every trip round runs in one transient, which pauses after each
 round's read while the next round's levels are set. The tables below compare the two-round
-version of this bench with the older two-deck bench. The model bench takes its transistor hold
-from the same session.
+version of this bench with the older two-deck bench. The model bench runs the same trip search in
+a session of its own (Model bench, below).
 
 Every figure below is from the extracted array with the periphery as schematics, at 85 C with
 mismatch on. The runs before the change are ``build/signoff/ret_before`` (commit 1419951, the
@@ -625,5 +625,65 @@ nothing measurable (17.6 against 17.3 s for the three writes, with identical tim
 Note that the default step puts the worst '0' about 12 mV below the converged -218.6 mV, so
 the hold of '0' starts lower than it should.
 
-The model bench's two block-run decks (the array with one storage net held, and floating) parse
-in 1.3 to 1.4 s each, so sharing them would save under 2 s of its 220 to 250 s. They stay apart.
+Model bench
+-----------
+
+The model bench (five runs in CI, one a corner at 85 C with nominal devices, and one more for the
+well_supply_vdd_model fault) used to run the retention bench's whole measurement for its
+transistor figure: the ten trip rounds and both holds of the whole array, the '1' with its 16
+one-row writes. It now runs the trip search in its own session on the same deck and then two
+short holds, the '0' written into every row in one access and the '1' into row 15 alone
+(doc/model.rst). The holds take a 200 us step ceiling in place of the retention bench's 50 us,
+because the storage nodes drift for tens of milliseconds with no edge. That moves the transistor
+figure by 0.02 % at tt and 0.13 % at fs_cold.
+
+The table gives the ``cpu_s`` of each run and its split from the session logs, in seconds. The
+runs shared the machine with seven others, and the same decks took up to 40 % more or less CPU
+from run to run (the floating writes are the same six runs before and after).
+
+.. list-table:: Model bench CPU a run, seconds
+   :header-rows: 1
+
+   * - Run
+     - Trip rounds
+     - Holds
+     - Floating writes
+     - Held block runs
+     - Fixtures and read sweep
+     - Whole run
+   * - tt before
+     - 215
+     - 154
+     - 62
+     - 20
+     - 4
+     - 465
+   * - tt after
+     - 207
+     - 26
+     - 40
+     - 23
+     - 4
+     - 307
+   * - fs_cold before
+     - 243
+     - 134
+     - 75
+     - 27
+     - 4
+     - 493
+   * - fs_cold after
+     - 205
+     - 23
+     - 36
+     - 18
+     - 4
+     - 294
+
+Outside the trip search a run now takes 89 to 101 s. The trip rounds are the retention bench's own
+search, so the model bench takes whatever that search costs. With three rounds in place of ten
+it would take some 70 s at this load, and a run about 160 to 170 s, which is still over 2 minutes
+on a machine this busy.
+
+The two block-run decks (the array with one storage net held, and floating) parse in 1.3 to 1.4 s
+each, so sharing them would save under 2 s. They stay apart.

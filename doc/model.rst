@@ -3,8 +3,8 @@ Retention model
 
 The model predicts how long a written cell keeps its data at 85 C, from a handful of parameters
 that the model bench (``benches/model_bench.py``) takes from its own block runs at each corner.
-The equations are in ``model/retention.py``. The bench also runs the array's hold on transistors
-in the same run, so each corner prints the model beside the transistors.
+The equations are in ``model/retention.py``. The bench also holds the nominal array on
+transistors in the same run, so each corner prints the model beside the transistors.
 
 Written level and hold start
 ----------------------------
@@ -47,8 +47,9 @@ Block runs
 ----------
 
 Every block run simulates the extracted array (``$SIGNOFF_NETLIST``) with one storage net
-brought out as a port. That cell is the first to cross its trip point in the transistor hold, so
-the model and the transistors describe the same cell with its drawn parasitics.
+brought out as a port. That cell is the first to cross its own column's trip point in the
+transistor hold (below), so the model and the transistors describe the same cell with its drawn
+parasitics.
 
 ==========================  ====================================================================
 Parameter                   Block run
@@ -61,9 +62,33 @@ law of ln I against dVt     DC sweep of the target row's WWL, 10 mV steps over +
 swing                       BD_C in the hold, before the well's return and 10 ns after it
 ratio_well                  floating storage net, ideal BD_C step from VBB to VDD
 ratio_wbl, WWL, RWL         charge into the held storage net for a step on each line
-V_trip                      real reads of one word at 16 levels, two rounds (retention bench)
-kT/C                        computed from C_DN at V_hold, not simulated
+V_trip, one a column        the retention bench's trip search on row 15, in the bench's own session
+read current against level  DC sweep of the one-cell fixture's read device, RBL held at VREF
+kT/C, latch offset          computed (kT/C from C_DN at V_hold), not simulated
 ==========================  ====================================================================
+
+Transistor hold
+---------------
+
+The transistor figure comes from one ngspice session on the retention bench's deck (the whole
+core with the extracted array). The session runs the retention bench's trip search on row 15,
+which gives each column's trip, and then one hold of each value:
+
+- the '0' is written into all 16 rows in one access, as in the retention bench, and every cell is
+  held with its write bitline at VDD,
+- the '1' is written into row 15 alone in one access and its 16 cells are held with their write
+  bitlines at ground. That access is the last of the retention bench's 16 one-row writes, with the
+  same WWL and BD_C edges.
+
+In the nominal array every cell is alike but for its parasitics, so row 15 stands for the '1'
+of the whole array. Each cell is judged against its own column's trip without the read margin,
+because the nominal array has no read-device spread for the margin to cover. The model's cell is
+held to the same trip, and ``model.retention_error_pct`` compares the two. The '1' hold stops once
+it has outlived the '0'. The block runs take the last write's WWL and BD_C from these holds.
+
+The bench also prints both figures with the 150 mV margin taken off each trip
+(``retention_margin_us``, ``transistor_margin_us`` and ``margin_error_pct``), which is how the
+retention bench judges its holds and how ``model_agreement`` was judged before.
 
 Mismatch law
 ------------
@@ -110,16 +135,41 @@ Population
 Over a population each cell draws a threshold offset for its write and read devices from the
 kit's mismatch coefficient for pfet_g5v0d10v5 (``sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5`` =
 1.2e-2 V um in ``continuous/models_global.spice``, so delvto = sw_mm_vth0 / sqrt(L W) is 18.5 mV
-for the 0.42 um by 1.0 um write device and 26.2 mV for the 0.42 um by 0.5 um read device). The
-write offset scales the leakage through the law and moves the written level by a slope from a
-run with WWL nudged by 50 mV. The read offset moves the trip point by -1 V/V, since the read flips
-at a fixed ``Vsg - |Vt|``. kT/C is added to the written level. The bench draws 2,000,000 cells with
-seed 7 and prints the first percentile as ``model.retention_p1_us`` and the 1 ppm point (the
-second shortest cell) as ``model.retention_ppm_us``.
+for the 0.42 um by 1.0 um write device and 26.2 mV for the 0.42 um by 0.5 um read device), and
+an offset for its column's latch. kT/C is added to the written level.
+
+The write offset scales the leakage through the law and moves the written level by a slope that
+comes from two floating writes with the target row's WWL nudged by -50 mV and +50 mV. A WWL
+raised by dV acts on the write device's channel as a ``|Vt|`` raised by dV, and the two-sided
+difference keeps the slope's curvature out of it. The slope is -0.067 to -0.068 V/V at tt and
+fs_cold, against -0.069 and -0.073 V/V from the single +50 mV nudge used before.
+
+Each cell is held to its own column's trip from the trip search, without the retention bench's
+150 mV read margin, and the cells take the 16 columns in turn. The margin stands for the spread of
+the read device across a column, and the population draws that spread itself, so keeping both
+would count the read device twice. The read offset moves the trip by -1 V/V, since the read
+flips at a fixed ``Vsg - |Vt|``.
+
+The latch's offset is that of its input pair (``xpin`` and ``xpref`` in
+``spice/dahwell_read_column.spice``, pfet_01v8 of 5.6 um by 0.5 um). With the kit's
+``sw_mm_vth0_sky130_fd_pr__pfet_01v8`` of 5.856e-3 V um, the pair's difference has a sigma of
+4.95 mV at the bitline, which agrees with the -7.2 to 5.7 mV that the sense bench finds over five
+samples at tt. The bitline charges from ground in proportion to the read current, so an offset
+of dV against VREF (0.1 V) moves the decision by a relative current of dV / VREF. The bench
+sweeps the fixture's read device around the trip with RBL held at VREF, RWL and the well at VDD,
+and divides by its d ln I / dV. At tt and fs_cold the read device carries 3.0 uA at the trip with
+d ln I / dV of -4.7 per volt, so the latch adds 10.6 mV of sigma at the storage node, drawn
+for every cell. In the array a column's cells share one latch, and drawing it per cell spreads
+the population a little wider than an array of shared latches would.
+
+The bench draws 2,000,000 cells with seed 7 (the write, read and kT/C draws come first, so they
+are the same as before) and prints the first percentile as ``model.retention_p1_us`` and the
+1 ppm point (the second shortest cell) as ``model.retention_ppm_us``.
 
 The same cells, taken 256 at a time, make 7,812 arrays. The bench prints the 10th, 50th and 90th
 percentile of each array's worst cell (``model.array_worst_p10_us`` and so on), which is the
-figure to hold against the retention bench's worst of ten mismatch samples.
+figure to hold against the retention bench's worst of ten mismatch samples. The transistor samples
+are judged with the margin, so the model's array figures now run longer than theirs.
 
 Mismatch against transistors
 ----------------------------
@@ -134,38 +184,89 @@ the population's offsets, and the ``model_spread`` row holds the difference to 1
 Results
 -------
 
-These figures come from ``signoff sim signoff/dahwell.toml model`` at tt (``--out
-build/signoff/model_tt``) and at fs_cold (``--at temp=85 --out build/signoff/model_fs``), at
-85 C, on the extracted array with the periphery as schematics. The transistor column is the
-nominal array's hold, the same two holds as the retention bench's.
+These figures come from ``signoff sim signoff/dahwell.toml model --corner CORNER --at temp=85
+--samples 0``, on the extracted array with the periphery as schematics. "Before" is the bench as
+it was, with the retention bench's whole hold on transistors and the population held at the trip
+less the margin. "After" is this bench. At tt and fs_cold both were run on the same machine
+(``build/signoff/model_before_tt``, ``model_before_fs``, ``model_step_tt`` and ``model_step_fs``),
+and the before runs gave the clean-clone CI run's figures to the last digit. At the other corners
+the before figures are that CI run's (doc/results.rst and the datasheet).
 
-=======  ==========  =========  ==============  =============  ===========  =========
-Corner   Model '0'   '0' holds  Hold on         Model          Transistors  Error
-         written     from       transistors
-=======  ==========  =========  ==============  =============  ===========  =========
-tt       -262.8 mV   -227.4 mV  -220.7 mV       30,693 us      30,241 us    1.5 %
-fs_cold  -175.3 mV   -142.0 mV  -130.5 mV       8,574 us       8,375 us     2.4 %
-=======  ==========  =========  ==============  =============  ===========  =========
+.. list-table:: Model against transistors, 85 C
+   :header-rows: 1
 
-=======  ==========  ==========  ================================  ==========================
-Corner   p1          1 ppm       Worst of 256 cells (p10, p50,     Spread of ln I, model
-                                 p90)                              against 500 draws
-=======  ==========  ==========  ================================  ==========================
-tt       21,416 us   12,887 us   17,468, 19,635, 21,256 us         0.122 against 0.123 (0.7 %)
-fs_cold  4,491 us    2,185 us    3,303, 3,925, 4,440 us            0.252 against 0.254 (0.6 %)
-=======  ==========  ==========  ================================  ==========================
+   * - Corner
+     - Model, column trip (us)
+     - Transistors, column trip (us)
+     - ``model_agreement`` after
+     - Model, trip less margin (us)
+     - Transistors, trip less margin (us)
+     - ``margin_error_pct`` after
+     - ``model_agreement`` before
+   * - tt
+     - 30,697.2
+     - 30,351.4
+     - 1.14 %
+     - 25,522.9
+     - 25,212.9
+     - 1.23 %
+     - 1.21 %
+   * - fs_cold
+     - 9,475.9
+     - 9,241.4
+     - 2.54 %
+     - 7,617.0
+     - 7,399.2
+     - 2.94 %
+     - 2.81 %
 
-The same runs with the earlier model (one slope from a +50 mV nudge, a one-row write for the
-'0') gave 7.1 % and 12.6 % error, a '0' holding from -285.5 mV and -226.6 mV, and 1 ppm points of
-20,993 us and 3,256 us (``model_tt_before`` and ``model_fs_before``). Writing the '0' into every
-row moved the model's level by some 60 to 85 mV, to within 12 mV of the transistor hold, and
-removed most of the error. The model is still a little longer than the transistors at both
-corners. The 1 ppm point at fs_cold fell by a third, from the steeper law and the higher level
-together. The corners ss_cold, ff_hot and sf_cold have not been run with this model yet.
+The same cell (``xr04c08_dn``, a '0') sets both figures at both corners, before and after. Held
+to the trip less the margin, the cheaper hold gives 25,212.9 us at tt and 7,399.2 us at fs_cold
+against 25,218.6 and 7,408.7 us from the retention bench's whole hold, 0.02 % and 0.13 % apart.
+With the retention bench's 50 us step ceiling it gave them to the last digit
+(``model_after_tt`` and ``model_after_fs``), so what is left is the 200 us ceiling of the holds.
+``model_agreement`` now compares the two at the column's trip, which is a correction: the nominal
+array has no read-device spread, and the margin only shortened both figures.
 
-The bench takes about 160 s of CPU at fs_cold on an idle machine, and 220 to 265 s at either
-corner with another run beside it, most of it in the retention bench's own holds. The floating
-runs with their 16 write drivers cost some 45 to 55 s of that, and the fixture decks under 5 s.
+.. list-table:: Population, 2,000,000 cells, 85 C
+   :header-rows: 1
+
+   * - Corner
+     - ``retention_p1`` before
+     - ``retention_p1`` after
+     - ``retention_ppm_us`` before
+     - ``retention_ppm_us`` after
+     - Worst of 256 after (p10, p50, p90)
+   * - tt
+     - 17,743 us
+     - 23,180 us
+     - 10,614 us
+     - 14,154 us
+     - 18,900, 21,224, 23,014 us
+   * - fs_cold
+     - 3,981 us
+     - 5,268 us
+     - 1,929 us
+     - 2,621 us
+     - 3,875, 4,603, 5,216 us
+
+The population moves up by a third, which is a correction of the double count: each cell now
+starts 150 mV further from its trip, and its read device and latch spread the trip by 28 mV of
+sigma in all (26.2 mV and 10.6 mV together) where the margin took a fixed 150 mV off every cell.
+The other model rows do not move (``model_zero`` -265.5 and -180.3 mV, ``model_spread`` 0.68 and
+0.57 %), since they come from the same block runs.
+
+The lowest '1' at the hold's start (``transistor_one_mv``) is now row 15's, 1439.3 mV at tt and
+1324.7 mV at fs_cold against 1438.0 and 1323.3 mV for the whole array. It is printed and judged
+by no row.
+
+A run takes 307 s of CPU at tt and 294 s at fs_cold (``cpu_s``, with seven other runs on the
+machine), against 465 and 493 s before. The ten trip rounds take 205 to 207 s of it, the two holds
+23 to 26 s (154 and 134 s before, most of it the 16 one-row writes of the '1'), the floating
+writes 36 to 40 s, the held block runs 18 to 23 s, and the fixture decks and the read sweep
+under 5 s. doc/ci_time.rst gives the split.
+
+The plots below come from the same tt and fs_cold runs.
 
 .. image:: model_tt.png
 .. image:: model_fs_cold.png

@@ -259,20 +259,73 @@ def hold_time(cell, written, trip, scale=1.0, step=1e-3):
     return seconds
 
 
-def population(cell, law, level_per_v, trip_per_v, sigma_write, sigma_read, temp, count, seed):
+def population(cell, law, level_per_v, trip_per_v, sigma_write, sigma_read, temp, count, seed, trips=None,
+               sigma_latch=0.0):
     """Retention of COUNT cells with drawn threshold offsets and kT/C on the written level.
 
     A write-device offset dVt (|Vt| up) scales leakage by LAW.scale(dVt) and moves the written level
-    by level_per_v dVt. A read-device offset moves the trip point by trip_per_v dVt.
+    by level_per_v dVt. A read-device offset moves the trip point by trip_per_v dVt, and the latch's
+    offset, already referred to the storage node, moves it by its own value. Cell k is held to
+    TRIPS[k mod len(TRIPS)], one trip a column, or to the cell's own trip without TRIPS.
     """
     generator = numpy.random.default_rng(seed)
     noise = math.sqrt(BOLTZMANN * (temp + KELVIN) / cell.capacitance(cell.written))
     write_offset = generator.normal(0.0, sigma_write, count)
     read_offset = generator.normal(0.0, sigma_read, count)
     written = cell.written + level_per_v * write_offset + generator.normal(0.0, noise, count)
-    trip = cell.trip + trip_per_v * read_offset
+    if trips is None:
+        base = numpy.full(count, cell.trip)
+    else:
+        trips = numpy.asarray(trips, dtype=float)
+        if trips.size == 0 or not numpy.all(numpy.isfinite(trips)):
+            raise ModelError("the population needs one finite trip a column")
+        base = numpy.resize(trips, count)
+    trip = base + trip_per_v * read_offset
+    if sigma_latch > 0:
+        trip = trip + generator.normal(0.0, sigma_latch, count)
     scale = law.scale(write_offset)
     return hold_time(cell, written, trip, scale), written, noise
+
+
+# read path's spread, referred to the storage node
+
+def pair_sigma(coefficient, width_um, length_um):
+    """Threshold difference of a matched pair: two devices, each of threshold_sigma."""
+    return math.sqrt(2.0) * threshold_sigma(coefficient, width_um, length_um)
+
+
+def log_slope(levels, currents, at):
+    """d ln|I| / dV at AT, from the two sweep points either side of it."""
+    levels = numpy.asarray(levels, dtype=float)
+    currents = numpy.asarray(currents, dtype=float)
+    if len(levels) < 2 or len(levels) != len(currents) or numpy.any(numpy.diff(levels) <= 0):
+        raise ModelError("a slope needs rising levels, one current each")
+    if not levels[0] <= at <= levels[-1]:
+        raise ModelError(f"{at:.4g} V lies outside the sweep")
+    if not numpy.all(numpy.isfinite(currents)) or numpy.any(currents == 0):
+        raise ModelError("a sweep current is zero or not a number")
+    index = min(max(int(numpy.searchsorted(levels, at)), 1), len(levels) - 1)
+    logs = numpy.log(numpy.abs(currents))
+    return float((logs[index] - logs[index - 1]) / (levels[index] - levels[index - 1]))
+
+
+def bitline_to_storage(sigma_bitline, reference, slope):
+    """A bitline offset as a storage-level offset, where the bitline at the latch is REFERENCE.
+
+    The bitline charges from ground in proportion to the read current, so a relative change of
+    the current of sigma_bitline / REFERENCE moves the read's decision. SLOPE is d ln I / dV of
+    the read device at the trip.
+    """
+    if reference <= 0 or not math.isfinite(slope) or slope == 0:
+        raise ModelError("the bitline offset needs a positive reference and a read current that moves")
+    return sigma_bitline / (reference * abs(slope))
+
+
+def level_slope(minus, plus, shift):
+    """Written level against the write device's |Vt|, from shifts of -SHIFT and +SHIFT."""
+    if not shift > 0 or not (math.isfinite(minus) and math.isfinite(plus)):
+        raise ModelError("a level slope needs a positive shift and two finite levels")
+    return (plus - minus) / (2 * shift)
 
 
 def array_worst(times, cells=256):

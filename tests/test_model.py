@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy
 import pytest
 
-from model.retention import (Cell, Curve, Law, Leakage, ModelError, Write, array_worst, fixture_miss, hold_time,
-                             kit_mismatch, log_spread, percentile, population, read_fixture, threshold_sigma, worst)
+from model.retention import (Cell, Curve, Law, Leakage, ModelError, Write, array_worst, bitline_to_storage,
+                             fixture_miss, hold_time, kit_mismatch, level_slope, log_slope, log_spread, pair_sigma,
+                             percentile, population, read_fixture, threshold_sigma, worst)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -122,6 +123,84 @@ def test_same_seed_same_population():
     first, _, _ = population(cell, exponential(-30.0), 0.2, -1.0, 0.02, 0.03, 85.0, 500, 7)
     second, _, _ = population(cell, exponential(-30.0), 0.2, -1.0, 0.02, 0.03, 85.0, 500, 7)
     assert numpy.array_equal(first, second)
+
+
+def test_population_held_at_each_column_trip():
+    # 10 nA into 1 nF is 10 V/s, so trips of 0.3 and 0.6 V take 30 and 60 ms, column by column
+    cell = Cell(flat(1e-9), flat(10e-9), 0.0, 0.9)
+    times, _, _ = population(cell, exponential(-30.0), 0.0, -1.0, 0.0, 0.0, 85.0, 6, 7, trips=[0.3, 0.6])
+    assert numpy.allclose(times, [30e-3, 60e-3] * 3, rtol=1e-3)
+    times, _, _ = population(cell, exponential(-30.0), 0.0, -1.0, 0.0, 0.0, 85.0, 6, 7, trips=[0.6, 0.3])
+    assert numpy.allclose(times, [60e-3, 30e-3] * 3, rtol=1e-3)
+
+
+def test_population_latch_spread():
+    # 30 mV of latch sigma on the trip is 3 ms of sigma at 10 V/s, with the read device's drawn too
+    cell = Cell(flat(1e-9), flat(10e-9), 0.0, 0.6)
+    times, _, _ = population(cell, exponential(-30.0), 0.0, -1.0, 0.0, 0.0, 85.0, 20_000, 7, sigma_latch=0.03)
+    assert numpy.mean(times) == pytest.approx(60e-3, rel=1e-2)
+    assert numpy.std(times) == pytest.approx(3e-3, rel=0.05)
+    both, _, _ = population(cell, exponential(-30.0), 0.0, -1.0, 0.0, 0.04, 85.0, 20_000, 7, sigma_latch=0.03)
+    assert numpy.std(both) == pytest.approx(5e-3, rel=0.05)
+
+
+def test_population_without_latch_keeps_its_draws():
+    # the latch's draw comes last, so the write and read draws of a seed do not move
+    cell = Cell(flat(3e-15), flat(10e-15), 0.0, 0.6)
+    first, written, _ = population(cell, exponential(-30.0), 0.2, -1.0, 0.02, 0.03, 85.0, 500, 7)
+    second, again, _ = population(cell, exponential(-30.0), 0.2, -1.0, 0.02, 0.03, 85.0, 500, 7, trips=[0.6])
+    assert numpy.array_equal(first, second) and numpy.array_equal(written, again)
+
+
+def test_population_garbled_trips_raise():
+    cell = constant_cell(10e-15)
+    for trips in ([], [0.6, float("nan")]):
+        with pytest.raises(ModelError):
+            population(cell, exponential(-30.0), 0.0, -1.0, 0.0, 0.0, 85.0, 10, 7, trips=trips)
+
+
+def test_pair_sigma_of_the_latch():
+    # the read column's pfet_01v8 pair, 5.6 um by 0.5 um: 5.856 mV um x sqrt(2 / 2.8)
+    assert pair_sigma(5.856e-3, 5.6, 0.5) == pytest.approx(4.949e-3, rel=1e-3)
+
+
+def test_log_slope_known_answer():
+    levels = list(numpy.linspace(0.6, 0.8, 21))
+    currents = [-1e-6 * math.exp(-12.0 * (level - 0.7)) for level in levels]
+    assert log_slope(levels, currents, 0.7) == pytest.approx(-12.0, rel=1e-6)
+    assert log_slope(levels, currents, 0.6) == pytest.approx(-12.0, rel=1e-6)
+    assert log_slope(levels, currents, 0.8) == pytest.approx(-12.0, rel=1e-6)
+    rising = [1e-6 * math.exp(8.0 * (level - 0.7)) for level in levels]
+    assert log_slope(levels, rising, 0.73) == pytest.approx(8.0, rel=1e-6)
+
+
+def test_log_slope_garbled_raises():
+    with pytest.raises(ModelError):
+        log_slope([0.6, 0.7], [1e-6, 2e-6], 0.9)
+    with pytest.raises(ModelError):
+        log_slope([0.7, 0.6], [1e-6, 2e-6], 0.65)
+    with pytest.raises(ModelError):
+        log_slope([0.6, 0.7], [1e-6, 0.0], 0.65)
+    with pytest.raises(ModelError):
+        log_slope([0.6], [1e-6], 0.6)
+
+
+def test_bitline_offset_at_the_storage_node():
+    # 5 mV of 0.1 V is 5 % of the current, which 12 per volt of ln I makes 4.2 mV of storage level
+    assert bitline_to_storage(5e-3, 0.1, -12.0) == pytest.approx(5e-3 / 1.2)
+    assert bitline_to_storage(5e-3, 0.1, 12.0) == pytest.approx(5e-3 / 1.2)
+    for reference, slope in ((0.0, 12.0), (0.1, 0.0), (0.1, float("nan"))):
+        with pytest.raises(ModelError):
+            bitline_to_storage(5e-3, reference, slope)
+
+
+def test_level_slope_from_both_signs():
+    # a '0' lands 4 mV lower at -50 mV and 6 mV higher at +50 mV: 0.1 V/V
+    assert level_slope(-0.204, -0.194, 0.05) == pytest.approx(0.1)
+    assert level_slope(-0.194, -0.204, 0.05) == pytest.approx(-0.1)
+    for minus, plus, shift in ((-0.2, -0.19, 0.0), (-0.2, float("nan"), 0.05)):
+        with pytest.raises(ModelError):
+            level_slope(minus, plus, shift)
 
 
 def test_garbled_leakage_raises():

@@ -71,9 +71,13 @@ def test_fixture_deck_needs_the_mismatch_switch():
         model_bench.fixture_deck(corner("model_hold", header="model_header_no_switch.spice"), -0.14, 1.8, [], True)
 
 
+def edges_of(folder, data=1, last=340.0):
+    return model_bench.Edges(CASES / folder / f"retention_hold{data}.txt", last, 0.6)
+
+
 def test_edges_of_the_last_write():
-    # the '1' hold's last write starts at 340 ns, so the well returns at 355.6 ns
-    edges = model_bench.Edges(corner("model_hold"), 1)
+    # the last write starts at 340 ns, so the well returns at 355.6 ns
+    edges = edges_of("model_hold")
     assert edges.high == pytest.approx(2.43)
     assert edges.low == pytest.approx(1.8)
     assert edges.wwl[0][1] == pytest.approx(-2.2)
@@ -84,21 +88,21 @@ def test_edges_of_the_last_write():
 
 def test_edges_garbled_or_backwards():
     with pytest.raises(MeasureError):
-        model_bench.Edges(corner("model_hold_garbled"), 1)
+        edges_of("model_hold_garbled")
     with pytest.raises(MeasureError):
-        model_bench.Edges(corner("model_hold_rising"), 1)
+        edges_of("model_hold_rising")
     with pytest.raises(MeasureError):
-        model_bench.Edges(corner("model_hold"), 0)
+        edges_of("model_hold", data=0)
 
 
 def test_edges_of_a_well_that_never_rose():
     # the well driver fed from VDD: no swing, and no error either
-    edges = model_bench.Edges(corner("model_hold_flat"), 1)
+    edges = edges_of("model_hold_flat")
     assert abs(edges.high - edges.low) < 1e-3
 
 
 def test_ideal_well_step_at_the_return():
-    edges = model_bench.Edges(corner("model_hold"), 1)
+    edges = edges_of("model_hold")
     step = edges.step(2.43, 1.8)
     assert step[0] == (0.0, 2.43)
     assert step[1] == (pytest.approx(6.5), 2.43)
@@ -108,7 +112,7 @@ def test_ideal_well_step_at_the_return():
 
 def test_edges_of_a_hold_that_stopped_at_once():
     # the hold ended 6.6 ns after the return, so the well is read at its last sample
-    edges = model_bench.Edges(corner("model_hold_stopped"), 1)
+    edges = edges_of("model_hold_stopped")
     assert edges.low == pytest.approx(1.8)
     assert edges.high == pytest.approx(2.43)
     assert edges.end_ns == pytest.approx(1.0 + 12.1)
@@ -164,3 +168,73 @@ def test_law_offsets_are_the_gate_above_vdd():
     assert law.scale(-0.1) == pytest.approx(4.0)
     assert law.scale(0.1) == pytest.approx(0.5)
     assert "dc v_wwl 1.68 1.92 0.01" in held.session.commands
+
+
+# transistor holds
+
+def test_hold_plan_of_each_value():
+    controls, last, nodes = model_bench.hold_plan(0)
+    assert last == model_bench.bench.HOLD_EDGE and len(nodes) == 256
+    assert all(controls.changes(f"wwl{row}") for row in range(16))
+    controls, last, nodes = model_bench.hold_plan(1)
+    # one access into the trip search's row alone
+    assert last == model_bench.bench.HOLD_EDGE
+    assert [node for node, _ in nodes] == [f"v(xcore.xarray.xr15c{bit:02d}_dn)" for bit in range(16)]
+    assert [bit for _, bit in nodes] == list(range(16))
+    assert len(controls.changes("wwl15")) == 2
+    assert not any(controls.changes(f"wwl{row}") for row in range(15))
+    assert [level for _, _, level in controls.changes("wdq3")] == [1]
+
+
+def test_nearest_in_both_orders():
+    limit = {"a": 0.7, "b": 0.6}
+    # a rising '0': b is 50 mV from its trip, a 100 mV
+    assert model_bench.nearest({"a": 0.6, "b": 0.55}, limit, True) == "b"
+    assert model_bench.nearest({"b": 0.55, "a": 0.6}, limit, True) == "b"
+    # a falling '1': a is nearer its own trip although b is lower
+    assert model_bench.nearest({"a": 0.72, "b": 0.9}, limit, False) == "a"
+    assert model_bench.nearest({"b": 0.9, "a": 0.72}, limit, False) == "a"
+    with pytest.raises(MeasureError):
+        model_bench.nearest({}, limit, True)
+
+
+def test_relative_error():
+    assert model_bench.relative_error(110e-6, 100e-6) == pytest.approx(10.0)
+    assert model_bench.relative_error(90e-6, 100e-6) == pytest.approx(10.0)
+    assert model_bench.relative_error(90e-6, 0.0) is None
+
+
+# read path
+
+READ_COLUMN = Path(__file__).resolve().parents[1] / "spice" / "dahwell_read_column.spice"
+RAILS = Path(__file__).resolve().parents[1] / "benches" / "rails.inc"
+
+
+def test_latch_pair_of_the_read_column():
+    assert model_bench.latch_pair(READ_COLUMN.read_text()) == ("pfet_01v8", 5.6, 0.5)
+
+
+def test_latch_pair_missing_or_unmatched():
+    text = READ_COLUMN.read_text()
+    with pytest.raises(MeasureError):
+        model_bench.latch_pair(text.replace("xpref ", "xpother "))
+    with pytest.raises(MeasureError):
+        model_bench.latch_pair(text.replace("xpref right reference tail vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.5",
+                                            "xpref right reference tail vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.6"))
+
+
+def test_reference_of_the_rails():
+    assert model_bench.reference_volts(RAILS.read_text()) == pytest.approx(0.1)
+    assert model_bench.reference_volts("vvref vref_src 0 pwl(0 0 {t_ramp} 0.25)\n") == pytest.approx(0.25)
+    for garbled in ("* no reference\n", "vvref vref_src 0 pwl(0 0 {t_ramp} high)\n"):
+        with pytest.raises(MeasureError):
+            model_bench.reference_volts(garbled)
+
+
+def test_read_deck_holds_the_bitline_at_the_reference():
+    deck = model_bench.read_deck(corner("model_hold"), 0.1)
+    assert "v_rbl rbl 0 dc 0.1" in deck
+    # WBL grounded, WWL off, RWL and the well at VDD, storage node on its own source
+    assert "xcell 0 rbl vdd vdd vdd level retention_bitcell" in deck
+    assert ".subckt retention_bitcell WBL RBL WWL RWL BDC dn" in deck
+    assert "set num_threads=1" in deck
