@@ -107,7 +107,7 @@ the end slopes beyond them:
 
 The scale is taken at the hold's start level and applied over the whole hold. Because the
 junction part stays, the law is steeper for a lower ``|Vt|`` than for a higher one. At fs_cold the
-'0' leaks 309 fA at -142 mV, and ``ln I`` moves by 16 per volt from 0 to -100 mV against 10 per
+'0' leaks 310 fA at -176 mV, and ``ln I`` moves by 16 per volt from 0 to -100 mV against 10 per
 volt from 0 to +100 mV. An earlier model took one slope from a +50 mV nudge (11.9 per volt there)
 and so read the low-``|Vt|`` tail long.
 
@@ -123,11 +123,11 @@ Offset     Law (WWL)    Fixture, shifted    Miss
 =========  ===========  ==================  ==================
 -100 mV    0.208        0.202               2.6 %
 -60 mV     0.404        0.398
-+40 mV     1.642        1.653
-+100 mV    2.753        2.779
++40 mV     1.643        1.654
++100 mV    2.758        2.783
 =========  ===========  ==================  ==================
 
-These are retention ratios at fs_cold, 85 C, from the model run below (``model_fs``).
+These are retention ratios at fs_cold, 85 C, from the fs_cold run under Results (``model_step_fs``).
 
 Population
 ----------
@@ -158,9 +158,9 @@ samples at tt. The bitline charges from ground in proportion to the read current
 of dV against VREF (0.1 V) moves the decision by a relative current of dV / VREF. The bench
 sweeps the fixture's read device around the trip with RBL held at VREF, RWL and the well at VDD,
 and divides by its d ln I / dV. At tt and fs_cold the read device carries 3.0 uA at the trip with
-d ln I / dV of -4.7 per volt, so the latch adds 10.6 mV of sigma at the storage node, drawn
-for every cell. In the array a column's cells share one latch, and drawing it per cell spreads
-the population a little wider than an array of shared latches would.
+d ln I / dV of -4.7 per volt, so the latch adds 10.6 mV of sigma at the storage node. Every cell
+draws its own latch offset. One cell's percentiles are the same as with a shared latch, but the
+worst of 256 below treats the 16 cells of a column as independent where they share one latch.
 
 The bench draws 2,000,000 cells with seed 7 (the write, read and kT/C draws come first, so they
 are the same as before) and prints the first percentile as ``model.retention_p1_us`` and the
@@ -187,10 +187,11 @@ Results
 These figures come from ``signoff sim signoff/dahwell.toml model --corner CORNER --at temp=85
 --samples 0``, on the extracted array with the periphery as schematics. "Before" is the bench as
 it was, with the retention bench's whole hold on transistors and the population held at the trip
-less the margin. "After" is this bench. At tt and fs_cold both were run on the same machine
-(``build/signoff/model_before_tt``, ``model_before_fs``, ``model_step_tt`` and ``model_step_fs``),
-and the before runs gave the clean-clone CI run's figures to the last digit. At the other corners
-the before figures are that CI run's (doc/results.rst and the datasheet).
+less the margin. "After" is this bench (``build/signoff/model_step_tt``, ``model_step_fs``,
+``model_after_ss``, ``model_after_ff`` and ``model_after_sf``). At tt and fs_cold the bench as it
+was ran again on the same machine (``model_before_tt`` and ``model_before_fs``) and gave the
+clean-clone CI run's figures to the last digit, so the other corners' before figures are that CI
+run's (doc/results.rst and the datasheet).
 
 .. list-table:: Model against transistors, 85 C
    :header-rows: 1
@@ -211,6 +212,30 @@ the before figures are that CI run's (doc/results.rst and the datasheet).
      - 25,212.9
      - 1.23 %
      - 1.21 %
+   * - ss_cold
+     - 26,548.5
+     - 25,567.1
+     - 3.84 %
+     - 19,946.5
+     - 19,014.7
+     - 4.90 %
+     - 4.91 %
+   * - ff_hot
+     - 25,622.8
+     - 25,505.1
+     - 0.46 %
+     - 22,272.9
+     - 22,184.4
+     - 0.40 %
+     - 0.36 %
+   * - sf_cold
+     - 29,487.6
+     - 29,059.3
+     - 1.47 %
+     - 21,999.2
+     - 21,632.5
+     - 1.69 %
+     - 1.66 %
    * - fs_cold
      - 9,475.9
      - 9,241.4
@@ -220,13 +245,13 @@ the before figures are that CI run's (doc/results.rst and the datasheet).
      - 2.94 %
      - 2.81 %
 
-The same cell (``xr04c08_dn``, a '0') sets both figures at both corners, before and after. Held
-to the trip less the margin, the cheaper hold gives 25,212.9 us at tt and 7,399.2 us at fs_cold
-against 25,218.6 and 7,408.7 us from the retention bench's whole hold, 0.02 % and 0.13 % apart.
-With the retention bench's 50 us step ceiling it gave them to the last digit
-(``model_after_tt`` and ``model_after_fs``), so what is left is the 200 us ceiling of the holds.
 ``model_agreement`` now compares the two at the column's trip, which is a correction: the nominal
-array has no read-device spread, and the margin only shortened both figures.
+array has no read-device spread, and the margin only shortened both figures. Held to the trip
+less the margin, as before, the cheaper hold gives the old comparison within 0.13 points at every
+corner. At tt it gives 25,212.9 us and at fs_cold 7,399.2 us, against 25,218.6 and 7,408.7 us from
+the retention bench's whole hold, with the same cell (``xr04c08_dn``, a '0') setting both. With
+the retention bench's 50 us step ceiling it gave them to the last digit (``model_after_tt`` and
+``model_after_fs``), so what is left is the 200 us ceiling of the holds.
 
 .. list-table:: Population, 2,000,000 cells, 85 C
    :header-rows: 1
@@ -243,6 +268,24 @@ array has no read-device spread, and the margin only shortened both figures.
      - 10,614 us
      - 14,154 us
      - 18,900, 21,224, 23,014 us
+   * - ss_cold
+     - 15,669 us
+     - 21,630 us
+     - 11,239 us
+     - 15,391 us
+     - 18,956, 20,446, 21,540 us
+   * - ff_hot
+     - 13,143 us
+     - 15,324 us
+     - 6,946 us
+     - 8,103 us
+     - 11,702, 13,651, 15,186 us
+   * - sf_cold
+     - 18,501 us
+     - 26,484 us
+     - 15,013 us
+     - 21,403 us
+     - 24,388, 25,519, 26,375 us
    * - fs_cold
      - 3,981 us
      - 5,268 us
@@ -250,21 +293,23 @@ array has no read-device spread, and the margin only shortened both figures.
      - 2,621 us
      - 3,875, 4,603, 5,216 us
 
-The population moves up by a third, which is a correction of the double count: each cell now
-starts 150 mV further from its trip, and its read device and latch spread the trip by 28 mV of
-sigma in all (26.2 mV and 10.6 mV together) where the margin took a fixed 150 mV off every cell.
-The other model rows do not move (``model_zero`` -265.5 and -180.3 mV, ``model_spread`` 0.68 and
-0.57 %), since they come from the same block runs.
+The population moves up by 17 to 43 %, which is a correction of the double count: each cell now
+starts 150 mV further from its trip, and its read device and latch spread the trip by 28 to 29 mV
+of sigma in all (26.2 mV and 8.9 to 11.4 mV together) where the margin took a fixed 150 mV off
+every cell. The written level's slope against the write device's ``|Vt|`` is -0.044 to -0.091 V/V
+over the corners (-0.067 and -0.068 V/V at tt and fs_cold, against -0.069 and -0.073 V/V from the
+single +50 mV nudge). The other model rows do not move (``model_zero`` and ``model_spread``),
+since they come from the same block runs.
 
 The lowest '1' at the hold's start (``transistor_one_mv``) is now row 15's, 1439.3 mV at tt and
 1324.7 mV at fs_cold against 1438.0 and 1323.3 mV for the whole array. It is printed and judged
 by no row.
 
 A run takes 307 s of CPU at tt and 294 s at fs_cold (``cpu_s``, with seven other runs on the
-machine), against 465 and 493 s before. The ten trip rounds take 205 to 207 s of it, the two holds
-23 to 26 s (154 and 134 s before, most of it the 16 one-row writes of the '1'), the floating
-writes 36 to 40 s, the held block runs 18 to 23 s, and the fixture decks and the read sweep
-under 5 s. doc/ci_time.rst gives the split.
+machine), against 465 and 493 s before, and 305 to 333 s at the other corners. At tt and fs_cold
+the ten trip rounds take 205 to 207 s of it, the two holds 23 to 26 s (154 and 134 s before,
+most of it the 16 one-row writes of the '1'), the floating writes 36 to 40 s, the held block runs
+18 to 23 s, and the fixture decks and the read sweep under 5 s. doc/ci_time.rst gives the split.
 
 The plots below come from the same tt and fs_cold runs.
 
@@ -275,8 +320,8 @@ Fault
 -----
 
 With the well driver fed from VDD (``tests/faults/well_supply_vdd.patch``, the fault entry
-``well_supply_vdd_model``) the well hardly moves (a 14 mV swing at tt), the '0' keeps the WWL
-rise's injection, and ``model.zero_mv`` passes the 150 mV limit. With the '0' written into every row through the
-drivers, the patched copy gives ``model.zero_mv`` = 295.9 mV at tt against 328.5 mV on transistors
-(one ``signoff sim`` run of the model bench, extracted array), so ``model_zero_typical`` still
-catches it.
+``well_supply_vdd_model``) the well hardly moves, the '0' keeps the WWL rise's injection, and
+``model.zero_mv`` passes the 150 mV limit. A copy of this tree with the patch applied gives
+``model.zero_mv`` = 267.2 mV at tt, with the transistor hold's '0' starting at 272.1 mV in the
+same run (one ``signoff sim`` run of the model bench at tt, extracted array), so
+``model_zero_typical`` still catches it.
