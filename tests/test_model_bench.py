@@ -238,3 +238,75 @@ def test_read_deck_holds_the_bitline_at_the_reference():
     assert "xcell 0 rbl vdd vdd vdd level retention_bitcell" in deck
     assert ".subckt retention_bitcell WBL RBL WWL RWL BDC dn" in deck
     assert "set num_threads=1" in deck
+
+
+class HoldSession:
+    """Plays back hold tables: a '0' that crosses its trip 1.5 ms after the well returns, a '1' that never does."""
+
+    name = "model"
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.commands = {}
+
+    def run(self, commands, what):
+        self.commands.setdefault(what, []).extend(commands)
+        return []
+
+    def table(self, vectors, what):
+        times = [0.0, 50e-9, 56e-9, 57e-9, 1e-3, 2e-3]
+        if what.endswith("_nodes"):
+            (self.folder / f"{self.name}_{what}.txt").write_text("")
+            finals = {node: 0.5 if what == "hold0_nodes" else 1.2 for node in vectors}
+            if what == "hold0_nodes":
+                # two nodes near their trips, the nearer one in column 5
+                finals["v(xcore.xarray.xr03c05_dn)"] = 0.65 + 0.05
+                finals["v(xcore.xarray.xr09c02_dn)"] = 0.62 + 0.03
+            else:
+                finals["v(xcore.xarray.xr15c07_dn)"] = 0.75
+            return {"time": times, **{node: [-0.2, -0.2, -0.2, -0.25, 0.3, finals[node]] for node in vectors}}
+        worst = [-0.9, -0.9, -0.9, -0.9, -0.1, 0.1] if what == "hold0" else [0.8, 0.8, 0.8, 0.8, 0.6, 0.5]
+        return {"time": times, "worst": worst, "level": worst, "v(xcore.bdc)": [1.8, 2.43, 2.43, 1.8, 1.8, 1.8],
+                "v(vdd)": [1.8] * 6, model_bench.bench.WRITE_LINE: [1.8] * 6}
+
+
+def test_transistor_holds_known_answer(tmp_path):
+    session = HoldSession(tmp_path)
+    hold_corner = Corner("tt", 1.8, 0.6, tmp_path, CASES / "nokit.spice", CASES / "model_array.spice")
+    columns = [(0.60 + 0.01 * bit, 0.62 + 0.01 * bit) for bit in range(16)]
+    holds = model_bench.transistor_holds(session, hold_corner, columns)
+
+    # the well is back within 20 mV of VDD 56.968 ns in, the '0' crosses its trip at 1.5 ms
+    back = 56e-9 + (2.43 - 1.82) / 0.63 * 1e-9
+    zero = holds[0]
+    assert zero.alone.crossed and zero.alone.seconds == pytest.approx(1.5e-3 - back, rel=1e-6)
+    margin_at = 57e-9 + (0.75 / 0.8) * (1e-3 - 57e-9)
+    assert zero.margin.crossed and zero.margin.seconds == pytest.approx(margin_at - back, rel=1e-6)
+    assert zero.node == "v(xcore.xarray.xr03c05_dn)" and zero.limit == pytest.approx(0.65)
+    assert zero.start == pytest.approx(-0.25 + (0.3 + 0.25) * (65.6e-9 - 57e-9) / (1e-3 - 57e-9))
+    assert zero.table == tmp_path / "model_hold0.txt" and zero.last == model_bench.bench.HOLD_EDGE
+
+    # the '1' runs only as long as the '0' held, its stops on row 15 alone, judged at the high edge
+    one = holds[1]
+    assert not one.alone.crossed
+    length = (model_bench.bench.HOLD_EDGE + 25.6) * 1e-9 + 1.02 * zero.alone.seconds
+    assert f"tran 100p {length:.6e} 0 2.000e-04" in session.commands["hold1"]
+    stops = [line for line in session.commands["hold1"] if line.startswith("stop when")]
+    assert len(stops) == 16 and all("xr15c" in line and " lt " in line for line in stops)
+    assert len([line for line in session.commands["hold0"] if line.startswith("stop when")]) == 256
+    assert one.node == "v(xcore.xarray.xr15c07_dn)" and one.limit == pytest.approx(0.69)
+    assert not list(tmp_path.glob("*_nodes.txt"))
+
+
+class HoldSessionWithoutWell(HoldSession):
+    def table(self, vectors, what):
+        table = super().table(vectors, what)
+        table.pop("v(xcore.bdc)", None)
+        return table
+
+
+def test_transistor_holds_without_the_well_fail(tmp_path):
+    hold_corner = Corner("tt", 1.8, 0.6, tmp_path, CASES / "nokit.spice", CASES / "model_array.spice")
+    columns = [(0.60, 0.62)] * 16
+    with pytest.raises(MeasureError):
+        model_bench.transistor_holds(HoldSessionWithoutWell(tmp_path), hold_corner, columns)
