@@ -22,14 +22,27 @@ TARGET_ROW = 15
 # trip search, ns after t = 0
 CLEAR_EDGE = START
 LEVEL_EDGE = START + 20
-READ_EDGE = START + 60
-TRIP_END = READ_EDGE + 20
+# The level write's well is back and settled 10 ns after its return, which is where the read starts.
+READ_EDGE = LEVEL_EDGE + 25
+TRIP_END = READ_EDGE + 15
 # each later round's level write and read, in the same transient after a pause
-ROUND_NS = 80
-# One coarse round, then a bisection in every column from a bracket of five coarse steps. The
-# columns' trips spread over 120 mV at fs_cold, more than a bracket of three steps holds, and a
-# column outside the bracket spends a round or two sliding it, so nine bisections.
-TRIP_ROUNDS = 10
+ROUND_NS = 40
+# The coarse round and at most eight more; the search stops once every column's pair is closed.
+TRIP_ROUNDS = 9
+TRIP_TOLERANCE_V = 0.005
+# The latches fire at their own thresholds on the sample difference, 0 to 45 mV at tt sample 1.
+# A column's first read after the coarse round aims at LATCH_CENTRE_V, and it steps by
+# LATCH_SPREAD_V, doubled at every step, until its data changes.
+LATCH_CENTRE_V = 0.020
+LATCH_SPREAD_V = 0.020
+# Breakpoints every GRID_PS over the latch's firing and regeneration, in every round after the
+# coarse one. With the 0.5 ns ceiling alone the steps there were about 100 ps, and the latch's
+# decision moved by up to 40 mV of sample difference and stopped being monotonic in the level.
+GRID_PS = 20
+GRID_FROM = 5.4
+GRID_TO = 6.6
+# below this fraction of VDD a level is written through the driver's NMOS, with its VSS pin raised
+LOW_PATH = 0.5
 # A held cell's own read device moves its trip from its column's, which the trip search measures
 # on row 15 alone. Over every word of four arrays (tt and ss_cold, 960 cells) the largest move was
 # 148.7 mV, 3.8 times its standard deviation (make retention-words, doc/retention.rst).
@@ -40,6 +53,8 @@ CLOCK_NS = 5.0
 
 # holds
 HOLD_EDGE = START
+# the '1' hold's word line pulses, one row after another under one raised well
+PULSE_NS = 10
 HOLD_BOUND = 50e-3
 HOLD_STEPS = 1000
 # kept with the well in each hold's table, so that the last write's edges can be read back
@@ -129,9 +144,10 @@ def first_crossing(times, values, level, rising, after=0.0):
 
 @dataclass
 class Reading:
-    wbl: float    # bench level on the write bitline
-    level: float  # storage node just before the read
-    bit: object   # 0, 1, or None when the output was not at a rail
+    wbl: float         # bench level on the write bitline
+    level: float       # storage node just before the read
+    bit: object        # 0, 1, or None when the output was not at a rail
+    diff: float = 0.0  # bitline sample less reference sample as the latch fires
 
 
 def classify(dout, vdd):
@@ -168,50 +184,102 @@ def check_polarity(readings):
                            "not 0 and 1")
 
 
-def bracket(readings, vdd):
-    """Bitline levels two coarse steps either side of the band where the coarse round changed its data."""
-    low, high = trip_limits(readings)
-    levels = sorted(r.wbl for r in readings)
-    step = levels[1] - levels[0]
-    below = max(r.wbl for r in readings if r.level <= low)
-    above = min(r.wbl for r in readings if r.level >= high)
-    return max(0.0, below - 2 * step), min(vdd, above + 2 * step)
+def line_through(first, second):
+    """Slope of the sample difference against the bitline level, through two readings."""
+    if first.wbl == second.wbl:
+        return 0.0
+    return (second.diff - first.diff) / (second.wbl - first.wbl)
 
 
-def next_level(history, start, vdd):
-    """Bisection of one column's bitline level between its highest '0' and its lowest '1'.
+def coarse_estimate(readings):
+    """Middle of the coarse round's step where the data changes, and the difference's slope across it.
 
-    START is the common bracket, which stands in for the ends the column has not read yet. Once the
-    column reads the same value at one end, the bracket slides that way by half its width a round.
+    Each latch fires at its own threshold, so two neighbouring columns' differences may not fall
+    across the step, and the slope is then taken over the next wider pair of levels.
     """
-    low, high = start
-    half = 0.5 * (high - low)
-    top_zero = max((r.wbl for r in history if r.bit in (0, None)), default=0.0)
-    bottom_one = min((r.wbl for r in history if r.bit in (1, None)), default=vdd)
-    lower = max(top_zero, min(low, bottom_one - half))
-    upper = min(bottom_one, max(high, lower + half))
-    return 0.5 * (lower + upper)
+    ordered = sorted(readings, key=lambda r: r.wbl)
+    for index, (below, above) in enumerate(zip(ordered, ordered[1:])):
+        if below.bit == 0 and above.bit == 1:
+            for reach in range(3):
+                low, high = index - reach, index + 1 + reach
+                if low < 0 or high >= len(ordered):
+                    break
+                slope = line_through(ordered[low], ordered[high])
+                if slope < 0.0:
+                    return 0.5 * (below.wbl + above.wbl), slope
+            raise MeasureError(f"the sample difference does not fall with the level about "
+                               f"{1000 * below.wbl:.0f} to {1000 * above.wbl:.0f} mV")
+    raise MeasureError("the coarse round's data never changes from '0' to '1' between neighbouring levels")
 
 
 def search_trip(read_word, vdd, rounds=None):
-    """Each column's trip point: one coarse round across the columns, then a bisection in every column.
+    """Each column's trip point: a coarse round across the columns, then a secant search in every column.
 
-    READ_WORD(bitline levels, one a column) gives one Reading a column. Returns each column's
-    trip_limits and every reading, by column.
+    READ_WORD(bitline levels, one a column) gives one Reading a column. The sample difference as the
+    latch fires is continuous in the stored level, and each latch fires at its own threshold on it.
+    Every column first reads at the middle of the coarse round's change, and then where the secant
+    of its difference reaches LATCH_CENTRE_V. Until its data changes, it aims on at LATCH_CENTRE_V,
+    or LATCH_SPREAD_V of difference past its last read, doubled at every step, whichever is further
+    on, and once its reads bound the trip it bisects between its
+    highest '0' and its lowest '1'. A column stops once that pair is within TRIP_TOLERANCE_V, or when
+    its reads disagree over a band of levels. Returns each column's trip_limits and every reading,
+    by column.
     """
     rounds = TRIP_ROUNDS if rounds is None else rounds
+
+    # coarse round
     coarse = read_word(coarse_levels(vdd))
     check_polarity(coarse)
-    start = bracket(coarse, vdd)
     history = [[reading] for reading in coarse]
+    guess, common_slope = coarse_estimate(coarse)
+    levels = [guess] * len(history)
+
     for _ in range(rounds - 1):
-        levels = [next_level(past, start, vdd) for past in history]
         for past, reading in zip(history, read_word(levels)):
             past.append(reading)
+
+        levels, open_columns = [], 0
+        for past in history:
+            near = past[1:]
+            zeros = [r for r in near if r.bit in (0, None)]
+            ones = [r for r in near if r.bit in (1, None)]
+            if zeros and ones:
+                top_zero = max(zeros, key=lambda r: r.wbl)
+                bottom_one = min(ones, key=lambda r: r.wbl)
+                levels.append(0.5 * (top_zero.wbl + bottom_one.wbl))
+                # a closed pair, or reads that disagree over a band
+                if bottom_one.wbl - top_zero.wbl > TRIP_TOLERANCE_V:
+                    open_columns += 1
+                continue
+
+            # every read so far gave one value: aim past the last toward the other
+            last = near[-1]
+            # The difference flattens where the read device is nearly off, and a flat secant would
+            # throw the next read far past the trip, so the steeper of the two slopes is taken.
+            slope = min(line_through(near[-2], near[-1]), common_slope) if len(near) > 1 else common_slope
+            upward = bool(zeros)
+            if len(near) == 1:
+                target = LATCH_CENTRE_V
+            elif upward:
+                target = min(LATCH_CENTRE_V, last.diff - LATCH_SPREAD_V * 2 ** (len(near) - 2))
+            else:
+                target = max(LATCH_CENTRE_V, last.diff + LATCH_SPREAD_V * 2 ** (len(near) - 2))
+            level = last.wbl + (target - last.diff) / slope
+            if upward:
+                level = max(level, last.wbl + TRIP_TOLERANCE_V)
+            else:
+                level = min(level, last.wbl - TRIP_TOLERANCE_V)
+            levels.append(min(max(level, 0.0), vdd))
+            open_columns += 1
+        if not open_columns:
+            break
+
+    # The coarse round's neighbours sit at other levels, which moves a column's difference at one
+    # level by up to 45 mV, so only the later reads bound the trip.
     limits = []
     for bit, past in enumerate(history):
         try:
-            limits.append(trip_limits(past))
+            limits.append(trip_limits(past[1:]))
         except MeasureError as error:
             raise MeasureError(f"column {bit}: {error}") from error
     return limits, history
@@ -310,21 +378,22 @@ def check_lengths(text):
 
 
 def bench_core(core_text):
-    """The core with each write driver's supply pin brought out as a port (wdv0 to wdv15)."""
+    """The core with each write driver's supply pins brought out as ports (wdv0 to wdv15, wds0 to wds15)."""
     lines, moved = [], 0
     for group in logical_lines(core_text):
         words = group[0].split()
         first = words[0].lower() if words else ""
         if first == ".subckt":
-            lines += [group[0].replace("dahwell_core", "retention_core"), *group[1:], f"+ {bus('wdv')}"]
+            lines += [group[0].replace("dahwell_core", "retention_core"), *group[1:], f"+ {bus('wdv')}",
+                      f"+ {bus('wds')}"]
         elif first == ".ends":
             lines.append(".ends retention_core")
         elif first.startswith("xwd"):
             # ports WS DATA WBL VDD VSS
             bit = int(first[3:])
-            if len(words) != 7 or words[4].lower() != "vdd":
-                raise MeasureError(f"write driver {words[0]} has no VDD pin where expected")
-            lines.append(" ".join(words[:4] + [f"wdv{bit}"] + words[5:]))
+            if len(words) != 7 or words[4].lower() != "vdd" or words[5].lower() != "vss":
+                raise MeasureError(f"write driver {words[0]} has no VDD and VSS pins where expected")
+            lines.append(" ".join(words[:4] + [f"wdv{bit}", f"wds{bit}"] + words[6:]))
             moved += 1
         else:
             lines += group
@@ -356,7 +425,10 @@ def dn(row, bit):
 
 
 def trip_controls(row=TARGET_ROW, rounds=TRIP_ROUNDS):
-    """Every round of the trip search in one transient: a clear, then a level write and a read each."""
+    """Every round of the trip search in one transient: a clear, then a level write and a read each.
+
+    The level writes' data comes from drive_points, one column at a time.
+    """
     # Every row takes its '0' in one access, some 40 mV higher than from one-row writes. Those cells
     # clamp RBL only from a threshold above their level, far above VREF, so the trip point hardly moves.
     controls = Controls()
@@ -364,7 +436,7 @@ def trip_controls(row=TARGET_ROW, rounds=TRIP_ROUNDS):
         controls.write(CLEAR_EDGE, each, 0x0000)
 
     for offset in round_offsets(rounds):
-        controls.write(LEVEL_EDGE + offset, row, 0xFFFF)
+        controls.write(LEVEL_EDGE + offset, row, 0x0000)
         for name, level, start, stop in [(f"rwl{row}", 1, 0, 10), ("rs_en", 1, 0, 10), ("sae_en", 1, 0, 5),
                                          ("pre", 0, 0, 10), ("sae_clr", 0, 0, 15)]:
             controls.set(name, READ_EDGE + offset + start, level)
@@ -376,41 +448,63 @@ def round_offsets(rounds):
     return [ROUND_NS * k for k in range(rounds)]
 
 
-def supply_points(levels, corner):
-    """A write driver's supply: VDD, but for each round's level over its level write.
+def drive_points(levels, corner):
+    """A write driver's VDD pin, VSS pin and data for a round's level write at each of LEVELS.
 
-    The data is '1', so the driver's second inverter puts its own supply on WBL through the
-    transmission gate. The supply comes back once ws has fallen, so that the standby pull-down
-    grounds WBL again before the read.
+    A high level is written as a '1' with the VDD pin lowered to it, so the driver's second inverter
+    puts its own supply on WBL through the transmission gate. That PMOS cannot pass a level near its
+    threshold within the write at the slow corners, so a low level is written as a '0' with the VSS
+    pin raised to it, through the NMOS. Both pins come back once ws has fallen, so that the standby
+    pull-down grounds WBL again before the read.
     """
-    points = [(0.0, 0.0), (ramp_ns(), corner.vdd)]
+    start = [(0.0, 0.0), (ramp_ns(), corner.vdd)]
+    high, low, data = list(start), [(0.0, 0.0)], [(0.0, 0.0)]
     for offset, level in zip(round_offsets(len(levels)), levels):
         on = LEVEL_EDGE + offset + corner.logic_ns
         off = on + SUPPLY_BACK_NS
-        points += [(on, corner.vdd), (on + EDGE, level), (off, level), (off + EDGE, corner.vdd)]
-    return points
+        if level < LOW_PATH * corner.vdd:
+            low += [(on, 0.0), (on + EDGE, level), (off, level), (off + EDGE, 0.0)]
+            bit = 0.0
+        else:
+            high += [(on, corner.vdd), (on + EDGE, level), (off, level), (off + EDGE, corner.vdd)]
+            bit = corner.vdd
+        data += [(on, data[-1][1]), (on + EDGE, bit)]
+    return high, low, data
 
 
 def clock_points(corner, reads=()):
-    """The 200 MHz phase clock from one cycle before each read to the end of its round, low otherwise."""
+    """The phase clock's P1 pulse of each read, low otherwise.
+
+    Only the latch's clock gate takes the clock, and it passes just the pulse that starts P1, so
+    the earlier and later cycles of the real clock would only add time steps.
+    """
     # A PWL of a single point slowed every time step by a third.
     points = [(0.0, 0.0), (1.0, 0.0)]
     for edge in reads:
-        cycle = edge - CLOCK_NS
-        while cycle < edge + TRIP_END - READ_EDGE:
-            points += [(cycle, 0.0), (cycle + EDGE, corner.vdd), (cycle + CLOCK_NS / 2, corner.vdd),
-                       (cycle + CLOCK_NS / 2 + EDGE, 0.0)]
-            cycle += CLOCK_NS
+        rise = edge + CLOCK_NS
+        points += [(rise, 0.0), (rise + EDGE, corner.vdd), (rise + CLOCK_NS / 2, corner.vdd),
+                   (rise + CLOCK_NS / 2 + EDGE, 0.0)]
     return points
 
 
-def hold_controls(data):
-    """Every word written with DATA, then the write bitlines held opposite; also the last access edge.
+def grid_points(read=None):
+    """Breakpoints every GRID_PS from GRID_FROM to GRID_TO ns after the READ edge, none without one."""
+    points = [(0.0, 0.0), (1.0, 0.0)]
+    if read is not None:
+        count = int(round((GRID_TO - GRID_FROM) * 1000 / GRID_PS))
+        points += [(read + GRID_FROM + k * GRID_PS / 1000, 0.001 * (k % 2)) for k in range(count + 1)]
+    return points
+
+
+def hold_controls(data, one_well=True):
+    """Every word written with DATA, then the write bitlines held opposite; also the last row's access edge.
 
     The '0' goes into all 16 rows in one access. The word lines rising together lift every storage
     node, so each '0' lands some 40 mV higher than from a one-row write (fs_cold, 85 C) and its hold
     can only be shorter. The same lift puts a '1' over 100 mV higher, which would flatter it, so the
-    '1' is written one row an access.
+    '1' is written one row at a time: the well rises once, each row's word line is pulsed in turn,
+    and the well returns once, after the last row (ONE_WELL). Without ONE_WELL each row takes a
+    whole access of its own.
     """
     controls = Controls()
     if data == 0:
@@ -419,9 +513,22 @@ def hold_controls(data):
         for bit in BITS:
             controls.set(f"wdq{bit}", HOLD_EDGE + 20, 1)
         return controls, HOLD_EDGE
-    for row in ROWS:
-        controls.write(HOLD_EDGE + 20 * row, row, data)
-    return controls, HOLD_EDGE + 20 * ROWS[-1]
+    if not one_well:
+        for row in ROWS:
+            controls.write(HOLD_EDGE + 20 * row, row, data)
+        return controls, HOLD_EDGE + 20 * ROWS[-1]
+    # The last row's access edge stays where 16 accesses put it, so that its edges are read back
+    # at the same times.
+    last = HOLD_EDGE + 20 * ROWS[-1]
+    first = last - PULSE_NS * ROWS[-1]
+    controls.write(first, ROWS[0], data, hold_ws=True)
+    controls.events["bdc_en"] = [(first, 1)]
+    for row in ROWS[1:]:
+        controls.set(f"wwl{row}", first + PULSE_NS * row + 5, 1)
+        controls.set(f"wwl{row}", first + PULSE_NS * row + 10, 0)
+    controls.set("bdc_en", last + 15, 0)
+    controls.set("ws", last + 20, 0)
+    return controls, last
 
 
 SIGNALS = ["sae_en", "sae_clr", "rs_en", "pre", "ws", "bdc_en"] + \
@@ -445,16 +552,20 @@ def deck(corner):
     lines = ["Dahwell retention: read trip point from real reads, then every cell written and held",
              "", *includes(corner, core_file=False),
              bench_core((ROOT / "spice" / "dahwell_core.spice").read_text()), "",
-             "* write driver supplies, at VDD outside a trip round's level write",
+             "* write driver supplies, at VDD and ground outside a trip round's level write",
              "* Sources in series with VDD made every long step of the '1' hold fail to converge.",
-             *[f"v_wdv{i} wdv{i} 0 pwl(0 0 {{t_ramp}} {{vdd}})" for i in BITS], "",
+             *[f"v_wdv{i} wdv{i} 0 pwl(0 0 {{t_ramp}} {{vdd}})" for i in BITS],
+             *[f"v_wds{i} wds{i} 0 pwl(0 0 1 0)" for i in BITS], "",
+             "* breakpoints over the latch's firing in the trip rounds, set by each round",
+             "v_grid grid 0 pwl(0 0 1 0)", "r_grid grid 0 1k", "",
              "* controls, sequencer timing; each analysis sets its own",
              *controls_sources(hold_controls(0x0000)[0], SIGNALS, corner), "",
              "* 200 MHz phase clock through kit inverters, running only for the trip search's reads",
              "vclk clk_src 0 pwl(0 0 1 0)",
              "xclk1 clk_src vss vss vdd vdd clk_b sky130_fd_sc_hd__inv_2",
              "xclk2 clk_b vss vss vdd vdd clk sky130_fd_sc_hd__inv_4", "",
-             "* logic interface and core", *interface("ca_"), *core_instance, f"+ {bus('wdv')} retention_core",
+             "* logic interface and core", *interface("ca_"), *core_instance, f"+ {bus('wdv')}",
+             f"+ {bus('wds')} retention_core",
              "", ".control", "set num_threads=1", ".endc", ".end"]
     return check_lengths("\n".join(lines) + "\n")
 
@@ -462,32 +573,43 @@ def deck(corner):
 def control_commands(controls, corner, reads=()):
     """Alter commands that give every control and the clock one analysis's waveforms."""
     commands = [f"alter @v_{name}[pwl] = {pwl_vector(pwl_points(controls, name, corner))}" for name in SIGNALS]
-    return commands + [f"alter @vclk[pwl] = {pwl_vector(clock_points(corner, reads))}"]
+    return commands + [f"alter @vclk[pwl] = {pwl_vector(clock_points(corner, reads))}",
+                       f"alter @v_grid[pwl] = {pwl_vector(grid_points())}"]
 
 
 def supply_commands(corner, rounds=()):
-    """Alter commands for the write driver supplies: ROUNDS holds each round's 16 levels, none for VDD alone."""
+    """Alter commands for the write drivers' pins and data: ROUNDS holds each round's 16 levels, none for standby."""
     commands = []
     for bit in BITS:
-        points = supply_points([levels[bit] for levels in rounds], corner)
-        commands.append(f"alter @v_wdv{bit}[pwl] = {pwl_vector(points)}")
+        high, low, data = drive_points([levels[bit] for levels in rounds], corner)
+        commands += [f"alter @v_wdv{bit}[pwl] = {pwl_vector(high)}", f"alter @v_wds{bit}[pwl] = {pwl_vector(low)}"]
+        if rounds:
+            commands.append(f"alter @v_wdq{bit}[pwl] = {pwl_vector(data)}")
     return commands
 
 
-def leak_deck(corner, level):
-    # The extracted array is flat, so the fixture takes the bit cell from the schematic,
-    # whose junctions are the drawn ones.
+def cell_fixture(title, header_lines, body, gear=True):
+    """A deck of copies of the bit cell, whose storage node is a port (retention_bitcell), around BODY.
+
+    The extracted array is flat, so the fixture takes the bit cell from the schematic, whose
+    junctions are the drawn ones.
+    """
     bitcell = bench_bitcell((ROOT / "spice" / "dahwell_array.spice").read_text())
-    lines = ["Dahwell retention: storage node leakage at the start of the '0' hold",
-             "", f'.include "{corner.header}"', f'.include "{corner.netlist}"', f'.include "{HERE / "rails.inc"}"',
-             "", "* bench copy of the bit cell with its storage node brought out", bitcell, "",
-             "* storage node held at the written '0', write bitline and well at VDD, word lines idle",
-             f"v_dn dn 0 pwl(0 0 {{t_ramp}} {level:.6g})",
-             "xcell vdd vss vdd vss vdd dn retention_bitcell", "",
-             "* Trapezoidal integration rings for ever on a node held by an ideal source, so Gear here.",
-             ".option method=gear",
-             "", ".control", "set num_threads=1", ".endc", ".end"]
-    return check_lengths("\n".join(lines) + "\n")
+    lines = [title, "", *header_lines, "", "* bench copy of the bit cell with its storage node brought out",
+             bitcell, "", *body, ""]
+    if gear:
+        lines += ["* Trapezoidal integration rings for ever on a node held by an ideal source, so Gear here.",
+                  ".option method=gear", ""]
+    return "\n".join(lines + [".control", "set num_threads=1", ".endc", ".end"]) + "\n"
+
+
+def leak_deck(corner, level):
+    header = [f'.include "{corner.header}"', f'.include "{corner.netlist}"', f'.include "{HERE / "rails.inc"}"']
+    body = ["* storage node held at the written '0', write bitline and well at VDD, word lines idle",
+            f"v_dn dn 0 pwl(0 0 {{t_ramp}} {level:.6g})",
+            "xcell vdd vss vdd vss vdd dn retention_bitcell"]
+    return check_lengths(cell_fixture("Dahwell retention: storage node leakage at the start of the '0' hold",
+                                      header, body))
 
 
 # ngspice in pipe mode, so one parse of the whole array serves several runs
@@ -546,17 +668,22 @@ def characterise(session, corner, row=TARGET_ROW, rounds=TRIP_ROUNDS):
     """The trip search on ROW: every round in one transient, which pauses after each round's read."""
     nodes = [dn(row, bit) for bit in BITS]
     outputs = [f"v(rdata{bit})" for bit in BITS]
-    vectors = nodes + outputs + ["v(sae)"]
+    samples = [f"v(xcore.xrc{bit}.sample)" for bit in BITS]
+    references = [f"v(xcore.xrc{bit}.reference)" for bit in BITS]
+    vectors = nodes + outputs + samples + references + ["v(sae)"]
     offsets = round_offsets(rounds)
     reads = [READ_EDGE + offset for offset in offsets]
     done = []
 
     def read_word(levels):
+        if len(done) == rounds:
+            raise MeasureError(f"the trip search asked for more than its {rounds} rounds")
         offset = offsets[len(done)]
         what = f"row{row}_round{len(done) + 1}"
         supplies = supply_commands(corner, [[reading.wbl for reading in past] for past in done] + [list(levels)])
         if done:
-            # Only the supplies change: every round's controls were in place from the start.
+            supplies.append(f"alter @v_grid[pwl] = {pwl_vector(grid_points(READ_EDGE + offset))}")
+            # Only the drivers' pins and data change: every round's other controls were in place from the start.
             commands = supplies + ["delete all"]
         else:
             commands = control_commands(trip_controls(row, rounds), corner, reads) + supplies
@@ -567,20 +694,35 @@ def characterise(session, corner, row=TARGET_ROW, rounds=TRIP_ROUNDS):
         session.run(commands, what)
         table = session.table(vectors, f"trip_{what}")
         times = column(table, "time")
-        level_at = (READ_EDGE + offset + corner.logic_ns) * 1e-9
+        read_at = (READ_EDGE + offset) * 1e-9
+        level_at = read_at + corner.logic_ns * 1e-9
         sample_at = (TRIP_END + offset - 1) * 1e-9
         if times[-1] < sample_at:
             raise MeasureError(f"the trip search stopped at {times[-1]:.4g} s, before the read of {what}")
-        sae = [v for t, v in zip(times, column(table, "v(sae)")) if (READ_EDGE + offset) * 1e-9 < t < sample_at]
-        if not sae or max(sae) < 0.8 * corner.vdd:
+        try:
+            fired = first_crossing(times, column(table, "v(sae)"), 0.5 * corner.vdd, True, read_at)
+        except MeasureError:
+            fired = sample_at
+        if fired >= sample_at:
             raise MeasureError(f"the latch clock did not fire in {what}")
         readings = [Reading(level, value_at(times, column(table, node), level_at),
-                            classify(value_at(times, column(table, output), sample_at), corner.vdd))
-                    for level, node, output in zip(levels, nodes, outputs)]
+                            classify(value_at(times, column(table, output), sample_at), corner.vdd),
+                            value_at(times, column(table, sample), fired)
+                            - value_at(times, column(table, reference), fired))
+                    for level, node, output, sample, reference in zip(levels, nodes, outputs, samples, references)]
         done.append(readings)
         return readings
 
     return search_trip(read_word, corner.vdd, rounds)
+
+
+def median_trip(columns):
+    """The word's median trip point, from each column's trip_limits."""
+    middles = sorted(0.5 * (low + high) for low, high in columns)
+    if not middles:
+        raise MeasureError("no column trips to take a median of")
+    half = len(middles) // 2
+    return middles[half] if len(middles) % 2 else 0.5 * (middles[half - 1] + middles[half])
 
 
 def hold(session, corner, columns, extreme=None):
@@ -593,8 +735,7 @@ def hold(session, corner, columns, extreme=None):
     """
     nodes = [dn(row, bit) for row in ROWS for bit in BITS]
     step = HOLD_BOUND / HOLD_STEPS
-    middles = sorted(0.5 * (low + high) for low, high in columns)
-    median = 0.5 * (middles[7] + middles[8])
+    median = median_trip(columns)
     results = {}
 
     for data, rising in [(0, True), (1, False)]:
@@ -745,7 +886,7 @@ def main():
     worst_common = worst_of(zero_common, one_common)
     currents = leakage(corner, zero_start)
 
-    print(f"trip_mv = {500 * (middles[7] + middles[8]):.1f}")
+    print(f"trip_mv = {1000 * median_trip(trip.columns):.1f}")
     print(f"trip_band_mv = {1000 * (middles[-1] - middles[0]):.1f}")
     print(f"trip_resolution_mv = {1000 * max(high - low for low, high in trip.columns):.1f}")
     print(f"read_margin_mv = {1000 * READ_MARGIN_V:.1f}")

@@ -10,34 +10,57 @@ cell would read wrong.
 Trip search
 -----------
 
-Every row is cleared to '0' in one access, and then word 15 is written and read ten times in one
-transient, which pauses after each read while the next levels are set. A level reaches the cell
-through the column's own write driver: the driver's supply pin is on its own bench source, which is
-lowered to the level for that write while the data is '1'. The storage level is taken at the read
-edge, and the read's data at the end of the access.
+Every row is cleared to '0' in one access, and then word 15 is written and read in rounds of
+40 ns in one transient, which pauses after each read while the next levels are set. A level
+reaches the cell through the column's own write driver, whose VDD and VSS pins are each on their
+own bench source. A level of VDD/2 or more is written as a '1' with the VDD pin lowered to it, so
+the driver's output PMOS puts it on WBL. A lower level is written as a '0' with the VSS pin raised
+to it, through the driver's NMOS. Both pins come back once ``ws`` has fallen, so the standby
+pull-down grounds WBL before the read. The read starts 25 ns after the level write, once the well
+is back and settled. The storage level is taken at the read edge, and the read's data 14 ns after
+it. Only the P1 clock pulse that fires the latch is given, since the latch's clock gate is the
+only load of the clock.
 
-The first round spreads 16 levels from 0 to VDD over the 16 columns and finds the band where the
-data changes. Every column then bisects its own level between its highest '0' and its lowest '1',
-starting from a bracket of five coarse steps around that band. A column that reads the same value
-at one end of the bracket slides the bracket that way. Each column's trip is the pair of levels
-(highest '0', lowest '1'), and a level that read undecided counts both ways.
+Each read column samples its bitline and VREF onto two isolated nodes before its latch fires, and
+the bench saves both (``xcore.xrc<bit>.sample`` and ``.reference``). Their difference as SAE rises
+is continuous in the stored level and falls by about 0.8 mV a millivolt of level at tt. Each latch
+fires at its own threshold on that difference, between 0 and 45 mV at tt sample 1, so the data
+alone bounds the trip.
 
-After nine bisections the pair is 1 to 2 mV apart in most columns, and up to 20 mV at tt and
-40 mV at ff_hot in a column whose trip lies outside the first bracket. At ss_cold and sf_cold the
-write driver cannot put storage levels of about 320 to 430 mV on the cell within a write (its
-output PMOS runs from the lowered supply), so a column whose trip lies there ends on a wider pair,
-up to 132 mV in the clean-clone CI run that the README names. This is listed in
-``signoff/pending`` as ``bench:retention:trip_resolution``. The hold always uses the edge of the
-pair that comes first, so a wide pair only shortens the figure.
+The first round spreads 16 levels from 0 to VDD over the 16 columns. Every column then reads at the
+middle of the step where that round's data changed, and next where a secant of its difference
+reaches 20 mV (the common slope of the first round at first, then the column's own slope through
+its last two reads). A column that has not yet read both values aims at 20 mV again, or 20 mV of
+difference past its last read, doubled at every step, whichever is further on. Once it has read
+both, it bisects between its highest '0' and its lowest '1'. A column stops when that pair is
+within 5 mV of bitline level, and the search stops when every column has, after at most nine
+rounds. Each column's trip is the pair of storage levels (highest '0', lowest '1') over the reads
+after the first round, and a level that read undecided counts both ways. The hold uses the edge of
+the pair that comes first, so a wide pair only shortens the figure.
+
+The first round is left out of the pair because its neighbours sit at other levels. At tt sample 2
+column 8 read '1' at 690.1 mV in the first round, with a difference of -1.1 mV, and '0' at
+699.2 mV later, with a difference of 42.8 mV.
+
+Every round after the first has a breakpoint every 20 ps from 5.4 to 6.6 ns after its read edge,
+over the latch's firing and regeneration at every corner (SAE rises 5.5 ns after the read edge at
+tt and 5.85 ns at ss_cold). Without them the steps there were about 100 ps, and the latch's
+decision moved by up to 40 mV of difference and was not monotonic in the level. At tt sample 1
+column 10 read '1', '0', '1' at 750, 758 and 780 mV without the breakpoints, and '0', '0', '1'
+with them, and the differences themselves moved by under 0.1 mV. The breakpoints cost about 2 s
+a round.
 
 Holds
 -----
 
 The '0' is written into all 16 rows in one access, with the write bitlines then held at VDD. The
-'1' is written one row an access, because writing every row at once puts it over 100 mV higher,
-and its bitlines are then held at ground. Every storage node has its own stop condition, and the
-hold runs until every node could have reached the word's median trip. Each node is then judged
-against its own column's trip, less the read margin below:
+'1' is written one row at a time, because writing every row at once puts it over 100 mV higher:
+the well rises once, each row's WWL is pulsed in turn (5 ns at NVPP every 10 ns, so each WBL
+serves one cell at a time), and the well returns once after row 15. Its bitlines are then held at
+ground. At tt sample 1 every one of the 256 '1' levels lands within 0.01 mV of where 16 whole
+one-row accesses put it, for half the CPU of those writes. Every storage node has its own stop
+condition, and the hold runs until every node could have reached the word's median trip. Each
+node is then judged against its own column's trip, less the read margin below:
 
 - a '0' fails when it rises past its column's highest '0' level less 150 mV,
 - a '1' fails when it falls past its column's lowest '1' level plus 150 mV.
@@ -78,8 +101,9 @@ of its 256 cells lies past 3.8 sigma, which a normal spread gives in about one a
 spread is a property of the read path and was measured at the two corners that bound the trip
 (750 and 460 to 490 mV). The kit's threshold mismatch does not change with the corner.
 
-The spread was measured before the margin was applied, with the bench's trip search of nine
-bisections, in runs of about 55 minutes of CPU each.
+The spread was measured before the margin was applied, with the bench's earlier trip search of
+nine bisections and without the breakpoints over the latch, in runs of about 55 minutes of CPU
+each. It has not been measured again since.
 
 CPU
 ---

@@ -20,15 +20,27 @@ def column_trips(spread=0.0):
     return [TRIP + spread * ((7 * bit) % 16 - 7.5) / 7.5 for bit in retention.BITS]
 
 
-def fake_word(trip, polarity=1):
-    """READ_WORD for a word whose columns trip at TRIP (one value, or one a column)."""
+GAIN = 0.8
+
+
+def offsets():
+    # unequal latch thresholds on the sample difference, as the extracted array's columns have
+    return [0.010 + 0.003 * ((5 * bit) % 16) for bit in retention.BITS]
+
+
+def fake_word(trip, polarity=1, sign=1, thresholds=None):
+    """READ_WORD for a word whose columns trip at TRIP (one value, or one a column), each latch firing
+    at its own threshold on the sample difference, which falls by GAIN a volt of stored level."""
     trips = trip if isinstance(trip, list) else [trip] * 16
     calls = []
 
     def read_word(levels):
         calls.append(list(levels))
-        return [Reading(wbl, written(wbl), int(written(wbl) > limit) ^ (1 - polarity))
-                for wbl, limit in zip(levels, trips)]
+        readings = []
+        for wbl, limit, offset in zip(levels, trips, thresholds or offsets()):
+            diff = offset + GAIN * (limit - written(wbl))
+            readings.append(Reading(wbl, written(wbl), int(diff < offset) ^ (1 - polarity), sign * diff))
+        return readings
 
     return read_word, calls
 
@@ -42,47 +54,69 @@ def ramp(start, stop, low, high, end=10.0, step=0.1):
 # trip search
 
 def test_search_resolves_every_column():
-    trips = column_trips(0.04)
+    trips = column_trips(0.03)
     read_word, calls = fake_word(trips)
-    columns, history = retention.search_trip(read_word, VDD)
-    assert len(calls) == retention.TRIP_ROUNDS and len(history) == 16
+    columns, history = retention.search_trip(read_word, VDD, rounds=12)
+    assert len(calls) <= 10 and len(history) == 16
     for (low, high), trip in zip(columns, trips):
         assert low <= trip <= high
-        assert high - low < 0.004
+        assert high - low <= 0.93 * retention.TRIP_TOLERANCE_V + 1e-9
 
 
-def test_bisection_stays_inside_coarse_bracket():
-    read_word, calls = fake_word(TRIP)
-    retention.search_trip(read_word, VDD)
-    coarse, later = calls[0], calls[1:]
-    step = coarse[1] - coarse[0]
-    low, high = retention.bracket([Reading(w, written(w), int(written(w) > TRIP)) for w in coarse], VDD)
-    assert high - low == pytest.approx(5 * step)
-    assert all(low <= level <= high for levels in later for level in levels)
+def test_reads_aim_by_the_slope_of_the_difference():
+    trips = [TRIP] * 16
+    trips[3] = TRIP + 0.1
+    trips[4] = TRIP - 0.1
+    read_word, calls = fake_word(trips)
+    retention.search_trip(read_word, VDD, rounds=12)
+    guess = calls[1][0]
+    assert calls[1] == [guess] * 16
+    # the coarse round changes data between 0.84 and 0.96 V on the bitline
+    assert guess == pytest.approx(0.90)
+    # the slope of the difference across that change, columns 7 and 8, with their own thresholds
+    below, above = offsets()[7] + GAIN * (TRIP - written(0.84)), offsets()[8] + GAIN * (TRIP - written(0.96))
+    slope = (above - below) / 0.12
+    # each column's first aim is where that slope takes its difference to LATCH_CENTRE_V
+    for bit in (3, 4, 9):
+        diff = offsets()[bit] + GAIN * (trips[bit] - written(guess))
+        assert calls[2][bit] == pytest.approx(guess + (retention.LATCH_CENTRE_V - diff) / slope)
+
+
+def test_column_steps_on_its_own_secant_until_its_data_changes():
+    # equal thresholds but column 3's, which lies far below LATCH_CENTRE_V
+    thresholds = [0.02] * 16
+    thresholds[3] = -0.04
+    read_word, calls = fake_word(TRIP, thresholds=thresholds)
+    columns, _ = retention.search_trip(read_word, VDD, rounds=12)
+    own = GAIN * 0.93
+    # its aim lies below the '0' it read, so it moves up by the tolerance alone
+    assert calls[2][3] == pytest.approx(calls[1][3] + retention.TRIP_TOLERANCE_V)
+    assert calls[3][3] == pytest.approx(calls[2][3] + retention.LATCH_SPREAD_V / own)
+    assert calls[4][3] == pytest.approx(calls[3][3] + 2 * retention.LATCH_SPREAD_V / own)
+    low, high = columns[3]
+    assert low <= TRIP <= high and high - low < 0.005
 
 
 def test_search_follows_trip_near_either_end():
     for trip in (-0.25, 1.2):
-        columns, _ = retention.search_trip(fake_word(trip)[0], VDD)
-        assert all(low <= trip <= high and high - low < 0.004 for low, high in columns)
+        columns, _ = retention.search_trip(fake_word(trip)[0], VDD, rounds=12)
+        assert all(low <= trip <= high and high - low < 0.005 for low, high in columns)
 
 
-def test_column_outside_the_bracket_is_followed():
+def test_column_far_from_the_others_is_followed():
     trips = [TRIP] * 16
-    trips[3] = 0.95
+    trips[3] = TRIP + 0.2
     columns, history = retention.search_trip(fake_word(trips)[0], VDD, rounds=12)
     low, high = columns[3]
-    assert low <= 0.95 <= high and high - low < 0.01
+    assert low <= TRIP + 0.2 <= high and high - low < 0.005
     assert all(low <= TRIP <= high for low, high in columns[:3] + columns[4:])
 
 
-def test_next_level_bisects_between_last_zero_and_one():
-    history = [Reading(0.5, 0.1, 0), Reading(0.9, 0.5, 1), Reading(0.7, 0.3, 0)]
-    assert retention.next_level(history, (0.2, 1.0), VDD) == pytest.approx(0.8)
-    assert retention.next_level([Reading(0.5, 0.1, 0)], (0.2, 1.0), VDD) == pytest.approx(0.75)
-    assert retention.next_level([Reading(0.5, 0.1, 1)], (0.2, 1.0), VDD) == pytest.approx(0.3)
-    # a column that has read '0' at the top of the bracket goes on upward
-    assert retention.next_level([Reading(1.0, 0.6, 0)], (0.2, 1.0), VDD) == pytest.approx(1.2)
+def test_search_stops_once_every_pair_is_closed():
+    read_word, calls = fake_word(TRIP)
+    columns, history = retention.search_trip(read_word, VDD, rounds=20)
+    assert len(calls) < 10
+    assert all(len(past) == len(calls) for past in history)
 
 
 def test_column_that_never_changes_fails():
@@ -90,6 +124,11 @@ def test_column_that_never_changes_fails():
     trips[9] = 5.0
     with pytest.raises(MeasureError, match="column 9"):
         retention.search_trip(fake_word(trips)[0], VDD)
+
+
+def test_swapped_difference_fails():
+    with pytest.raises(MeasureError, match="does not fall with the level"):
+        retention.search_trip(fake_word(TRIP, sign=-1)[0], VDD)
 
 
 def test_disagreeing_columns_widen_band():
@@ -207,55 +246,77 @@ def test_value_outside_samples_fails():
 def test_core_brings_out_write_driver_supplies():
     core = (retention.ROOT / "spice" / "dahwell_core.spice").read_text()
     text = retention.bench_core(core)
-    assert "retention_core" in text and "+ wdv0 wdv1" in text
-    assert "xwd3 ws wdata3 wbl3 wdv3 vss dahwell_write_driver" in text
-    assert not [line for line in text.splitlines() if line.startswith("xwd") and " vdd " in line]
+    assert "retention_core" in text and "+ wdv0 wdv1" in text and "+ wds0 wds1" in text
+    assert "xwd3 ws wdata3 wbl3 wdv3 wds3 dahwell_write_driver" in text
+    assert not [line for line in text.splitlines() if line.startswith("xwd") and (" vdd " in line or " vss " in line)]
     with pytest.raises(MeasureError):
         retention.bench_core(core.replace("xwd3 ", "* xwd3 "))
     with pytest.raises(MeasureError):
         retention.bench_core(core.replace("wbl3 vdd vss", "wbl3 vss vdd"))
 
 
-def test_supply_drops_to_each_round_level():
-    corner = retention.Corner("tt", VDD, 0.6, Path("."), Path("h"), Path("n"))
-    assert retention.supply_points([], corner) == [(0.0, 0.0), (20.0, VDD)]
-    first = retention.supply_points([0.5], corner)
-    assert first == [(0.0, 0.0), (20.0, VDD), (pytest.approx(60.6), VDD), (pytest.approx(60.7), 0.5),
-                     (pytest.approx(82.6), 0.5), (pytest.approx(82.7), VDD)]
-    both = retention.supply_points([0.5, 1.2], corner)
-    assert both[:6] == first
-    assert [t for t, _ in both[6:]] == pytest.approx([140.6, 140.7, 162.6, 162.7])
-    assert both[7][1] == 1.2
+def test_drivers_write_high_levels_from_vdd_and_low_ones_from_vss():
+    corner = retention.Corner("ss_cold", 1.62, 0.9, Path("."), Path("h"), Path("n"))
+    high, low, data = retention.drive_points([], corner)
+    assert high == [(0.0, 0.0), (20.0, 1.62)] and low == [(0.0, 0.0)] and data == [(0.0, 0.0)]
+    high, low, data = retention.drive_points([1.0, 0.4], corner)
+    on = retention.LEVEL_EDGE + 0.9
+    assert high[2:] == [(pytest.approx(on), 1.62), (pytest.approx(on + 0.1), 1.0),
+                        (pytest.approx(on + 22), 1.0), (pytest.approx(on + 22.1), 1.62)]
+    later = on + retention.ROUND_NS
+    assert low[1:] == [(pytest.approx(later), 0.0), (pytest.approx(later + 0.1), 0.4),
+                       (pytest.approx(later + 22), 0.4), (pytest.approx(later + 22.1), 0.0)]
+    # '1' for the level from the VDD pin, then '0' for the one from the VSS pin
+    assert [v for _, v in data] == [0.0, 0.0, 1.62, 1.62, 0.0]
+    assert len(high) == 6 and len(low) == 5
 
 
-def test_clock_runs_only_around_reads():
+def test_clock_gives_one_pulse_a_read():
     corner = retention.Corner("tt", VDD, 0.6, Path("."), Path("h"), Path("n"))
     assert retention.clock_points(corner) == [(0.0, 0.0), (1.0, 0.0)]
     points = retention.clock_points(corner, [100.0, 180.0])
     times = [t for t, _ in points]
     assert times == sorted(times)
     rises = [t for (t, v), (_, before) in zip(points[1:], points) if v == VDD and before == 0.0]
-    assert rises == pytest.approx([95.1, 100.1, 105.1, 110.1, 115.1, 175.1, 180.1, 185.1, 190.1, 195.1])
+    assert rises == pytest.approx([105.1, 185.1])
     assert max(v for _, v in points) == VDD
 
 
-def test_trip_rounds_write_ones_then_read():
+def test_trip_rounds_write_then_read():
     controls = retention.trip_controls(rounds=3)
-    assert [at for at, _, new in controls.changes("sae_en") if new] == [100, 180, 260]
-    assert [at for at, _, new in controls.changes(f"wwl{retention.TARGET_ROW}") if new] == [45, 65, 145, 225]
-    assert controls.changes("wdq0") == [(60, 0, 1)]
-    assert controls.changes("ws")[:4] == [(40, 0, 1), (80, 1, 0), (140, 0, 1), (160, 1, 0)]
+    reads = [retention.READ_EDGE + retention.ROUND_NS * k for k in range(3)]
+    assert [at for at, _, new in controls.changes("sae_en") if new] == reads
+    writes = [retention.LEVEL_EDGE + retention.ROUND_NS * k for k in range(3)]
+    assert [at for at, _, new in controls.changes(f"wwl{retention.TARGET_ROW}") if new] == [45] + [w + 5 for w in writes]
+    assert controls.changes("wdq0") == []
+    assert controls.changes("ws")[:2] == [(40, 0, 1), (writes[0] + 20, 1, 0)]
+    assert all(write + 25 <= read for write, read in zip(writes, reads))
     other = retention.trip_controls(row=4, rounds=2)
-    assert [at for at, _, new in other.changes("rwl4") if new] == [100, 180]
+    assert [at for at, _, new in other.changes("rwl4") if new] == reads[:2]
     assert not [change for change in other.changes(f"rwl{retention.TARGET_ROW}") if change[2]]
+
+
+def test_one_hold_writes_each_row_in_turn_under_one_well():
+    controls, last = retention.hold_controls(0xFFFF)
+    assert last == 40 + 20 * 15
+    first = last - 150
+    assert controls.changes("bdc_en") == [(first, 0, 1), (last + 15, 1, 0)]
+    assert controls.changes("ws") == [(first, 0, 1), (last + 20, 1, 0)]
+    pulses = [[at for at, _, _ in controls.changes(f"wwl{row}")] for row in retention.ROWS]
+    assert pulses[0] == [first + 5, first + 10] and pulses[15] == [last + 5, last + 10]
+    assert all(later[0] >= earlier[1] + 5 for earlier, later in zip(pulses, pulses[1:]))
+    assert controls.changes("wdq7") == [(first, 0, 1)]
+    # the older form, one access a row, keeps its timing
+    controls, last = retention.hold_controls(0xFFFF, one_well=False)
+    assert last == 40 + 20 * 15 and len(controls.changes("bdc_en")) == 32
 
 
 def test_deck_feeds_each_driver_from_its_own_supply(tmp_path):
     corner = retention.Corner("tt", VDD, 0.6, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
     text = retention.deck(corner)
     assert text.splitlines()[0].startswith("Dahwell retention")
-    assert "v_wdv15 wdv15 0 pwl(0 0 {t_ramp} {vdd})" in text
-    assert "+ wdv0 wdv1 wdv2" in text and text.count("retention_core") == 3
+    assert "v_wdv15 wdv15 0 pwl(0 0 {t_ramp} {vdd})" in text and "v_wds15 wds15 0 pwl(0 0 1 0)" in text
+    assert "+ wdv0 wdv1 wdv2" in text and "+ wds0 wds1 wds2" in text and text.count("retention_core") == 3
     assert "vclk clk_src 0 pwl(0 0 1 0)" in text
 
 
@@ -267,23 +328,36 @@ def test_leak_deck_holds_the_written_level(tmp_path):
 
 class FakeSession:
     """Stands in for ngspice: each round's level write stores written(level) on the target row, and a
-    read gives '1' above TRIP. STOP_AT ends the transient early."""
+    read gives '1' above the column's trip, with the samples' difference falling through the latch's
+    threshold there. STOP_AT ends the transient early."""
 
     name = "retention"
 
     def __init__(self, stop_at=None, latch=True, trips=None):
         self.commands, self.stop_at, self.latch = [], stop_at, latch
         self.trips = trips or [TRIP] * 16
-        self.supplies = {}
+        self.pins = {}
 
     def run(self, commands, what):
         self.commands.append((what, list(commands)))
         for command in commands:
-            if command.startswith("alter @v_wdv"):
-                bit = int(command.split("@v_wdv")[1].split("[")[0])
-                values = [float(word) for word in command.split("[")[2].strip(" ]").split()]
-                self.supplies[bit] = [value - VDD for value in values[5::2]]
+            for pin in ("wdv", "wds"):
+                if command.startswith(f"alter @v_{pin}"):
+                    bit = int(command.split(f"@v_{pin}")[1].split("[")[0])
+                    values = [float(word) for word in command.split("[")[2].strip(" ]").split()]
+                    self.pins[(pin, bit)] = list(zip(values[0::2], values[1::2]))
         return []
+
+    def levels(self, bit):
+        """Each round's bitline level, from whichever pin moved at its write."""
+        found = []
+        for k in range(retention.TRIP_ROUNDS):
+            at = (retention.LEVEL_EDGE + retention.ROUND_NS * k + 0.6 + 0.1) * 1e-9
+            for pin, rest in (("wdv", VDD), ("wds", 0.0)):
+                moved = [v for t, v in self.pins[(pin, bit)] if abs(t - at) < 1e-12 and v != rest]
+                if moved:
+                    found.append(moved[0])
+        return found
 
     def table(self, vectors, what):
         offsets = retention.round_offsets(retention.TRIP_ROUNDS)
@@ -292,45 +366,48 @@ class FakeSession:
         table = {"time": times}
         rounds = [(retention.LEVEL_EDGE + offset, retention.READ_EDGE + offset) for offset in offsets]
         for bit in retention.BITS:
-            offsets = self.supplies[bit][1::4]
-            node, output = [], []
+            node, output, sample = [], [], []
             for t in times:
                 level, bit_out = -0.3, 0.0
-                for (write, read), offset in zip(rounds, offsets):
+                for (write, read), wbl in zip(rounds, self.levels(bit)):
                     if t * 1e9 > write + 10:
-                        level = written(VDD + offset)
+                        level = written(wbl)
                     if t * 1e9 > read + 8:
                         bit_out = VDD if level > self.trips[bit] else 0.0
                 node.append(level)
                 output.append(bit_out)
+                sample.append(0.1 + GAIN * (self.trips[bit] - level))
             table[retention.dn(retention.TARGET_ROW, bit)] = node
             table[f"v(rdata{bit})"] = output
-        in_read = [any(read < t * 1e9 < read + 5 for _, read in rounds) for t in times]
+            table[f"v(xcore.xrc{bit}.sample)"] = sample
+            table[f"v(xcore.xrc{bit}.reference)"] = [0.1] * len(times)
+        in_read = [any(read + 5 < t * 1e9 < read + 10 for _, read in rounds) for t in times]
         table["v(sae)"] = [VDD if (flag and self.latch) else 0.0 for flag in in_read]
         return table
 
 
 def test_trip_search_in_one_transient():
     corner = retention.Corner("tt", VDD, 0.6, Path("."), Path("h"), Path("n"))
-    trips = column_trips(0.04)
+    trips = column_trips(0.02)
     session = FakeSession(trips=trips)
     columns, history = retention.characterise(session, corner)
     for (low, high), trip in zip(columns, trips):
         assert low <= trip <= high and high - low < 0.004
-    assert [len(past) for past in history] == [retention.TRIP_ROUNDS] * 16
+    assert len({len(past) for past in history}) == 1
     first, *later = session.commands
     last_end = retention.TRIP_END + retention.ROUND_NS * (retention.TRIP_ROUNDS - 1)
     assert first[0] == "row15_round1" and any(c == f"tran 20p {last_end}n 0 0.5n" for c in first[1])
-    assert any(c.startswith("stop when time > 1.2") for c in first[1])
-    assert all(what.startswith("row15_round") and commands[-1] == "resume" for what, commands in later)
+    assert any(c.startswith("stop when time > ") for c in first[1])
+    assert [what for what, _ in later] == [f"row15_round{k}" for k in range(2, len(later) + 2)]
+    assert all(commands[-1] == "resume" for _, commands in later)
     assert not [c for _, commands in later for c in commands if c.startswith("alter @v_ws")]
-    assert not [c for c in later[-1][1] if c.startswith("stop")]
+    assert all(any(c.startswith("alter @v_wdq0") for c in commands) for _, commands in later)
 
 
 def test_trip_search_that_stops_early_or_never_latches_fails():
     corner = retention.Corner("tt", VDD, 0.6, Path("."), Path("h"), Path("n"))
     with pytest.raises(MeasureError):
-        retention.characterise(FakeSession(stop_at=150.0), corner)
+        retention.characterise(FakeSession(stop_at=90.0), corner)
     with pytest.raises(MeasureError):
         retention.characterise(FakeSession(latch=False), corner)
 
@@ -430,3 +507,26 @@ def test_word_spread_about_the_reference_row():
     assert retention.spread({**words, (3, 0): (0.56, 0.58)})[0] == pytest.approx(-0.04)
     with pytest.raises(MeasureError):
         retention.spread({(3, 0): (0.6, 0.6), (4, 0): (0.6, 0.6)})
+
+
+def test_median_trip_of_unordered_columns():
+    columns = [(0.70, 0.72), (0.50, 0.52), (0.60, 0.60), (0.90, 0.90)]
+    assert retention.median_trip(columns) == pytest.approx(0.655)
+    assert retention.median_trip(columns[::-1]) == pytest.approx(0.655)
+    assert retention.median_trip(columns[:3]) == pytest.approx(0.60)
+    with pytest.raises(MeasureError):
+        retention.median_trip([])
+
+
+def test_coarse_round_does_not_bound_the_trip():
+    read_word, calls = fake_word(TRIP)
+
+    def contrary_coarse(levels):
+        readings = read_word(levels)
+        if len(calls) == 1:
+            # neighbours at other levels move column 9's coarse read to the other side
+            readings[9] = Reading(readings[9].wbl, readings[9].level, 1 - readings[9].bit, readings[9].diff)
+        return readings
+
+    columns, _ = retention.search_trip(contrary_coarse, VDD, rounds=12)
+    assert all(low <= TRIP <= high and high - low < 0.005 for low, high in columns)
