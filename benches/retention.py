@@ -31,8 +31,8 @@ ROUND_NS = 40
 TRIP_ROUNDS = 9
 TRIP_TOLERANCE_V = 0.005
 # The latches fire at their own thresholds on the sample difference, 0 to 45 mV at tt sample 1.
-# A column's first read after the coarse round aims at LATCH_CENTRE_V, and it steps by
-# LATCH_SPREAD_V, doubled at every step, until its data changes.
+# A column aims at LATCH_CENTRE_V, and then steps by LATCH_SPREAD_V, doubled at every step,
+# until its data changes.
 LATCH_CENTRE_V = 0.020
 LATCH_SPREAD_V = 0.020
 # Breakpoints every GRID_PS over the latch's firing and regeneration, in every round after the
@@ -218,12 +218,11 @@ def search_trip(read_word, vdd, rounds=None):
     READ_WORD(bitline levels, one a column) gives one Reading a column. The sample difference as the
     latch fires is continuous in the stored level, and each latch fires at its own threshold on it.
     Every column first reads at the middle of the coarse round's change, and then where the secant
-    of its difference reaches LATCH_CENTRE_V. Until its data changes, it aims on at LATCH_CENTRE_V,
-    or LATCH_SPREAD_V of difference past its last read, doubled at every step, whichever is further
-    on, and once its reads bound the trip it bisects between its
-    highest '0' and its lowest '1'. A column stops once that pair is within TRIP_TOLERANCE_V, or when
-    its reads disagree over a band of levels. Returns each column's trip_limits and every reading,
-    by column.
+    of its difference reaches LATCH_CENTRE_V. Until its data changes, it aims at LATCH_CENTRE_V or
+    at LATCH_SPREAD_V of difference past its last read, doubled at every step, whichever is further
+    on. Once its reads bound the trip, it bisects between its highest '0' and its lowest '1'. A
+    column stops once that pair is within TRIP_TOLERANCE_V, or when its reads disagree over a band of
+    levels. Returns each column's trip_limits and every reading, by column.
     """
     rounds = TRIP_ROUNDS if rounds is None else rounds
 
@@ -502,9 +501,9 @@ def hold_controls(data, one_well=True):
     The '0' goes into all 16 rows in one access. The word lines rising together lift every storage
     node, so each '0' lands some 40 mV higher than from a one-row write (fs_cold, 85 C) and its hold
     can only be shorter. The same lift puts a '1' over 100 mV higher, which would flatter it, so the
-    '1' is written one row at a time: the well rises once, each row's word line is pulsed in turn,
-    and the well returns once, after the last row (ONE_WELL). Without ONE_WELL each row takes a
-    whole access of its own.
+    '1' is written one row at a time: the well rises once, the word lines of rows 0 to 14 are pulsed
+    in turn, the well returns, and row 15 takes an access of its own (ONE_WELL). Without ONE_WELL
+    each row takes a whole access of its own.
     """
     controls = Controls()
     if data == 0:
@@ -517,17 +516,19 @@ def hold_controls(data, one_well=True):
         for row in ROWS:
             controls.write(HOLD_EDGE + 20 * row, row, data)
         return controls, HOLD_EDGE + 20 * ROWS[-1]
-    # The last row's access edge stays where 16 accesses put it, so that its edges are read back
-    # at the same times.
+    # Rows 0 to 14 are pulsed under one raised well, ending where their last access would have
+    # ended, and row 15 then takes its own access as before, so that its edges are read back at
+    # the same times. Pulsed as well, row 15's '1' landed 3 mV higher at fs_cold.
     last = HOLD_EDGE + 20 * ROWS[-1]
-    first = last - PULSE_NS * ROWS[-1]
+    before = last - 20
+    first = before - PULSE_NS * (ROWS[-1] - 1)
     controls.write(first, ROWS[0], data, hold_ws=True)
     controls.events["bdc_en"] = [(first, 1)]
-    for row in ROWS[1:]:
+    for row in ROWS[1:-1]:
         controls.set(f"wwl{row}", first + PULSE_NS * row + 5, 1)
         controls.set(f"wwl{row}", first + PULSE_NS * row + 10, 0)
-    controls.set("bdc_en", last + 15, 0)
-    controls.set("ws", last + 20, 0)
+    controls.set("bdc_en", before + 15, 0)
+    controls.write(last, ROWS[-1], data)
     return controls, last
 
 

@@ -54,13 +54,17 @@ Holds
 -----
 
 The '0' is written into all 16 rows in one access, with the write bitlines then held at VDD. The
-'1' is written one row at a time, because writing every row at once puts it over 100 mV higher:
-the well rises once, each row's WWL is pulsed in turn (5 ns at NVPP every 10 ns, so each WBL
-serves one cell at a time), and the well returns once after row 15. Its bitlines are then held at
-ground. At tt sample 1 every one of the 256 '1' levels lands within 0.01 mV of where 16 whole
-one-row accesses put it, for half the CPU of those writes. Every storage node has its own stop
-condition, and the hold runs until every node could have reached the word's median trip. Each
-node is then judged against its own column's trip, less the read margin below:
+'1' is written one row at a time, because writing every row at once puts it over 100 mV higher.
+The well rises once, the WWLs of rows 0 to 14 are pulsed in turn (5 ns at NVPP every 10 ns, so
+each WBL serves one cell at a time), and the well returns. Row 15 then takes an access of its own
+5 ns later, timed as the last of 16 separate accesses. The bitlines are then held at ground. At
+fs_cold sample 1 the 256 '1' levels land within 0.11 mV of where 16 separate accesses put them
+(the lowest at 1308.64 against 1308.54 mV), and those writes take 50 s of CPU against 90 s. With
+row 15 pulsed under the same well, its cells landed 2.7 to 3.3 mV higher.
+
+Every storage node has its own stop condition, and the hold runs until every node could have
+reached the word's median trip. Each node is then judged against its own column's trip, less the
+read margin below:
 
 - a '0' fails when it rises past its column's highest '0' level less 150 mV,
 - a '1' fails when it falls past its column's lowest '1' level plus 150 mV.

@@ -296,19 +296,22 @@ def test_trip_rounds_write_then_read():
     assert not [change for change in other.changes(f"rwl{retention.TARGET_ROW}") if change[2]]
 
 
-def test_one_hold_writes_each_row_in_turn_under_one_well():
+def test_one_hold_pulses_rows_in_turn_under_one_well():
     controls, last = retention.hold_controls(0xFFFF)
     assert last == 40 + 20 * 15
-    first = last - 150
-    assert controls.changes("bdc_en") == [(first, 0, 1), (last + 15, 1, 0)]
+    first = last - 20 - 140
+    # one well for rows 0 to 14, then row 15's own access, as in the older form
+    assert controls.changes("bdc_en") == [(first, 0, 1), (last - 5, 1, 0), (last, 0, 1), (last + 15, 1, 0)]
     assert controls.changes("ws") == [(first, 0, 1), (last + 20, 1, 0)]
     pulses = [[at for at, _, _ in controls.changes(f"wwl{row}")] for row in retention.ROWS]
     assert pulses[0] == [first + 5, first + 10] and pulses[15] == [last + 5, last + 10]
     assert all(later[0] >= earlier[1] + 5 for earlier, later in zip(pulses, pulses[1:]))
     assert controls.changes("wdq7") == [(first, 0, 1)]
-    # the older form, one access a row, keeps its timing
-    controls, last = retention.hold_controls(0xFFFF, one_well=False)
-    assert last == 40 + 20 * 15 and len(controls.changes("bdc_en")) == 32
+    older, older_last = retention.hold_controls(0xFFFF, one_well=False)
+    assert older_last == last and len(older.changes("bdc_en")) == 32
+    for name in ("wwl14", "wwl15"):
+        assert controls.changes(name) == older.changes(name)
+    assert older.changes("bdc_en")[-3:] == controls.changes("bdc_en")[-3:]
 
 
 def test_deck_feeds_each_driver_from_its_own_supply(tmp_path):
