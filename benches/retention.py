@@ -41,8 +41,10 @@ LATCH_SPREAD_V = 0.020
 GRID_PS = 20
 GRID_FROM = 5.4
 GRID_TO = 6.6
-# below this fraction of VDD a level is written through the driver's NMOS, with its VSS pin raised
-LOW_PATH = 0.5
+# Below this fraction of VDD a level is written through the driver's NMOS, with its VSS pin
+# raised. At VDD/2 the NMOS path fell short at fs_cold (the stored level stopped near 615 mV),
+# and the PMOS path leaves storage levels of 320 to 430 mV unwritten at ss_cold and sf_cold.
+LOW_PATH = 0.45
 # A held cell's own read device moves its trip from its column's, which the trip search measures
 # on row 15 alone. Over every word of four arrays (tt and ss_cold, 960 cells) the largest move was
 # 148.7 mV, 3.8 times its standard deviation (make retention-words, doc/retention.rst).

@@ -373,6 +373,16 @@ section). The session's single parse saves about 4 s a run, far less than the ei
 rounds it added at 17 to 18 s each, so a run now takes 4.6 minutes of CPU (median of the 50 runs
 of the c9518a9 run, 5.7 minutes the longest) against 2.5 before.
 
+The trip search now reads each column's sampled bitline and reference as well as its data, and
+stops once every column's pair is closed (doc/retention.rst). Its rounds are 40 ns with one clock
+pulse in place of 80 ns with five, it takes six to eight of them after the first in place of
+nine, and the hold of '1' writes rows 0 to 14 under one raised well. Side by side on this machine
+under the same load, a run takes 211 s of CPU against 382 s (median of tt and fs_cold,
+samples 1 and 2), so the 50 runs should take about 130 CPU-minutes of a CI run in place of 235.
+The 80 s a run aimed at is not met. What is left is about 30 s of parse, ramp, clear and first
+round, 12 s for each later round, 15 to 30 s for the hold of '0' and 50 to 75 s for the hold of
+'1', whose 16 word line pulses still take about 60 time points each.
+
 Planted faults
 --------------
 

@@ -487,15 +487,40 @@ Written levels follow the time step
    maximum step (doc/ci_time.rst). Still open: a converged write costs more CPU than CI has.
 
 Trip levels out of reach of the write driver
-   The trip search writes each level through the column's own write driver, with the driver's
+   The trip search wrote each level through the column's own write driver, with the driver's
    supply pin lowered to the level and the data at '1'. The driver's output PMOS then has a gate
    drive equal to the level, so at ss and 85 C a 0.5 V supply brings a 12 fF WBL to only 0.28 V
    in 20 ns, while 0.7 V and above are reached (a one-off run of the driver alone). At ss_cold
-   and sf_cold, storage levels between about 320 and 430 mV are therefore hard to write, and
-   where a column's trip falls there its bisection ends on a band of up to 132 mV (sf_cold) in
-   place of 1 to 2 mV. Each hold is judged at the band's edge that comes first, so the figure
-   stays on the safe side. Still open: a write of low levels through the driver's NMOS, with its
-   VSS pin raised.
+   and sf_cold, storage levels between about 320 and 430 mV were therefore hard to write, and
+   where a column's trip fell there its bisection ended on a band of up to 132 mV (sf_cold) in
+   place of 1 to 2 mV. Levels below 0.45 VDD are now written as a '0' through the driver's NMOS,
+   with its VSS pin raised to the level on a bench source of its own. At VDD/2 the NMOS path fell
+   short at fs_cold instead, where one column's stored level stopped rising near 615 mV.
+
+Latch decision follows the time step
+   With the trip rounds' 0.5 ns ceiling the solver took steps of about 100 ps while the latch
+   fired, and the read's data moved by up to 40 mV of sample difference. At tt sample 1 column 10
+   read '1', '0', '1' at 750, 758 and 780 mV. Every trip round after the first now has a
+   breakpoint every 20 ps over the latch's firing, which gives '0', '0', '1' there and moves the
+   sample difference by under 0.1 mV.
+
+First trip round read among other neighbours
+   In the first round the 16 columns hold levels from 0 to VDD, and a column's sample difference
+   at one level differs from the later rounds, where every column sits near its own trip. At tt
+   sample 2 column 8 read '1' at 690.1 mV in the first round and '0' at 699.2 mV later, which
+   made a band of 19.3 mV. The pair now comes from the reads after the first round.
+
+Trip moves with the other columns' levels
+   The same column's trip, on the same draw, came out up to 38 mV apart between trip searches
+   that visit different levels (column 4 at tt sample 1, 773.4 against 735.0 mV), although its
+   sample difference and the reference are the same to 0.1 mV. The latch's decision depends on
+   what the other 15 latches firing beside it do. Still open: the worst cell's limit carries this,
+   and ``worst_us`` at tt sample 1 went from 18,512 to 17,677 us with the search alone.
+
+One raised well for every row of the '1' hold
+   Pulsing all 16 rows' WWLs under one raised well put row 15's '1' 2.7 to 3.3 mV higher than
+   16 separate accesses at fs_cold sample 1, and rows 0 to 14 within 0.01 mV. Row 15 now takes
+   its own access after the well's return, as before, which brings every cell within 0.11 mV.
 
 Hold stopped at once
    A planted fault that leaves the written level past the trip point made the retention hold

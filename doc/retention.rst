@@ -10,16 +10,16 @@ cell would read wrong.
 Trip search
 -----------
 
-Every row is cleared to '0' in one access, and then word 15 is written and read in rounds of
-40 ns in one transient, which pauses after each read while the next levels are set. A level
-reaches the cell through the column's own write driver, whose VDD and VSS pins are each on their
-own bench source. A level of VDD/2 or more is written as a '1' with the VDD pin lowered to it, so
-the driver's output PMOS puts it on WBL. A lower level is written as a '0' with the VSS pin raised
-to it, through the driver's NMOS. Both pins come back once ``ws`` has fallen, so the standby
-pull-down grounds WBL before the read. The read starts 25 ns after the level write, once the well
-is back and settled. The storage level is taken at the read edge, and the read's data 14 ns after
-it. Only the P1 clock pulse that fires the latch is given, since the latch's clock gate is the
-only load of the clock.
+Every row is cleared to '0' in one access, and then word 15 is written and read in rounds of 40 ns
+in one transient, which pauses after each read while the next levels are set. A level reaches the
+cell through the column's own write driver, whose VDD and VSS pins are each on their own bench
+source. A level of 0.45 VDD or more is written as a '1' with the VDD pin lowered to it, so the
+driver's output PMOS puts it on WBL. A lower level is written as a '0' with the VSS pin raised to
+it, through the driver's NMOS. Both pins come back once ``ws`` has fallen, so the standby pull-down
+grounds WBL before the read. The read starts 25 ns after the level write, once the well is back and
+settled. The storage level is taken at the read edge, and the read's data 14 ns after it. Only the
+P1 clock pulse that fires the latch is given, since the latch's clock gate is the only load of the
+clock.
 
 Each read column samples its bitline and VREF onto two isolated nodes before its latch fires, and
 the bench saves both (``xcore.xrc<bit>.sample`` and ``.reference``). Their difference as SAE rises
@@ -29,18 +29,24 @@ alone bounds the trip.
 
 The first round spreads 16 levels from 0 to VDD over the 16 columns. Every column then reads at the
 middle of the step where that round's data changed, and next where a secant of its difference
-reaches 20 mV (the common slope of the first round at first, then the column's own slope through
-its last two reads). A column that has not yet read both values aims at 20 mV again, or 20 mV of
-difference past its last read, doubled at every step, whichever is further on. Once it has read
-both, it bisects between its highest '0' and its lowest '1'. A column stops when that pair is
-within 5 mV of bitline level, and the search stops when every column has, after at most nine
-rounds. Each column's trip is the pair of storage levels (highest '0', lowest '1') over the reads
-after the first round, and a level that read undecided counts both ways. The hold uses the edge of
-the pair that comes first, so a wide pair only shortens the figure.
+reaches 20 mV. The secant takes the first round's slope at first, and then the column's own slope
+through its last two reads, or the first round's if that is steeper, since the difference flattens
+where the read device is nearly off. A column that has not yet read both values aims at 20 mV
+again, or at 20 mV of difference past its last read, doubled at every step, whichever is further
+on. Once it has read both, it bisects between its highest '0' and its lowest '1'. A column stops
+when that pair is within 5 mV of bitline level, and the search stops when every column has, after
+at most nine rounds. Each column's trip is the pair of storage levels (highest '0', lowest '1')
+over the reads after the first round, and a level that read undecided counts both ways. The hold
+uses the edge of the pair that comes first, so a wide pair only shortens the figure.
 
 The first round is left out of the pair because its neighbours sit at other levels. At tt sample 2
-column 8 read '1' at 690.1 mV in the first round, with a difference of -1.1 mV, and '0' at
-699.2 mV later, with a difference of 42.8 mV.
+column 8 read '1' at 690.1 mV in the first round, with a difference of -1.1 mV, and '0' at 699.2 mV
+later, with a difference of 42.8 mV. A column's trip also depends on where the other columns sit in
+the later rounds. Versions of this search that differ only in the levels they visit put the same
+column's pair up to 38 mV apart on the same draw (column 4 at tt sample 1, 771.9 / 773.4 mV against
+734.0 / 735.0 mV), the worst cell's limit at 611.2 and 584.0 mV there, and at 545.7, 561.0 and
+543.4 mV at fs_cold sample 2. The trip is therefore known to about 40 mV, whatever the resolution
+of one search.
 
 Every round after the first has a breakpoint every 20 ps from 5.4 to 6.6 ns after its read edge,
 over the latch's firing and regeneration at every corner (SAE rises 5.5 ns after the read edge at
@@ -112,8 +118,126 @@ each. It has not been measured again since.
 CPU
 ---
 
-A retention run takes 4.6 minutes of CPU (the median of the 50 runs of the clean-clone CI run
-that the README names, 5.7 minutes the longest): about 35 s for the parse, the ramp, the clear and
-the coarse round, 17 to 18 s for each bisection, about 10 s for the hold of '0' and about 90 s for
-the hold of '1', almost all of it its 16 one-row writes. The trip search went from two rounds to
-ten, which the single parse does not pay for, so the bench takes about twice its earlier CPU.
+A retention run took 4.6 minutes of CPU in the clean-clone CI run that the README names (the
+median of its 50 runs), ten trip rounds of 17 to 18 s and the '1' hold's 16 one-row writes being
+most of it. The table gives runs of this tree and of the one before (commit 8e6c1b3) on the same
+corners and samples, made side by side on this machine while other jobs ran (load 6 to 10), so
+both columns read about a third above CI's figures. CPU is in seconds, from the session logs.
+
+.. list-table:: CPU a run, seconds, before / after
+   :header-rows: 1
+
+   * - Run
+     - Parse, ramp, clear and first round
+     - Later trip rounds (how many)
+     - Hold of '0'
+     - Hold of '1'
+     - Whole run
+   * - tt, sample 1
+     - 46 / 34
+     - 201 (9) / 98 (7)
+     - 30 / 32
+     - 131 / 73
+     - 410 / 239
+   * - tt, sample 2
+     - 46 / 30
+     - 200 (9) / 95 (7)
+     - 28 / 28
+     - 126 / 65
+     - 402 / 220
+   * - fs_cold, sample 1
+     - 38 / 32
+     - 196 (9) / 78 (6)
+     - 17 / 19
+     - 93 / 52
+     - 345 / 183
+   * - fs_cold, sample 2
+     - 40 / 34
+     - 203 (9) / 104 (8)
+     - 16 / 15
+     - 101 / 48
+     - 362 / 202
+   * - ss_cold, sample 1
+     - 35 / 23
+     - 179 (9) / 90 (8)
+     - 27 / 32
+     - 101 / 68
+     - 344 / 215
+   * - ss_cold, sample 2
+     - 35 / 24
+     - 172 (9) / 94 (8)
+     - 26 / 26
+     - 109 / 68
+     - 345 / 214
+   * - sf_cold, sample 1
+     - 34 / 32
+     - 179 (9) / 76 (6)
+     - 31 / 30
+     - 120 / 60
+     - 366 / 199
+   * - sf_cold, sample 2
+     - 37 / 24
+     - 186 (9) / 81 (8)
+     - 28 / 24
+     - 101 / 58
+     - 353 / 189
+
+A later trip round takes 10 to 14 s against 19 to 23 s, because the round is 40 ns long with one
+clock pulse where it was 80 ns with five, and the breakpoints over the latch add about 2 s back.
+The search takes six to eight rounds after the first where the bisection took nine. The hold of
+'1' takes about half its CPU, from its one raised well for rows 0 to 14. The aim of 80 s a run is
+not met: a run still takes 183 to 239 s here, about 130 to 175 s at CI's load.
+
+The same runs give these figures, before / after. The written levels are unchanged, the
+resolution is now set by the search's tolerance and its last round, and the bands at ss_cold and
+sf_cold are gone, which lifts the worst cell's limit there by up to 60 mV. The other moves follow
+the trip's dependence on the other columns' levels (Trip search, above).
+
+.. list-table:: Figures before / after, 85 C
+   :header-rows: 1
+
+   * - Run
+     - ``worst_us``
+     - ``zero_limit_mv``
+     - ``trip_resolution_mv``
+     - ``zero_start_mv``, ``one_start_mv``
+   * - tt, sample 1
+     - 18,512.3 / 17,677.4
+     - 620.8 / 584.0
+     - 1.6 / 3.3
+     - -259.5, 1431.2 / -259.5, 1431.2
+   * - tt, sample 2
+     - 16,947.3 / 17,254.1
+     - 580.1 / 594.1
+     - 2.4 / 3.7
+     - -257.4, 1424.1 / -257.4, 1424.1
+   * - fs_cold, sample 1
+     - 3,919.2 / 3,898.6
+     - 562.5 / 558.9
+     - 1.1 / 3.2
+     - -167.9, 1308.2 / -167.9, 1308.3
+   * - fs_cold, sample 2
+     - 3,617.9 / 3,606.2
+     - 545.5 / 543.4
+     - 6.9 / 7.3
+     - -162.1, 1307.9 / -162.1, 1307.9
+   * - ss_cold, sample 1
+     - 17,543.1 / 17,615.4
+     - 326.1 / 328.1
+     - 33.1 / 3.0
+     - -195.0, 1287.9 / -195.0, 1287.8
+   * - ss_cold, sample 2
+     - 16,891.8 / 17,514.2
+     - 340.9 / 346.8
+     - 33.9 / 7.2
+     - -187.9, 1286.0 / -187.9, 1286.0
+   * - sf_cold, sample 1
+     - 20,079.7 / 21,787.3
+     - 228.8 / 279.8
+     - 74.0 / 10.1
+     - -226.4, 1307.6 / -226.4, 1307.6
+   * - sf_cold, sample 2
+     - 16,794.6 / 21,255.6
+     - 183.6 / 243.1
+     - 113.4 / 4.3
+     - -227.6, 1312.5 / -227.6, 1312.5
