@@ -241,3 +241,7 @@ the trip's dependence on the other columns' levels (Trip search, above).
      - 183.6 / 243.1
      - 113.4 / 4.3
      - -227.6, 1312.5 / -227.6, 1312.5
+
+At ff_hot, which has no run from before, samples 1 and 2 give ``worst_us`` of 12,057 and
+11,973 us with pairs of at most 4.2 and 4.3 mV, in 216 and 208 s. The model bench at tt, which
+takes its transistor hold from the same session, gives ``model_agreement`` 1.19 %.
