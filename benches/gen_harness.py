@@ -126,11 +126,15 @@ RDATA = " ".join(f"v(rdata{i})" for i in BITS)
 # (order, operations), where "w0" writes D, "w1" writes ~D and "r0", "r1" read them back.
 BACKGROUND = [0x5a5a, 0x4b4b, 0x7878, 0x6969, 0x1e1e, 0x0f0f, 0x3c3c, 0x2d2d,
               0xd2d2, 0xc3c3, 0xf0f0, 0xe1e1, 0x9696, 0x8787, 0xb4b4, 0xa5a5]
-MATS_PLUS = [("up", ["w0"]), ("up", ["r0", "w1"]), ("down", ["r1", "w0"])]
+# MATS+ would end with down(r ~D, w D), whose 16 closing writes no later read looks at. A write of
+# word x that also lands in a lower word is caught without them, because the second element writes
+# x after that word and the third reads that word again with a value unique to it. MATS writes and
+# reads every cell with both values in 64 accesses where MATS+ takes 80.
+MATS = [("up", ["w0"]), ("up", ["r0", "w1"]), ("down", ["r1"])]
 MARCH_C_MINUS = [("up", ["w0"]), ("up", ["r0", "w1"]), ("up", ["r1", "w0"]),
                  ("down", ["r0", "w1"]), ("down", ["r1", "w0"]), ("down", ["r0"])]
 MARCHES = {
-    "march": ("MATS+ on a word background: up(w D); up(r D, w ~D); down(r ~D, w D)", MATS_PLUS),
+    "march": ("MATS on a word background: up(w D); up(r D, w ~D); down(r ~D)", MATS),
     "march_c": ("March C- on a word background: up(w D); up(r D, w ~D); up(r ~D, w D); "
                 "down(r D, w ~D); down(r ~D, w D); down(r D)", MARCH_C_MINUS),
 }
@@ -174,11 +178,11 @@ def read_pattern():
 # Accesses start at 72.5 ns and follow each other every 20 ns. The power bench writes its own
 # deck (benches/power.py), so no power.sp is generated.
 DECKS = {
-    "march": ("MATS+ on a word background at 50 MHz, every cell written and read with both values", 1675),
+    "march": ("MATS on a word background at 50 MHz, every cell written and read with both values", 1355),
     "march_c": ("March C- on a word background at 50 MHz", 3275),
     "checker": ("words 0, 7, 14 and 15 as a checkerboard and its inverse at 50 MHz", 395),
     "read": ("read access of words 14 and 15 after a write to the same word, to another word and after reads", 515),
-    "reset": ("reset in the middle of a write, every other word read back", 715),
+    "reset": ("reset in the middle of a write, every other word read back", 695),
     "waves": ("one write and one read of word 15, waveforms for the datasheet", 115),
 }
 # Without a maximum step ngspice holds every step to the 200 ps print step, most of them in the
@@ -187,6 +191,14 @@ DECKS = {
 # at ss_cold land about 70 ps late, which the read bench's breakpoints take back.
 MAX_STEP = "1n"
 XTRTOL = 3
+# The march, checkerboard and reset rows count bit errors, judged 19 ns into each read, so their
+# decks run at ngspice's own trtol of 7. That saves a fifth of their Newton iterations and prints
+# their reads about 70 ps late at tt.
+BIT_ERROR_XTRTOL = 7
+BIT_ERROR_DECKS = ("march", "march_c", "checker", "reset")
+# Bypass keeps a device's last evaluation while its terminal voltages stay within tolerance. It takes
+# a quarter off the device load and moved the checkerboard's reads at tt by 1 ps at most.
+OPTIONS = ".option bypass=1"
 WAVES = ("v(clk) v(sae) v(xcore.bdc) v(xcore.wwl15) v(xcore.rwl15) v(xcore.xarray.xr15c00_dn)"
          " v(xcore.xarray.xr15c01_dn) v(xcore.rbl0) v(xcore.rbl1) v(rdata0) v(rdata1)")
 
@@ -227,7 +239,8 @@ def macro_deck(name):
              ".include \"$ROOT/benches/wire_loads.spice\"",
              ".include \"$ROOT/spice/dahwell_core.spice\"",
              ".model logic d_cosim simulation=\"ivlng\" delay={logic_ns*1e-9}",
-             f"+ sim_args=[\"$ROOT/build/cosim/macro.vvp\" \"+pattern:$ROOT/benches/patterns/{name}.txt\"]", ""]
+             f"+ sim_args=[\"$ROOT/build/cosim/macro.vvp\" \"+pattern:$ROOT/benches/patterns/{name}.txt\"]",
+             *([] if name == "waves" else [OPTIONS]), ""]
     if name == "read":
         lines += ["* time step around every read", *read_grid(read_pattern()), ""]
     lines += [".control", "set num_threads=1"]
@@ -236,7 +249,7 @@ def macro_deck(name):
                   "set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {WAVES}"]
     else:
         lines += ["* The bridges and d_cosim make ngspice cut trtol from 7 to 1 for the whole circuit.",
-                  f"set xtrtol={XTRTOL}",
+                  f"set xtrtol={BIT_ERROR_XTRTOL if name in BIT_ERROR_DECKS else XTRTOL}",
                   f"save {RDATA}", f"tran 200p {stop}n 0 {MAX_STEP}",
                   "set wr_singlescale", "set wr_vecnames", f"wrdata rdata.txt {RDATA}"]
     lines += [".endc", ".end"]

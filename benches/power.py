@@ -11,7 +11,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
 import flow  # noqa: E402
-from gen_harness import MAX_STEP, XTRTOL  # noqa: E402
+from gen_harness import MAX_STEP, OPTIONS, XTRTOL  # noqa: E402
 
 PATTERN = HERE / "patterns" / "power.txt"
 RTL = ROOT / "rtl" / "dahwell_ctrl.sv"
@@ -25,7 +25,8 @@ TT_LIBERTY = CELLS / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 TITLE = "Dahwell power: alternating writes and reads at 50 MHz, power from every rail"
 WINDOW_NS = (92.5, 412.5)
-STOP_NS = 435
+# The deck ends just after the window, since no measure reads past it.
+STOP_NS = 413
 # the host takes the first access at this clock edge, and one every ACCESS_NS after it
 FIRST_ACCESS_NS = 72.5
 ACCESS_NS = 20
@@ -263,7 +264,7 @@ def deck(header, netlist, folder, environment, includes=INCLUDES, title=TITLE, c
     lines = [title, "", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{path}"' for path in includes]
     lines += ['.model logic d_cosim simulation="ivlng" delay={logic_ns*1e-9}',
-              f'+ sim_args=["{folder / "macro.vvp"}" "+pattern:{PATTERN}"]', ""]
+              f'+ sim_args=["{folder / "macro.vvp"}" "+pattern:{PATTERN}"]', OPTIONS, ""]
     # a swept source impedance overrides the rails' own
     for name in ("rvbb", "rnvpp"):
         value = environment.get(f"SIGNOFF_{name.upper()}")

@@ -64,7 +64,7 @@ def play(pattern):
 
 
 def test_marches_read_every_cell_with_both_values_in_both_orders():
-    for name, count in (("march", 80), ("march_c", 160)):
+    for name, count in (("march", 64), ("march_c", 160)):
         pattern = gen_harness.march_pattern(name)
         lines = [line for line in pattern.splitlines() if line[:1] in ("W", "R")]
         assert len(lines) == count

@@ -105,10 +105,11 @@ def test_charge_measures_average_eight_writes_and_eight_reads():
         power.charge_measures("W 3 3c5a\nW 8 78b4\n", power.WINDOW_NS)
 
 
-def test_the_deck_outlasts_its_pattern_and_covers_the_window():
+def test_the_pattern_fills_the_window_and_the_deck_covers_it():
     count = sum(1 for line in power.PATTERN.read_text().splitlines() if line[:1] in ("W", "R", "X"))
-    assert power.FIRST_ACCESS_NS + power.ACCESS_NS * count <= power.STOP_NS
-    assert power.WINDOW_NS[1] <= power.STOP_NS
+    assert power.FIRST_ACCESS_NS + power.ACCESS_NS * count > power.WINDOW_NS[1]
+    assert power.FIRST_ACCESS_NS + power.ACCESS_NS <= power.WINDOW_NS[0]
+    assert power.WINDOW_NS[1] <= power.STOP_NS < power.WINDOW_NS[1] + 5
     deck = power.deck(Path("/h.spice"), Path("/n.spice"), Path("/run"), {"SIGNOFF_RNVPP": "3000"})
     assert deck.splitlines()[0].startswith("Dahwell power")
     assert ".param rnvpp=3000" in deck and ".param rvbb" not in deck
