@@ -350,6 +350,175 @@ tt and ss_cold, reset at tt, disturb at tt and ss_cold and the whole power bench
 ``power.sp`` with the control lines above changed, run with ngspice under signoff's start-up
 settings.
 
+Macro decks, second round
+-------------------------
+
+The macro decks' time points follow the 200 MHz phase clock more than the accesses. In a quiet
+clock period the tt checkerboard run takes 35 points, because each of the clock source's four
+corners is a breakpoint, after which ngspice cuts the step to a tenth of the gap and then at most
+doubles it. An access adds 15 to 30 points to each of its four periods. A point costs about
+4.9 Newton iterations, and two thirds of an iteration is the device load.
+
+What changed
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Change
+   * - march
+     - MATS in place of MATS+, 64 accesses and 1,355 ns in place of 80 and 1,675 ns (below)
+   * - march, checker, reset
+     - ngspice's own trtol of 7 in place of 3, since their rows count bit errors
+   * - reset
+     - word 5 is written only by the write that reset interrupts, 31 accesses and 695 ns
+   * - power (benches/power.py)
+     - the deck stops at 413 ns, just after the 412.5 ns end of its window, in place of 435 ns
+   * - march, checker, reset and power
+     - ``.option bypass=1``
+
+MATS+ ends with down(r ~D, w D), and no later read looks at those 16 writes. The march keeps
+every cell written and read back with both values, and the words read in both orders. A write of
+one word that also lands in a lower word is still caught, because the second element writes the
+higher word after the lower one and the third element reads the lower word with a value unique
+to it. The 16 set-up writes of the read deck stay, since they put 15 unselected '0' cells on each
+odd bitline, and so do its five reads. The second read of word e gives the '0' edges where the
+first finds rdata already low (ff_hot), and the second '1' read of word f was the slowest at
+ff_hot.
+
+Bypass lets ngspice keep a device's last evaluation while its terminal voltages stay within
+tolerance. On the checkerboard deck at tt and trtol 7 it took the device load from 170 to 126 s
+with the same points and iterations (3,457 and 17,281 without, 3,459 and 17,300 with), and it
+moved the reads by at most 0.9 ps at trtol 3 and 0.8 ps at trtol 7. Trtol 7 in place of 3 takes
+the same run from 4,408 to 3,459 points and from 21,390 to 17,300 Newton iterations, and prints
+its reads about 70 ps later. Those printed reads are not a row.
+
+Some settings were tried at tt and dropped:
+
+- Gear integration on the checkerboard deck took 24 % more points and twice the rejected ones.
+- A phase clock from a behavioural source, which sets no breakpoints, halved the checkerboard's
+  points, but the steps then crossed the clock edges unresolved. The logged access starts spread
+  over 0.56 ns and the reads moved by up to 0.49 ns.
+- A read grid of 25 ps at the access edge and 50 ps over the sense window, in place of 10 and
+  20 ps, took 20 % off the read deck's points but moved read access by 12.2 ps at tt (5.8796 ns)
+  and 7.4 ps at ss_cold (6.7284 ns).
+
+Figures and time
+~~~~~~~~~~~~~~~~
+
+Every run below is ``signoff sim signoff/dahwell.toml BENCH --corner CORNER`` on the extracted
+array, two at a time on a machine that other runs shared (load 5 to 8 on 8 cores). The "before"
+runs are the same command on a copy of the tree before the change, or the clean-clone CI run of
+c9518a9 where noted. Time is the wall time of one ngspice run, which is its CPU time.
+
+.. list-table:: Time of one run, minutes, and time points
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - march, tt
+     - 15.6 (CI), about 20,000 points
+     - 10.35, 12,394 points
+   * - march, ss_cold
+     - 15.6 (CI, mean of five corners)
+     - 10.82, 11,441 points
+   * - checker, tt
+     - 4.62, 4,414 points
+     - 2.94, 3,459 points
+   * - checker, ss_cold
+     - 3.6 (CI, mean of five corners)
+     - 2.94, 3,232 points
+   * - reset, tt
+     - 6.2 (CI)
+     - 5.79, 6,253 points
+   * - power, tt (whole bench)
+     - 4.0 (CI)
+     - 4.17
+   * - read, tt
+     - 7.13, 8,715 points
+     - unchanged
+
+The local "before" runs took 17 % longer than the same decks in CI (read at tt 7.13 against
+6.1 minutes), so the "after" times are about that much above what CI will take.
+
+.. list-table:: Figures before and after
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss_cold before
+     - ss_cold after
+   * - march bit errors (MATS+ before, MATS after)
+     - 0 (CI)
+     - 0
+     - 0 (CI)
+     - 0
+   * - march access_ns (printed, not a row)
+     -
+     - 5.9560
+     -
+     - 6.9528
+   * - checker bit errors
+     - 0
+     - 0
+     - 0 (CI)
+     - 0
+   * - checker access_ns (printed, not a row)
+     - 5.8771
+     - 5.9565
+     -
+     - 6.9694
+   * - reset bit errors
+     - 0 (CI)
+     - 0
+     -
+     -
+   * - power total, mW
+     - 0.4784 (CI)
+     - 0.4786
+     -
+     -
+   * - power VDD, VBB and NVPP, uW
+     - 145, 78.66 and 14 (CI)
+     - 144.77, 78.76 and 14.12
+     -
+     -
+   * - read access_ns
+     - 5.8674
+     - unchanged
+     - 6.7210
+     - unchanged
+
+The march at sf_cold, where the slowest reads are, MARCH_SF. The march at ff_hot and fs_cold, the
+checkerboard at ff_hot, sf_cold and fs_cold and the power bench's other figures were not rerun.
+
+Bypass was tried on the read deck too. It moved read access by -1.1 ps at tt (5.8663 ns), -5.0 ps
+at ss_cold (6.7160 ns) and +0.4 ps at ff_hot (5.6314 ns against 5.631 ns in CI), for 12 to 25 %
+less time a run. The move at ss_cold is at the 5 ps bound and away from the 20 ps-step reference
+(6.7233 ns), so the read deck is unchanged.
+
+Floors
+~~~~~~
+
+The march, checkerboard and reset decks are held by the phase clock. A quiet clock period takes
+32 to 35 points, and an access about 190 at trtol 7, whether it reads or writes. A point costs about
+50 ms: 4.9 Newton iterations, each a device load of 6.7 ms with bypass (9.8 ms without) and about
+3 ms of factoring, solving and event handling. MATS needs 64 accesses to write and read every
+cell with both values, so the march cannot go below about 12,400 points and 9 minutes a corner on
+this machine with this clock, and its five corners take about 45 minutes of CPU in CI against the
+25 aimed at.
+
+The read deck takes 8,715 points at tt: 531 in the 72.5 ns before the first access, about 4,100
+in the 16 set-up writes and about 3,900 in the five reads, 2,900 of them in the breakpoint
+windows that hold the figure within a few picoseconds. A coarser grid or bypass moves the figure
+by 5 ps or more, so the read deck stays at about 6 minutes a corner.
+
+Scaled to CI by that 17 %, the five benches come to about 45 (march), 13 (checker), 30 (read),
+5 (reset) and 3.6 (power) CPU minutes, about 97 against 136 before and the 60 aimed at.
+
 Retention bench
 ---------------
 

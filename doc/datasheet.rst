@@ -188,8 +188,9 @@ flow_gate_bench     0 checks          0            slow and fast  ``flow``
 ==================  ================  ===========  =============  =====================
 
 The power row counts the core from ngspice on the extracted array and the controller from
-OpenROAD on its routed result. The slowest read of any bench is 6.76 ns (MATS+ at ss_cold), 29 ps
-after the read bench's figure, which is within the macro decks' time step.
+OpenROAD on its routed result. The march, checkerboard and reset decks count bit errors at a
+looser time step than the read deck, so their printed reads come up to 250 ps after the read
+bench's at tt and ss_cold (6.97 ns, checkerboard at ss_cold).
 
 .. include:: results.rst
 

@@ -136,3 +136,21 @@ def test_disturb_grid_follows_every_wwl_fall():
     assert f"td={{{gen_core.START + 10}n+logic_ns*1n}}" in grid
     assert "20n 0) r=0" in grid
     assert "v_steps" not in gen_core.write_bench() and "v_steps" not in gen_core.stress_bench()
+
+
+def test_bit_error_decks_run_looser_than_the_read_deck():
+    read = gen_harness.macro_deck("read")
+    assert "set xtrtol=3" in read and "bypass" not in read
+    for name in ("march", "checker", "reset"):
+        deck = gen_harness.macro_deck(name)
+        assert "set xtrtol=7" in deck and ".option bypass=1" in deck, name
+
+
+def test_reset_reads_every_word_but_the_interrupted_one():
+    pattern = (BENCHES / "patterns" / "reset.txt").read_text()
+    lines = [line.split() for line in pattern.splitlines() if line[:1] in ("W", "R", "X")]
+    interrupted = int(lines[[fields[0] for fields in lines].index("X") + 1][1], 16)
+    written_before = {int(fields[1], 16) for fields in lines[:[fields[0] for fields in lines].index("X")]}
+    read = [address for address, _ in play(pattern)]
+    assert sorted(read) == sorted(set(range(16)) - {interrupted})
+    assert written_before == set(read)

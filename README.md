@@ -151,12 +151,12 @@ array in the same run; every other row is the extracted array with the periphery
 The read bench reads word f right after its own write and after another read, and word e after
 a write to word f. The '0' read of all 16 bits after its own write was the slowest read at ss_cold,
 and a '1' read after a read, with VREF not yet recovered from the last read's latch reset, the
-slowest at tt and ff_hot (doc/failures.rst). The macro decks run at trtol 3 with a 1 ns maximum
-step, and the read deck alone adds breakpoints around every read, which brings its reads within
-8 ps of a 20 ps-step reference at tt and ss_cold (doc/ci_time.rst). The march and checkerboard
-reads carry the trtol 3 error, up to 130 ps late at sf_cold (MATS+ 6.833 ns), so read_access is
-not the slowest printed read of every bench (`signoff/pending`). Their rows count bit errors,
-and the slowest printed read of any bench is 6.83 ns, inside the 8 ns limit.
+slowest at tt and ff_hot (doc/failures.rst). The read deck runs at trtol 3 with a 1 ns maximum
+step and breakpoints around every read, which brings its reads within 8 ps of a 20 ps-step
+reference at tt and ss_cold (doc/ci_time.rst). The march, checkerboard and reset decks count bit
+errors and run at trtol 7, so their printed reads come 90 to 250 ps after the read bench's at tt
+and ss_cold (checkerboard 6.969 ns at ss_cold), so read_access is not the slowest printed read of
+every bench (`signoff/pending`).
 
 Power at tt is 237 uW from the core (VDD 145 uW, VBB 79 uW and NVPP 14 uW, ngspice on the
 extracted array) and 241 uW from the routed controller (OpenROAD's report_power on its own flow
@@ -260,7 +260,7 @@ from 100 ohm to 10 kohm.
 Two commands cover the project:
 
 ```
-make sim     # builds everything and runs the march at tt, printing its bit errors (10 to 15 minutes)
+make sim     # builds everything and runs the march at tt, printing its bit errors (about 10 minutes)
 make test    # what CI runs: build, unit tests, signoff run on every configuration, pending list
 ```
 
@@ -324,6 +324,10 @@ and eight ran at a time, so a run's time is close to its CPU.
 | `array_read` | one write and a read | 3 | 0.3 min | 1 min |
 | `logic` | Icarus testbench and reset test | 1 | under 0.1 min | |
 | four faults | one write, one write, one model run, one logic run | 4 | | 6 min |
+
+Since that run the march has become MATS (64 accesses, 1,355 ns), and the march, checkerboard
+and reset decks run at trtol 7 with bypass. Scaled from runs on a shared machine, the five macro
+benches now take about 97 CPU minutes in CI against 136 (doc/ci_time.rst).
 
 The retention bench's trip search now bisects every column in ten rounds in place of two, which
 doubled its CPU (127 minutes over its 50 runs before), and the model bench runs the same session.
