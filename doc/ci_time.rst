@@ -493,10 +493,10 @@ The local "before" runs took 17 % longer than the same decks in CI (read at tt 7
      - unchanged
 
 At sf_cold, where the slowest reads are, the march has no bit error and prints 6.9178 ns (11.14
-minutes, 11,186 points) against MATS+'s 6.833 ns at trtol 3. The checkerboard has no bit error at
-ff_hot and sf_cold either (5.6667 and 6.9430 ns printed, 2.75 and 3.05 minutes). The march at
-ff_hot and fs_cold and the checkerboard at fs_cold were not rerun, and neither was the read deck,
-which is unchanged.
+minutes, 11,186 points) against MATS+'s 6.833 ns at trtol 3. At ff_hot and fs_cold it has no bit
+error either (5.6554 and 6.3756 ns printed, 10.94 and 10.65 minutes). The checkerboard has no bit
+error at ff_hot, sf_cold and fs_cold (5.6667, 6.9430 and 6.2360 ns printed, 2.75, 3.05 and 2.73
+minutes). The read deck is unchanged and was not rerun at the other corners.
 
 Bypass was tried on the read deck too. It moved read access by -1.1 ps at tt (5.8663 ns), -5.0 ps
 at ss_cold (6.7160 ns) and +0.4 ps at ff_hot (5.6314 ns against 5.631 ns in CI), for 12 to 25 %
