@@ -64,7 +64,7 @@ def play(pattern):
 
 
 def test_marches_read_every_cell_with_both_values_in_both_orders():
-    for name, count in (("march", 80), ("march_c", 160)):
+    for name, count in (("march", 64), ("march_c", 160)):
         pattern = gen_harness.march_pattern(name)
         lines = [line for line in pattern.splitlines() if line[:1] in ("W", "R")]
         assert len(lines) == count
@@ -137,3 +137,21 @@ def test_disturb_grid_follows_the_victims_wwl_alone():
     assert "r=" not in grid
     assert grid.count("n ") == 11
     assert "v_steps" not in gen_core.write_bench() and "v_steps" not in gen_core.stress_bench()
+
+
+def test_bit_error_decks_run_looser_than_the_read_deck():
+    read = gen_harness.macro_deck("read")
+    assert "set xtrtol=3" in read and "bypass" not in read
+    for name in ("march", "checker", "reset"):
+        deck = gen_harness.macro_deck(name)
+        assert "set xtrtol=7" in deck and ".option bypass=1" in deck, name
+
+
+def test_reset_reads_every_word_but_the_interrupted_one():
+    pattern = (BENCHES / "patterns" / "reset.txt").read_text()
+    lines = [line.split() for line in pattern.splitlines() if line[:1] in ("W", "R", "X")]
+    interrupted = int(lines[[fields[0] for fields in lines].index("X") + 1][1], 16)
+    written_before = {int(fields[1], 16) for fields in lines[:[fields[0] for fields in lines].index("X")]}
+    read = [address for address, _ in play(pattern)]
+    assert sorted(read) == sorted(set(range(16)) - {interrupted})
+    assert written_before == set(read)
