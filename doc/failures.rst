@@ -545,6 +545,16 @@ Model's '0' written into one row
    bitlines through 16 write drivers, which puts the '0' at -142.0 mV and the error at 2.4 % (1.5 %
    at tt; model runs, extracted array).
 
+Read device counted twice in the population
+   The model's population held each cell at its column's trip less the 150 mV read margin, which
+   already covers a held cell's own read device, and then drew a read-device offset on top. The
+   latch's spread was left out, and the written level's slope came from one +50 mV WWL nudge. Each
+   cell is now held at its column's trip without the margin, with the read device's and the
+   latch's offsets drawn (the latch pair's sigma from the kit's mismatch coefficient, referred to
+   the storage node through the read device's d ln I/dV), and the slope comes from nudges of
+   -50 and +50 mV. retention_p1 rose by 17 to 43 % over the corners, from 3,981 to 5,268 us at
+   fs_cold (model runs at 85 C, extracted array).
+
 Core power
 ----------
 
