@@ -196,10 +196,6 @@ XTRTOL = 3
 # their reads about 70 ps late at tt.
 BIT_ERROR_XTRTOL = 7
 BIT_ERROR_DECKS = ("march", "march_c", "checker", "reset")
-# Bypass keeps a device's last evaluation while its terminal voltages stay within tolerance. It takes
-# a quarter off the device load and moved the checkerboard's reads at tt by 1 ps at most, but it
-# moved the read deck's figure at ss_cold by 5.0 ps, so the read deck runs without it.
-OPTIONS = ".option bypass=1"
 WAVES = ("v(clk) v(sae) v(xcore.bdc) v(xcore.wwl15) v(xcore.rwl15) v(xcore.xarray.xr15c00_dn)"
          " v(xcore.xarray.xr15c01_dn) v(xcore.rbl0) v(xcore.rbl1) v(rdata0) v(rdata1)")
 
@@ -241,7 +237,7 @@ def macro_deck(name):
              ".include \"$ROOT/spice/dahwell_core.spice\"",
              ".model logic d_cosim simulation=\"ivlng\" delay={logic_ns*1e-9}",
              f"+ sim_args=[\"$ROOT/build/cosim/macro.vvp\" \"+pattern:$ROOT/benches/patterns/{name}.txt\"]",
-             *([] if name in ("read", "waves") else [OPTIONS]), ""]
+             ""]
     if name == "read":
         lines += ["* time step around every read", *read_grid(read_pattern()), ""]
     lines += [".control", "set num_threads=1"]

@@ -11,7 +11,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
 import flow  # noqa: E402
-from gen_harness import MAX_STEP, OPTIONS, XTRTOL  # noqa: E402
+from gen_harness import MAX_STEP, XTRTOL  # noqa: E402
 
 PATTERN = HERE / "patterns" / "power.txt"
 RTL = ROOT / "rtl" / "dahwell_ctrl.sv"
@@ -264,7 +264,7 @@ def deck(header, netlist, folder, environment, includes=INCLUDES, title=TITLE, c
     lines = [title, "", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{path}"' for path in includes]
     lines += ['.model logic d_cosim simulation="ivlng" delay={logic_ns*1e-9}',
-              f'+ sim_args=["{folder / "macro.vvp"}" "+pattern:{PATTERN}"]', OPTIONS, ""]
+              f'+ sim_args=["{folder / "macro.vvp"}" "+pattern:{PATTERN}"]', ""]
     # a swept source impedance overrides the rails' own
     for name in ("rvbb", "rnvpp"):
         value = environment.get(f"SIGNOFF_{name.upper()}")

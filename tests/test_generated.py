@@ -141,10 +141,12 @@ def test_disturb_grid_follows_the_victims_wwl_alone():
 
 def test_bit_error_decks_run_looser_than_the_read_deck():
     read = gen_harness.macro_deck("read")
-    assert "set xtrtol=3" in read and "bypass" not in read
-    for name in ("march", "checker", "reset"):
+    assert "set xtrtol=3" in read
+    for name in ("march", "checker", "reset", "read"):
         deck = gen_harness.macro_deck(name)
-        assert "set xtrtol=7" in deck and ".option bypass=1" in deck, name
+        assert "bypass" not in deck, name
+        if name != "read":
+            assert "set xtrtol=7" in deck, name
 
 
 def test_reset_reads_every_word_but_the_interrupted_one():
