@@ -375,8 +375,6 @@ What changed
      - word 5 is written only by the write that reset interrupts, 31 accesses and 695 ns
    * - power (benches/power.py)
      - the deck stops at 413 ns, just after the 412.5 ns end of its window, in place of 435 ns
-   * - march, checker, reset and power
-     - ``.option bypass=1``
 
 MATS+ ends with down(r ~D, w D), and no later read looks at those 16 writes. The march keeps
 every cell written and read back with both values, and the words read in both orders. A write of
@@ -387,12 +385,16 @@ odd bitline, and so do its five reads. The second read of word e gives the '0' e
 first finds rdata already low (ff_hot), and the second '1' read of word f was the slowest at
 ff_hot.
 
-Bypass lets ngspice keep a device's last evaluation while its terminal voltages stay within
-tolerance. On the checkerboard deck at tt and trtol 7 it took the device load from 170 to 126 s
-with the same points and iterations (3,457 and 17,281 without, 3,459 and 17,300 with), and it
-moved the reads by at most 0.9 ps at trtol 3 and 0.8 ps at trtol 7. Trtol 7 in place of 3 takes
-the same run from 4,408 to 3,459 points and from 21,390 to 17,300 Newton iterations, and prints
-its reads about 70 ps later. Those printed reads are not a row.
+Trtol 7 in place of 3 takes the checkerboard at tt from 4,408 to 3,459 points and from 21,390
+to 17,300 Newton iterations, and prints its reads about 70 ps later. Those printed reads are not
+a row.
+
+Bypass, which lets ngspice keep a device's last evaluation while its terminal voltages stay within
+tolerance, was tried and dropped. On the checkerboard deck at tt it took the device load from 170
+to 126 s with the same points and iterations, and moved the reads by under 1 ps. On the disturb
+deck, though, the victim '0' fell by 319 mV over the 64 writes at ff_hot and 85 C (4.86 mV without
+bypass) and by 11.6 mV at tt (4.20 mV), and the written '0' of the write bench moved by 1.5 mV at
+tt. A slow node whose devices are bypassed keeps a stale current, so no deck of the macro uses it.
 
 Some settings were tried at tt and dropped:
 
@@ -408,7 +410,9 @@ Figures and time
 ~~~~~~~~~~~~~~~~
 
 Every run below is ``signoff sim signoff/dahwell.toml BENCH --corner CORNER`` on the extracted
-array, two at a time on a machine that other runs shared (load 5 to 8 on 8 cores). The "before"
+array, two at a time on a machine that other runs shared (load 5 to 8 on 8 cores), and the
+"after" runs had bypass on. Without it the march took 11.9 minutes at tt and 12.8 at ss_cold, the
+checkerboard 3.3 minutes at tt, with no bit error, and the power bench gave 0.4784 mW. The "before"
 runs are the same command on a copy of the tree before the change, or the clean-clone CI run of
 c9518a9 where noted. Time is the wall time of one ngspice run, which is its CPU time.
 
@@ -476,7 +480,7 @@ The local "before" runs took 17 % longer than the same decks in CI (read at tt 7
      - 0
      -
      -
-   * - power total, mW
+   * - power total, mW (with bypass; 0.4784 without)
      - 0.4784 (CI)
      - 0.4786
      -
@@ -508,19 +512,16 @@ Floors
 
 The march, checkerboard and reset decks are held by the phase clock. A quiet clock period takes
 32 to 35 points, and an access about 190 at trtol 7, whether it reads or writes. A point costs about
-50 ms: 4.9 Newton iterations, each a device load of 6.7 ms with bypass (9.8 ms without) and about
-3 ms of factoring, solving and event handling. MATS needs 64 accesses to write and read every
-cell with both values, so the march cannot go below about 12,400 points and 9 minutes a corner on
-this machine with this clock, and its five corners take about 45 minutes of CPU in CI against the
-25 aimed at.
+60 ms: 4.9 Newton iterations, each a device load of 9.8 ms and about 3 ms of factoring, solving
+and event handling. MATS needs 64 accesses to write and read every
+cell with both values, so the march cannot go below about 12,400 points and 11 to 12 minutes a
+corner on this machine with this clock, and its five corners take about 55 to 60 minutes of CPU in
+CI against the 25 aimed at.
 
 The read deck takes 8,715 points at tt: 531 in the 72.5 ns before the first access, about 4,100
 in the 16 set-up writes and about 3,900 in the five reads, 2,900 of them in the breakpoint
-windows that hold the figure within a few picoseconds. A coarser grid or bypass moves the figure
-by 5 ps or more, so the read deck stays at about 6 minutes a corner.
-
-Scaled to CI by that 17 %, the five benches come to about 45 (march), 13 (checker), 30 (read),
-5 (reset) and 3.6 (power) CPU minutes, about 97 against 136 before and the 60 aimed at.
+windows that hold the figure within a few picoseconds. A coarser grid moves the figure by 7 ps or
+more, so the read deck stays at about 6 minutes a corner.
 
 Retention bench
 ---------------
