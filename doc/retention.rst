@@ -245,3 +245,111 @@ the trip's dependence on the other columns' levels (Trip search, above).
 At ff_hot, which has no run from before, samples 1 and 2 give ``worst_us`` of 12,057 and
 11,973 us with pairs of at most 4.2 and 4.3 mV, in 216 and 208 s. The model bench at tt, which
 takes its transistor hold from the same session, gives ``model_agreement`` 1.19 %.
+
+Device bypass and the cost of a round
+-------------------------------------
+
+The deck sets ``.option bypass=1``, so ngspice skips the model evaluation of a device whose
+terminal voltages have not moved since the last iteration. The table compares runs of
+``signoff sim signoff/dahwell.toml retention --corner C --at temp=85 --samples 2`` before and
+after, on the extracted array, made side by side while other runs took the rest of the machine
+(load 4 to 6). The tt sample 1, ss_cold and sf_cold runs before are those of the table above,
+which gives no median trip and whose CPU was taken under another load. CPU is ``cpu_s``, in
+seconds.
+
+.. list-table:: Without / with device bypass, 85 C
+   :header-rows: 1
+
+   * - Run
+     - ``worst_us``
+     - ``zero_limit_mv``
+     - ``trip_mv``
+     - ``trip_resolution_mv``
+     - ``zero_start_mv``, ``one_start_mv``
+     - CPU (s)
+   * - fs_cold, sample 1
+     - 3,898.6 / 3,897.7
+     - 558.9 / 558.7
+     - 712.7 / 712.8
+     - 3.2 / 3.4
+     - -167.9, 1308.3 / -168.5, 1308.9
+     - 194 / 135
+   * - fs_cold, sample 2
+     - 3,606.2 / 3,596.4
+     - 543.4 / 541.8
+     - 702.6 / 696.0
+     - 7.3 / 7.2
+     - -162.1, 1307.9 / -162.7, 1306.4
+     - 211 / 158
+   * - tt, sample 1
+     - 17,677.4 / 17,764.3
+     - 584.0 / 587.6
+     - 750.5 (after)
+     - 3.3 / 3.9
+     - -259.5, 1431.2 / -259.8, 1431.0
+     - 162 (after)
+   * - tt, sample 2
+     - 17,254.1 / 17,218.8
+     - 594.1 / 592.4
+     - 742.8 / 742.2
+     - 3.7 / 3.8
+     - -257.4, 1424.1 / -257.8, 1424.0
+     - 211 / 165
+   * - ss_cold, sample 1
+     - 17,615.4 / 17,593.2
+     - 328.1 / 327.4
+     - 476.1 (after)
+     - 3.0 / 4.0
+     - -195.0, 1287.8 / -195.0, 1287.1
+     - 182 (after)
+   * - ss_cold, sample 2
+     - 17,514.2 / 17,510.0
+     - 346.8 / 346.8
+     - 490.1 (after)
+     - 7.2 / 7.5
+     - -187.9, 1286.0 / -188.1, 1286.5
+     - 194 (after)
+   * - sf_cold, sample 1
+     - 21,787.3 / 21,752.7
+     - 279.8 / 278.9
+     - 445.3 (after)
+     - 10.1 / 4.6
+     - -226.4, 1307.6 / -226.6, 1307.4
+     - 180 (after)
+   * - sf_cold, sample 2
+     - 21,255.6 / 21,110.7
+     - 243.1 / 239.9
+     - 450.6 (after)
+     - 4.3 / 5.3
+     - -227.6, 1312.5 / -227.8, 1312.3
+     - 202 (after)
+
+Bypass moves the start levels by up to 1.5 mV and the worst cell's limit by up to 3.6 mV, and
+``worst_us`` by under 0.7 % at every run. At ss_cold and sf_cold every column still closes its
+pair to 7.5 mV or less, so no band returns.
+
+A later trip round at fs_cold sample 1 takes about 141 time points in its level write, among them
+the well's rise and return, and about 100 in its read, 60 of which are the breakpoints over the
+latch. We tried a level write with the well left at VDD and the WWL pulse alone, which the search
+allows because it measures the stored level at the read. The write then takes 107 points, and with
+bypass a round takes 6.5 to 7.5 s at fs_cold and 9 to 10 s at tt in place of 12 to 15 s, so a run
+takes 112 to 139 s at fs_cold against 194 to 211 s. The trips move, however. The median trip
+rises by 19 and 15 mV at tt (750.5 to 769.7 mV and 742.8 to 757.9 mV), ``zero_limit_mv`` by
+28 mV at tt sample 1 (``worst_us`` 17,764 to 18,397 us) and by 20 mV at fs_cold sample 2
+(3,606 to 3,716 us), 3.6 and 3.0 % of the figure. The rise at tt is in both samples, so it is not
+the pattern dependence alone. It is not the well's settling either, because reading 20 ns later
+after the usual level write gives 750.2 and 741.4 mV at tt and limits of 586.1 and 593.0 mV. Until we know
+which write gives the trip of a held cell, the level write keeps its well toggle.
+
+The pattern dependence also bounds what the search's tolerance can mean. A column's pair moves by
+up to 38 mV with the other columns' levels, and by 20 to 28 mV between the two level writes above,
+so a pair of 5 mV, whether in bitline or in storage level, is not a trip known to 5 mV, and rounds
+past about 20 mV of resolution add no accuracy. They are kept all the same, since a search that
+stops earlier visits other levels, and that alone can move the worst column by as much on the same
+draw.
+
+The '1' hold was tried with the WWL pulses 7 and 6 ns apart in place of 10 ns, at fs_cold without
+mismatch. Its 16 pulses take 936 of its 1,155 time points, but the pulses themselves cost the
+time, so the hold took 40.8 and 45.1 s against 45.5 s. The written '1' levels moved by up to 6.5
+and 8.1 mV (224 of the 256 cells by more than 0.1 mV, the lowest from 1319.1 to 1322.7 mV), so
+the pitch stays at 10 ns.
