@@ -417,9 +417,7 @@ def includes(corner, core_file=True):
              f'.include "{HERE / "wire_loads.spice"}"']
     if core_file:
         lines.append(f'.include "{ROOT / "spice" / "dahwell_core.spice"}"')
-    return lines + ["", "* The sparse solver takes far longer on the whole array.", ".option klu", "",
-                    "* Device bypass saves 12 to 15 % of a run's CPU and moves worst_us by under 0.3 %.",
-                    ".option bypass=1", ""]
+    return lines + ["", "* The sparse solver takes far longer on the whole array.", ".option klu", ""]
 
 
 # The array inside the core is the extracted netlist, whose storage nodes are flat nets.

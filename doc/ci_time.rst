@@ -556,12 +556,12 @@ The 80 s a run aimed at is not met. What is left is about 30 s of parse, ramp, c
 round, 12 s for each later round, 15 to 30 s for the hold of '0' and 50 to 75 s for the hold of
 '1', whose 16 word line pulses still take about 60 time points each.
 
-The retention deck now sets ``.option bypass=1``, which saves 12 to 15 % of a run's CPU and moves
-``worst_us`` by under 0.7 % at tt, fs_cold, ss_cold and sf_cold (doc/retention.rst). A run took
-about 140 s of CPU on an idle machine before, so the 50 runs should take about 100 CPU-minutes of
-a CI run in place of 117. A level write without the well toggle would halve the cost of a trip
-round, but it moves the trip by 15 to 28 mV and ``worst_us`` by up to 3.6 %, and a shorter WWL
-pitch in the '1' hold moves the written '1' by up to 8 mV, so neither is taken.
+Device bypass saves 12 to 15 % of a retention run's CPU and moves ``worst_us`` by under 0.7 % at
+tt, fs_cold, ss_cold and sf_cold (doc/retention.rst), but it is not used, because it froze the
+disturb victim's slow integration (the macro decks' section above). A level write without the well
+toggle would halve the cost of a trip round, but it moves the trip by 15 to 28 mV and
+``worst_us`` by up to 3.6 %, and a shorter WWL pitch in the '1' hold moves the written '1' by up
+to 8 mV, so neither is taken.
 
 Planted faults
 --------------

@@ -249,8 +249,11 @@ takes its transistor hold from the same session, gives ``model_agreement`` 1.19 
 Device bypass and the cost of a round
 -------------------------------------
 
-The deck sets ``.option bypass=1``, so ngspice skips the model evaluation of a device whose
-terminal voltages have not moved since the last iteration. The table compares runs of
+Device bypass (``.option bypass=1``) lets ngspice skip the model evaluation of a device whose
+terminal voltages have not moved since the last iteration. It was measured here and is not used:
+on the disturb deck it let the victim '0' fall by 319 mV over 64 writes at ff_hot and 85 C,
+against 4.86 mV without it, because a slow node whose devices are bypassed keeps a stale current,
+and the retention holds integrate exactly such currents. The table compares runs of
 ``signoff sim signoff/dahwell.toml retention --corner C --at temp=85 --samples 2`` before and
 after, on the extracted array, made side by side while other runs took the rest of the machine
 (load 4 to 6). The tt sample 1, ss_cold and sf_cold runs before are those of the table above,
@@ -325,14 +328,15 @@ seconds.
      - 202 (after)
 
 Bypass moves the start levels by up to 1.5 mV and the worst cell's limit by up to 3.6 mV, and
-``worst_us`` by under 0.7 % at every run. At ss_cold and sf_cold every column still closes its
-pair to 7.5 mV or less, so no band returns.
+``worst_us`` by under 0.7 % at every run, for 25 to 30 % less CPU. The bench still runs without it,
+for the reason above. At ss_cold and sf_cold every column closes its pair to 7.5 mV or less in
+both settings, so no band returns.
 
 A later trip round at fs_cold sample 1 takes about 141 time points in its level write, among them
 the well's rise and return, and about 100 in its read, 60 of which are the breakpoints over the
 latch. We tried a level write with the well left at VDD and the WWL pulse alone, which the search
-allows because it measures the stored level at the read. The write then takes 107 points, and with
-bypass a round takes 6.5 to 7.5 s at fs_cold and 9 to 10 s at tt in place of 12 to 15 s, so a run
+allows because it measures the stored level at the read. The write then takes 107 points, and (with
+bypass) a round takes 6.5 to 7.5 s at fs_cold and 9 to 10 s at tt in place of 12 to 15 s, so a run
 takes 112 to 139 s at fs_cold against 194 to 211 s. The trips move, however. The median trip
 rises by 19 and 15 mV at tt (750.5 to 769.7 mV and 742.8 to 757.9 mV), ``zero_limit_mv`` by
 28 mV at tt sample 1 (``worst_us`` 17,764 to 18,397 us) and by 20 mV at fs_cold sample 2

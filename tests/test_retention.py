@@ -321,7 +321,7 @@ def test_deck_feeds_each_driver_from_its_own_supply(tmp_path):
     assert "v_wdv15 wdv15 0 pwl(0 0 {t_ramp} {vdd})" in text and "v_wds15 wds15 0 pwl(0 0 1 0)" in text
     assert "+ wdv0 wdv1 wdv2" in text and "+ wds0 wds1 wds2" in text and text.count("retention_core") == 3
     assert "vclk clk_src 0 pwl(0 0 1 0)" in text
-    assert ".option klu" in text and ".option bypass=1" in text
+    assert ".option klu" in text and "bypass" not in text
 
 
 def test_leak_deck_holds_the_written_level(tmp_path):
