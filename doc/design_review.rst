@@ -267,3 +267,25 @@ eased.
        held as a decision starts. 7 sigma of the sum comes off the margin. The cells carry the
        drawn junction sizes. About 1.2 mV rms at tt and ss_cold.
      - ``sense_noise_margin`` at every corner.
+   * - U4
+     - CI took 483 CPU-minutes on one 8-core machine and 964 on a slower one, past its
+       120 minutes there and on any two-core machine. The trip search bisected every column in
+       ten rounds at a 0.5 ns step, finer than the latch's decision was resolved.
+     - blocks landings on a slower or two-core machine
+     - Each column's trip comes from its sample difference and its latch decisions in six to
+       eight rounds of 40 ns with one clock pulse and 20 ps breakpoints over the latch, low levels
+       are written through the driver's NMOS, and the hold of '1' pulses rows 0 to 14 under one
+       raised well. The march is MATS at trtol 7, the core decks lose quiet time and unread
+       breakpoints, and the model bench holds the array in a session of its own. The budget of
+       180 CPU-minutes is not reached yet (doc/ci_time.rst, ``ci:time`` in signoff/pending).
+     - CI's printed time, and the run pinned to two cores in doc/ci_time.rst.
+   * - U5
+     - The model's population drew each cell's read-device offset on top of a limit that already
+       carried the 150 mV read margin for it, left out the latch's spread, and took the written
+       level's slope from one +50 mV shift.
+     - retention_p1 and the 1 ppm figure read short
+     - Each cell is held at its column's trip without the margin, with the read device's and the
+       latch's offsets drawn, and the slope comes from shifts of -50 and +50 mV. retention_p1 at
+       fs_cold went from 3,981 to 5,268 us (doc/model.rst).
+     - ``model_spread`` and ``model_agreement`` at every corner; the model's percentiles against
+       the retention bench's samples in doc/model.rst.
