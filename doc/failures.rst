@@ -458,6 +458,14 @@ Time reversal in the gate-level co-simulation
    the latch-gated netlist, but the netlist with kit clock gates still hit it 16 times, about
    0.3 ns after each access edge.
 
+Device bypass froze a slow node
+   With ``.option bypass=1`` the checkerboard deck lost a quarter of its device load and its reads
+   moved by under 1 ps, but on the disturb deck the victim '0' fell by 319 mV over the 64 writes
+   at ff_hot and 85 C, against 4.86 mV without it (11.6 against 4.20 mV at tt), and the write
+   bench's written '0' moved by 1.5 mV at tt. A bypassed device keeps its last evaluation while its
+   terminals move by less than the tolerance, which a storage node does step after step, so the
+   node's current goes stale. No deck uses bypass.
+
 Retention model
 ---------------
 
