@@ -136,10 +136,8 @@ def fixture_deck(corner, level, wbl, offsets, mismatch):
             raise bench.MeasureError(f"{corner.header} does not set MC_MM_SWITCH=0")
         header = header.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
         header = re.sub(r"\bseed=\d+", f"seed={DRAW_SEED}", header)
-    bitcell = bench.bench_bitcell((ROOT / "spice" / "dahwell_array.spice").read_text())
     title = "mismatch draws" if mismatch else "threshold shifts and WWL nudges"
-    lines = [f"Dahwell model: one-cell leakage fixture, {title}", "", header, "", bitcell, "",
-             "v_vdd vdd 0 dc {vdd}", "v_vss vss 0 dc 0", f"v_wbl wbl 0 dc {wbl:.6g}",
+    lines = ["v_vdd vdd 0 dc {vdd}", "v_vss vss 0 dc 0", f"v_wbl wbl 0 dc {wbl:.6g}",
              f"v_level level 0 dc {level:.6g}", ""]
     if mismatch:
         for k in range(DRAWS):
@@ -149,8 +147,7 @@ def fixture_deck(corner, level, wbl, offsets, mismatch):
             lines += [f"v_shift{k} shift{k} level dc 0", f"xshift{k} wbl vss vdd vss vdd shift{k} retention_bitcell",
                       f"v_gate{k} gate{k} 0 dc {corner.vdd + offset:.6g}",
                       f"v_nudge{k} nudge{k} level dc 0", f"xnudge{k} wbl vss gate{k} vss vdd nudge{k} retention_bitcell"]
-    lines += ["", ".control", "set num_threads=1", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return bench.cell_fixture(f"Dahwell model: one-cell leakage fixture, {title}", [header], lines, gear=False)
 
 
 class FixtureRuns:
@@ -381,8 +378,7 @@ def transistor_holds(session, corner, columns):
 
     Returns a TransistorHold by data value. The '1' hold stops once it has outlived the '0'.
     """
-    middles = sorted(0.5 * (low + high) for low, high in columns)
-    median = 0.5 * (middles[7] + middles[8])
+    median = bench.median_trip(columns)
     results = {}
     for data, rising in [(0, True), (1, False)]:
         controls, last, held = hold_plan(data)
@@ -451,13 +447,10 @@ def reference_volts(rails_text):
 
 
 def read_deck(corner, reference):
-    bitcell = bench.bench_bitcell((ROOT / "spice" / "dahwell_array.spice").read_text())
-    lines = ["Dahwell model: read current of one cell against its storage level", "",
-             f'.include "{corner.header}"', "", bitcell, "",
-             "v_vdd vdd 0 dc {vdd}", f"v_rbl rbl 0 dc {reference:.6g}", "v_level level 0 dc 0",
-             "xcell 0 rbl vdd vdd vdd level retention_bitcell", "",
-             ".control", "set num_threads=1", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    body = ["v_vdd vdd 0 dc {vdd}", f"v_rbl rbl 0 dc {reference:.6g}", "v_level level 0 dc 0",
+            "xcell 0 rbl vdd vdd vdd level retention_bitcell"]
+    return bench.cell_fixture("Dahwell model: read current of one cell against its storage level",
+                              [f'.include "{corner.header}"'], body, gear=False)
 
 
 def read_current(corner, trip, reference, temp):
