@@ -99,24 +99,26 @@ middle rows and columns most, which sets the upper ends of the ranges above.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of this tree at commit c9518a9, with 8
-cores, an empty HOME and an empty venv's python3 first on PATH. Every bench simulates the array as
-extracted by Magic from the drawn layout (capacitance only), with the periphery as schematics and
-the short feeds from the periphery to the array's edge estimated. The controller's power comes from
-OpenROAD on its routed result. The worst value over the five corners is given (tt, ss_cold, ff_hot,
-sf_cold, fs_cold, with retention and disturb at 85 C), over ten mismatch samples a corner where the
-row has samples. Figures not met yet, and parts not built, are listed in `signoff/pending`.
+The figures below come from one `.ci/run` on a clean clone of this tree at commit f2969d0, with
+an empty HOME and an empty venv's python3 first on PATH, pinned to six of the machine's eight
+cores while a second clean clone ran on the other two (doc/ci_time.rst). Every bench simulates the
+array as extracted by Magic from the drawn layout (capacitance only), with the periphery as
+schematics and the short feeds from the periphery to the array's edge estimated. The controller's
+power comes from OpenROAD on its routed result. The worst value over the five corners is given
+(tt, ss_cold, ff_hot, sf_cold, fs_cold, with retention and disturb at 85 C), over ten mismatch
+samples a corner where the row has samples. Figures not met yet, and parts not built, are listed
+in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Range over corners | Bench |
 |---|---|---|---|---|---|
 | read_access | at most 8 ns | 6.72 ns | ss_cold | 5.63 to 6.72 ns | `read` |
 | checkerboard | 0 bits | 0 bits | every corner | | `checker` |
-| written_zero | at most 150 mV | -233 mV | fs_cold | -305 to -233 mV | `write` |
-| retention | at least 100 us | 3,043 us | fs_cold, 85 C | 3,043 to 16,736 us | `retention` |
-| disturb | at most 60 mV | 4.9 mV | ff_hot, 85 C | 3.7 to 4.9 mV | `disturb` |
+| written_zero | at most 150 mV | -233 mV | fs_cold | -304 to -233 mV | `write` |
+| retention | at least 100 us | 3,033 us | fs_cold, 85 C | 3,033 to 20,187 us | `retention` |
+| disturb | at most 60 mV | 4.9 mV | ff_hot, 85 C | 3.8 to 4.9 mV | `disturb` |
 | power | at most 0.4 mW | 0.4784 mW | tt only | not met | `power` |
-| model_agreement | at most 20 % | 4.9 % | ss_cold, 85 C | 0.4 to 4.9 % | `model` |
-| retention_p1 (stretch) | at least 500 us | 3,981 us | fs_cold, 85 C | 3,981 to 18,501 us | `model` |
+| model_agreement | at most 20 % | 3.7 % | ss_cold, 85 C | 0.5 to 3.7 % | `model` |
+| retention_p1 (stretch) | at least 500 us | 5,354 us | fs_cold, 85 C | 5,354 to 28,187 us | `model` |
 | function_typical | 0 bits | 0 bits | tt | | `march` |
 | function_corners | 0 bits | 0 bits | every corner | | `march` |
 | logic_bench | 0 checks | 0 | once | | `logic` |
@@ -127,24 +129,27 @@ row has samples. Figures not met yet, and parts not built, are listed in `signof
 | flow_gate_bench (own row) | 0 checks | 0 | slow and fast SDF | | `flow` |
 | reset_recovery (own row) | 0 bits | 0 bits | tt | | `reset` |
 | gmin_leakage (own row) | at most 5 % | 1.08 % | tt, 85 C | | `retention` |
-| well_return (own row) | at most 20 mV | 5.0 mV | ss_cold | 0.01 to 5.0 mV | `write` |
+| well_return (own row) | at most 20 mV | 5.3 mV | ss_cold | 0.01 to 5.3 mV | `write` |
 | well_up_at_wwl (own row) | at most 20 mV | 14.9 mV | ff_hot | 9.3 to 14.9 mV | `write` |
 | vbb_power (own row) | at most 80 uW | 78.7 uW | tt only | | `power` |
 | device_stress (own row) | at most 5.0 V | 4.87 V | ff_hot | 4.39 to 4.87 V | `stress` |
 | written_zero_typical (own row) | at most 150 mV | -301 mV | tt, nominal | | `write` |
-| model_zero (own row) | at most 150 mV | -180 mV | fs_cold, 85 C | -280 to -180 mV | `model` |
-| model_zero_typical (own row) | at most 150 mV | -266 mV | tt, 85 C | | `model` |
+| model_zero (own row) | at most 150 mV | -176 mV | fs_cold, 85 C | -285 to -176 mV | `model` |
+| model_zero_typical (own row) | at most 150 mV | -261 mV | tt, 85 C | | `model` |
 | model_spread (own row) | at most 10 % | 0.68 % | tt, 85 C | 0.57 to 0.68 % | `model` |
-| sense_margin (own row) | at least 0 mV | 81.5 mV | tt | 81.5 to 104.6 mV | `sense` |
-| sense_noise_margin (own row) | at least 0 mV | 72.7 mV | tt | 72.7 to 96.2 mV | `sense` |
+| sense_margin (own row) | at least 0 mV | 81.7 mV | tt | 81.7 to 104.4 mV | `sense` |
+| sense_noise_margin (own row) | at least 0 mV | 72.9 mV | tt | 72.9 to 96.0 mV | `sense` |
 | read_signal (array, own row) | at least 50 mV | 102.6 mV | ss_cold | 102.6 to 104.6 mV | `array_read` |
 
 doc/results.rst gives every row at every corner, and doc/read_access_corners.png plots read access.
 
 Retention is the worst cell of the whole array, from the well's return until its storage node
 crosses its own column's read trip point, found by real reads in the same ngspice session, less a
-150 mV margin for its own read device (doc/retention.rst). The '0' with its write bitline at VDD
-sets it at every corner. Halving gmin moves the storage node's leakage at 85 C by about 1 % at
+150 mV margin for its own read device (doc/retention.rst). The trip search writes levels into
+row 15 through the real write drivers (low levels through the driver's NMOS with its VSS pin
+raised) and closes each column's pair of reads to 3 to 10 mV. A column's trip also moves by up to
+38 mV with the levels that the other columns hold at the read, which is still open
+(`signoff/pending`). The '0' with its write bitline at VDD sets retention at every corner. Halving gmin moves the storage node's leakage at 85 C by about 1 % at
 tt. The model rows come from the Python model with its parameters from block runs of the extracted
 array in the same run; every other row is the extracted array with the periphery as schematics.
 
@@ -241,10 +246,11 @@ the kit's schematic netlists, with no parasitics, give 17.2 fJ.
 
 `model/retention.py` predicts retention from a charge balance and a leakage integral, with every
 parameter taken from block runs of the extracted array at the same corner (doc/model.rst). The
-`model` bench prints the model's retention beside a transistor hold of the same cell and their
-difference (`model_agreement`, at most 20 %), the modelled written '0' (`model_zero`, held to the
-written_zero limit), and the first percentile and 1 ppm retention over 2,000,000 cells with offsets
-from the kit's pfet_g5v0d10v5 mismatch coefficient (seed 7). The planted `well_supply_vdd` fault
+`model` bench prints the model's retention beside a transistor hold of the nominal array at each
+column's trip (`model_agreement`, at most 20 %), the modelled written '0' (`model_zero`, held to the
+written_zero limit), and the first percentile and 1 ppm retention over 2,000,000 cells (seed 7).
+Each cell of that population draws write-device, read-device and latch offsets from the kit's
+mismatch coefficients and is held to its column's trip. The planted `well_supply_vdd` fault
 has a second entry that the model's written '0' catches.
 
 ![Model at tt](doc/model_tt.png)
@@ -260,7 +266,7 @@ from 100 ohm to 10 kohm.
 Two commands cover the project:
 
 ```
-make sim     # builds everything and runs the march at tt, printing its bit errors (about 10 minutes)
+make sim     # builds everything and runs the march at tt, printing its bit errors (about 12 minutes)
 make test    # what CI runs: build, unit tests, signoff run on every configuration, pending list
 ```
 
@@ -277,8 +283,8 @@ Runs outside CI:
 | `make crossings` | each block's shortest bench at the crossings and the power-up orders, writes doc/crossings.rst (about 100 CPU minutes) |
 | `make march-c` | March C- on a word background at tt and ss_cold (about 50 CPU minutes a corner; 0 bit errors) |
 | `make sense` | the read column's offset and VREF margin over 20 mismatch samples at tt and ss_cold |
-| `make model` | the model bench at every corner at 85 C, and the model plots in doc/ (about 6 CPU minutes a corner) |
-| `make retention-words` | the retention bench's trip search on every word at tt and ss_cold, for its read margin (about 55 CPU minutes a run, four runs) |
+| `make model` | the model bench at every corner at 85 C, and the model plots in doc/ (about 3.5 CPU minutes a corner) |
+| `make retention-words` | the retention bench's trip search on every word at tt and ss_cold, for its read margin (about 35 CPU minutes a run by one row's time, four runs) |
 | `make logic` | the controller's testbench and reset test in Icarus |
 | `make flow` | the stock OpenROAD flow of the controller into build/flow |
 | `make pumps` | the charge per access and the VBB and NVPP impedance sweeps, writes doc/pumps.rst |
@@ -304,32 +310,29 @@ Runs outside CI:
 
 `.ci/run` prints the time of every bench run (from its command line to its last file,
 `doc/cpu_table.py`) and its own wall time and CPU at its end. In the run named under Results it
-took 69.5 minutes of wall time and 483 minutes of CPU on 8 cores. Every run is single-threaded
-and eight ran at a time, so a run's time is close to its CPU.
+took 70.3 minutes of wall time and 394 minutes of CPU on six cores, against 69.5 and 483 minutes
+on eight cores in the run of c9518a9. Every run is single-threaded, so a run's time is close to
+its CPU. The read deck, which did not change, took 6.9 minutes a run against 6.1 in the older run,
+so this run's machine was about an eighth slower.
 
-| Bench | Simulated | Runs in CI | Time a run | Sum |
-|---|---|---|---|---|
-| `retention` | ten trip rounds and two holds | 50 | 4.6 min | 235 min |
-| `march` | 1,675 ns | 5 | 15.6 min | 78 min |
-| `read` | 515 ns | 5 | 6.1 min | 30 min |
-| `disturb` | 1,341 ns | 5 | 5.6 min | 28 min |
-| `model` | block runs, the retention session, 500 fixture draws, 2,000,000-cell population | 5 | 5.3 min | 26 min |
-| `write` | 66 ns | 55 | 0.5 min | 26 min |
-| `sense` | 100 us hold, a bisection and two `.noise` runs | 25 | 0.8 min | 20 min |
-| `checker` | 395 ns | 5 | 3.6 min | 18 min |
-| `reset` | 715 ns | 1 | 6.2 min | 6 min |
-| `power` | 435 ns, and the controller's flow, gate-level run and report_power | 1 | 4.0 min | 4 min |
-| `stress` | 66 ns | 5 | 0.6 min | 3 min |
-| `flow` | stock OpenROAD flow and the logic bench on its routed netlist | 1 | 1.2 min | 1 min |
-| `array_read` | one write and a read | 3 | 0.3 min | 1 min |
-| `logic` | Icarus testbench and reset test | 1 | under 0.1 min | |
-| four faults | one write, one write, one model run, one logic run | 4 | | 6 min |
+| Bench | Simulated | Runs in CI | Time a run | Sum | Before (c9518a9) |
+|---|---|---|---|---|---|
+| `retention` | a coarse round and six to eight trip rounds, two holds | 50 | 3.6 min | 180 min | 235 min |
+| `march` | MATS, 1,355 ns | 5 | 12.2 min | 62 min | 78 min |
+| `read` | 515 ns | 5 | 6.9 min | 34 min | 30 min |
+| `disturb` | 1,341 ns | 5 | 6.5 min | 33 min | 28 min |
+| `write` | 51 ns | 51 | 0.5 min | 24 min | 26 min |
+| `sense` | 100 us hold, a bisection of seven halvings and two `.noise` runs | 25 | 0.7 min | 18 min | 20 min |
+| `checker` | 395 ns | 5 | 3.5 min | 17 min | 18 min |
+| `model` | block runs, the trip search, two short holds, 500 fixture draws, 2,000,000-cell population | 5 | 3.4 min | 17 min | 26 min |
+| `reset` | 695 ns | 1 | 5.9 min | 6 min | 6 min |
+| `power` | 413 ns, and the controller's flow, gate-level run and report_power | 1 | 4.9 min | 5 min | 4 min |
+| `stress` | 51 ns | 5 | 0.6 min | 3 min | 3 min |
+| `flow` | stock OpenROAD flow and the logic bench on its routed netlist | 1 | 1.4 min | 1 min | 1 min |
+| `array_read` | one write and a read | 3 | 0.3 min | 1 min | 1 min |
+| `logic` | Icarus testbench and reset test | 1 | under 0.1 min | | |
+| four faults | one write, one write, one model run, one logic run | 4 | | 4 min | 6 min |
 
-Since that run the march has become MATS (64 accesses, 1,355 ns), and the march, checkerboard
-and reset decks run at trtol 7 with bypass. Scaled from runs on a shared machine, the five macro
-benches now take about 97 CPU minutes in CI against 136 (doc/ci_time.rst).
-
-The retention bench's trip search now bisects every column in ten rounds in place of two, which
-doubled its CPU (127 minutes over its 50 runs before), and the model bench runs the same session.
-The run is over the 30 minutes aimed at. The retention runs are the largest share, and the march
-corners, which signoff starts last, set the wall time (`signoff/pending`, ci:time).
+CI is still far over the 30 minutes aimed at and over the 180 CPU-minutes that a two-core
+machine needs to finish in its two hours (`signoff/pending`, ci:time). The 50 retention runs are
+almost half of it, and doc/ci_time.rst gives what sets each bench's floor.
