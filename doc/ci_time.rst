@@ -10,8 +10,141 @@ the CPU of every process it waited for. The README's CPU table is copied from th
 The clean-clone run of commit 68408c8 took 48.6 minutes of wall time and 351 minutes of CPU on 8
 cores, against 78 and 533 minutes before. The retention bench then gained a trip search that
 bisects every column in ten rounds (doc/retention.rst), and the clean-clone run of commit c9518a9
-took 69.5 minutes of wall time and 483 minutes of CPU. The retention bench (235 minutes over its
-50 runs) and the march (78 minutes, started last) are what remains over the 30 minutes aimed at.
+took 69.5 minutes of wall time and 483 minutes of CPU. The same tree took 133 minutes and 964
+CPU-minutes on a slower machine of the same kind, past CI's 120 minutes, and a machine with two
+cores would need four to eight hours.
+
+Run of f2969d0
+--------------
+
+The clean-clone run of commit f2969d0, with an empty HOME and an empty venv's python3 first on
+PATH, was pinned to cores 2 to 7 (``taskset -c 2-7 bash .ci/run``) while a second clean clone of
+the same benches ran pinned to cores 0 and 1. It passed (``SIGNOFF PASS`` for the array, ``SIGNOFF
+OPEN`` for the macro with only the two pending rows failing, every fault caught) in 70.3 minutes of
+wall time and 394 minutes of CPU. The read deck did not change and took 6.9 minutes a run against
+6.1 in the run of c9518a9, so the machine ran about an eighth slower than then, and the runs
+below carry that.
+
+.. list-table:: CPU by bench, minutes (``doc/cpu_table.py``)
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - c9518a9
+     - f2969d0
+     - What changed
+   * - retention
+     - 50
+     - 235
+     - 180
+     - trip search on the sample difference in 40 ns rounds, one raised well for rows 0 to 14 of
+       the '1' hold
+   * - march
+     - 5
+     - 78
+     - 62
+     - MATS in place of MATS+, trtol 7
+   * - read
+     - 5
+     - 30
+     - 34
+     - unchanged
+   * - disturb
+     - 5
+     - 28
+     - 33
+     - breakpoints after the victim's own write only
+   * - write
+     - 55 / 51
+     - 26
+     - 24
+     - write 15 ns after the ramp, no nominal runs but at tt
+   * - sense
+     - 25
+     - 20
+     - 18
+     - seven halvings in place of ten
+   * - checker
+     - 5
+     - 18
+     - 17
+     - trtol 7
+   * - model
+     - 5
+     - 26
+     - 17
+     - its own trip search and two short holds in place of the retention session
+   * - reset, power, stress, flow, array_read
+     - 11
+     - 15
+     - 16
+     - reset one write shorter, power 22 ns shorter
+   * - faults
+     - 4
+     - 6
+     - 4
+     - the model fault's run is cheaper
+   * - total of the runs
+     -
+     - 482
+     - 403
+     -
+
+The run is far from the 180 CPU-minutes that a two-core machine needs, and from 40 minutes on
+eight cores. The second clone, pinned to two cores, had not finished after 110 minutes, and its
+progress then is given below. Device bypass would take 12 to 30 % off most decks, but it froze a
+slow storage node on the disturb deck (319 mV against 4.86 mV at ff_hot), so no deck uses it
+(doc/failures.rst).
+
+Two cores
+~~~~~~~~~
+
+TWO_CORE_TEXT
+
+Floors
+~~~~~~
+
+A time point of the whole core costs 30 to 60 ms, two thirds of it device load (1,858 MOSFETs
+and 3,977 capacitors in the write deck with the extracted array), so only time points and
+simulated time can go.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Points a run
+     - What sets them
+   * - retention
+     - about 250 a trip round (141 in the level write, 100 in the read, 60 of those breakpoints
+       over the latch), 1,155 in the hold of '1'
+     - Six to eight rounds close each column's pair, and a search that stops earlier visits other
+       levels and moves the worst column by up to 38 mV through the latches' pattern dependence. A
+       level write without the well toggle halves a round but moves the trip by 15 to 28 mV. The
+       16 word line pulses of the '1' hold take 936 of its points, and a shorter pitch moves the
+       written '1' by up to 8 mV.
+   * - march
+     - about 12,400 at tt
+     - The phase clock: 32 to 35 points a quiet period and about 190 an access at trtol 7, and
+       MATS needs 64 accesses to write and read every cell with both values.
+   * - read
+     - 8,715 at tt
+     - 4,100 in the 16 set-up writes that put 15 unselected '0' cells on the odd bitlines, 3,900 in
+       the five reads, 2,900 of them in the breakpoint windows that hold read access within a few
+       picoseconds at trtol 3.
+   * - disturb
+     - 8,307 at ff_hot (4.0 Newton iterations a point)
+     - The 64 write cycles of the row, about 130 points each. Trtol 14 takes 13 % off and moves
+       the figure by 0.05 mV, which is not taken yet.
+   * - write
+     - 574 at tt (724 before)
+     - The 100 ps ceiling that holds the well's return within 1 mV, over the ramp and the write.
+       Parse and operating point are 7 s of a 20 s run.
+   * - sense
+     - about 420 a firing, ten firings and the 100 us hold
+     - The 100 ps ceiling, with which the offset is not yet converged (signoff/pending).
+   * - model
+     - the retention bench's trip search and two holds
+     - The trip search, as in the retention bench.
 
 Transient decks
 ---------------

@@ -177,12 +177,12 @@ Row                 Limit             Worst        At             Bench
 read_access         at most 8 ns      6.72 ns      ss_cold        ``read``
 checkerboard        0 bits            0 bits       every corner   ``checker``
 written_zero        at most 150 mV    -233 mV      fs_cold        ``write``
-retention           at least 100 us   3,043 us     fs_cold, 85 C  ``retention``
+retention           at least 100 us   3,033 us     fs_cold, 85 C  ``retention``
 disturb             at most 60 mV     4.9 mV       ff_hot, 85 C   ``disturb``
 power               at most 0.4 mW    0.4784 mW    tt             ``power``, not met
-model_agreement     at most 20 %      4.9 %        ss_cold, 85 C  ``model``
-retention_p1        at least 500 us   3,981 us     fs_cold, 85 C  ``model`` (stretch)
-function_corners    0 bits            0 bits       every corner   ``march`` (MATS+)
+model_agreement     at most 20 %      3.7 %        ss_cold, 85 C  ``model``
+retention_p1        at least 500 us   5,354 us     fs_cold, 85 C  ``model`` (stretch)
+function_corners    0 bits            0 bits       every corner   ``march`` (MATS)
 flow_setup_slack    at least 0 ns     -0.022 ns    slow Liberty   ``flow``, not met
 flow_gate_bench     0 checks          0            slow and fast  ``flow``
 ==================  ================  ===========  =============  =====================
@@ -216,12 +216,13 @@ error in 7.8e11 reads of a bit.
 =======  ===========  ================  =========  ==========  ==========  ==================
 Corner   Margin       Offset            kT/C       Latch       Noise       Margin after noise
 =======  ===========  ================  =========  ==========  ==========  ==================
-tt       81.5 mV      -7.2 to 5.7 mV    0.64 mV    1.08 mV     1.26 mV     72.7 mV
-ss_cold  104.6 mV     -3.4 to 7.4 mV    0.56 mV    1.06 mV     1.21 mV     96.2 mV
+tt       81.7 mV      -7.0 to 6.1 mV    0.64 mV    1.08 mV     1.26 mV     72.9 mV
+ss_cold  104.4 mV     -3.7 to 7.7 mV    0.56 mV    1.06 mV     1.20 mV     95.9 mV
 =======  ===========  ================  =========  ==========  ==========  ==================
 
-Each line is the worst of five mismatch samples from ``signoff sim`` of ``sense`` (schematic
-read column, kit buffers and copies of the bit cell with its drawn junctions). Noise figures
+Each line is the worst of five mismatch samples from the ``sense`` runs of the clean-clone CI run
+that the README names (schematic read column, kit buffers and copies of the bit cell with its
+drawn junctions). Noise figures
 are rms, and the offsets are the range over the samples.
 
 .. image:: read_access_corners.png
@@ -307,21 +308,21 @@ Corner     Model, worst of 256 (us)   Transistors, ten arrays    Model       Mod
                                       highest                    percentile  (us)
                                                                  (us)
 =========  =========================  =========================  ==========  ==========
-tt         14,455 / 16,258 / 17,615   14,701 / 18,509 / 20,099   17,743      10,614
-ss_cold    13,697 / 14,795 / 15,589   14,473 / 15,735 / 17,543   15,669      11,239
-ff_hot     10,038 / 11,707 / 13,016   9,794 / 12,200 / 14,582    13,143      6,946
-sf_cold    16,978 / 17,830 / 18,436   16,736 / 19,123 / 20,811   18,501      15,013
-fs_cold    2,924 / 3,478 / 3,938      3,043 / 3,920 / 4,554      3,981       1,929
+tt         19,229 / 21,601 / 23,389   14,829 / 17,989 / 20,426   23,558      14,211
+ss_cold    19,202 / 20,729 / 21,792   14,412 / 16,201 / 18,036   21,890      15,584
+ff_hot     12,196 / 14,225 / 15,860   9,356 / 12,050 / 14,006    15,980      8,359
+sf_cold    26,197 / 27,315 / 28,098   20,187 / 21,172 / 21,787   28,187      23,363
+fs_cold    3,940 / 4,683 / 5,296      3,033 / 3,914 / 4,511      5,354       2,627
 =========  =========================  =========================  ==========  ==========
 
-The ten transistor arrays cover the model's spread at every corner, with their median 4 to 14 %
-above the model's. The read side takes 9 to 42 % of each transistor figure
-(``read_share_pct``, the figure against the word's median trip for every cell): the columns' own
-trips spread over 55 to 195 mV of storage level across a word, and the 150 mV read margin comes
-off each of them. The model holds every cell to the trip of the transistor hold's worst cell,
-margin included, and then draws each cell's own read-device offset on top of it, so it counts the
-read device twice where the transistors count it once, through the margin. It leaves out the
-spread of the columns' latches.
+The model holds each cell to its column's trip and draws the cell's own read-device offset and
+its latch's offset (8 to 11 mV at the storage node) from the kit's mismatch coefficients, so it
+counts the read path once. The transistor samples are judged against their column's trip less the
+150 mV read margin, a bound of 3.8 sigma on a cell's trip about its column's, so they sit 15 to
+23 % below the model's arrays at the median. At fs_cold, which sets the retention row, the
+lowest of the ten arrays (3,033 us) lies below the model's 10th percentile, as the margin makes
+it. A column's trip also moves by up to 38 mV with the levels of the other columns at the read
+(``signoff/pending``), which neither figure bounds yet.
 
 Not met
 -------
