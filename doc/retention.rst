@@ -118,9 +118,10 @@ each. It has not been measured again since.
 CPU
 ---
 
-A retention run took 4.6 minutes of CPU in the clean-clone CI run that the README names (the
-median of its 50 runs), ten trip rounds of 17 to 18 s and the '1' hold's 16 one-row writes being
-most of it. The table gives runs of this tree and of the one before (commit 8e6c1b3) on the same
+A retention run took 4.6 minutes of CPU in the clean-clone CI run of c9518a9 (the median of its
+50 runs), ten trip rounds of 17 to 18 s and the '1' hold's 16 one-row writes being most of it. In
+the clean-clone CI run of f2969d0 it took 3.6 minutes (180 minutes over the 50 runs), on a machine
+that ran the unchanged read deck about an eighth slower. The table gives runs of this tree and of the one before (commit 8e6c1b3) on the same
 corners and samples, made side by side on this machine while other jobs ran (load 6 to 10), so
 both columns read about a third above CI's figures. CPU is in seconds, from the session logs.
 
