@@ -99,7 +99,15 @@ slow storage node on the disturb deck (319 mV against 4.86 mV at ff_hot), so no 
 Two cores
 ~~~~~~~~~
 
-TWO_CORE_TEXT
+The second clean clone ran the benches of f2969d0 (commit 3be878c, which differs from it only in
+documents, ``signoff/pending``, one line of a test and comments of the sign-off configuration)
+with ``taskset -c 0,1 bash .ci/run``, an empty HOME and an empty venv's python3 first on PATH,
+while the six-core run and other simulations took the other six cores. ``signoff`` then
+runs two benches at a time. After 110 minutes it had started 106 of the 164 runs and finished
+104: the five reads, the five checkerboards, the 50 writes and 44 of the 50 retention runs, 222
+minutes of runs (retention 3.4 minutes a run against 3.6 on six cores). The 58 runs left take
+about 185 minutes of the six-core run's 403, so the two-core run would end near 200 minutes, past
+the 110 aimed at and past CI's 120. It was stopped there.
 
 Floors
 ~~~~~~
