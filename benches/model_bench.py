@@ -385,32 +385,15 @@ def transistor_holds(session, corner, columns):
         nodes = [node for node, _ in held]
         limit = {node: columns[bit][data] for node, bit in held}
         margin = -bench.READ_MARGIN_V if rising else bench.READ_MARGIN_V
-        stop = max(max(limit.values()), median) if rising else min(min(limit.values()), median)
-        well_after = (last + 15 + corner.logic_ns) * 1e-9
-        start_at = (last + 25 + corner.logic_ns) * 1e-9
-        arm = (last + 21 + corner.logic_ns) * 1e-9
-        length = start_at + bench.HOLD_BOUND
-        if data == 1 and results[0].alone.crossed:
-            length = start_at + 1.02 * results[0].alone.seconds
-
-        comparison = "gt" if rising else "lt"
-        commands = bench.control_commands(controls, corner) + bench.supply_commands(corner)
-        commands += ["delete all", "save " + " ".join(nodes + ["v(xcore.bdc)", "v(vdd)", bench.WRITE_LINE])]
-        commands += [f"stop when time > {arm:.6e} when {node} {comparison} {stop:.6g}" for node in nodes]
-        commands.append(f"tran 100p {length:.6e} 0 {HOLD_MAX_STEP_S:.3e}")
-        session.run(commands, f"hold{data}")
-
-        distances = [f"({node} - {limit[node]:.6g})" for node in nodes]
-        session.run(bench.envelope("worst", distances, rising), f"hold{data} envelope")
-        session.run(bench.envelope("level", nodes, rising), f"hold{data} level")
-        table = session.table(["worst", "level", "v(xcore.bdc)", "v(vdd)", bench.WRITE_LINE], f"hold{data}")
+        outlive = results[0].alone.seconds if data == 1 and results[0].alone.crossed else None
+        table, well_after, start_at = bench.hold_run(session, corner, data, controls, last, limit, median,
+                                                     HOLD_MAX_STEP_S, outlive)
         times, worst_distance = bench.column(table, "time"), bench.column(table, "worst")
         well, supply = bench.column(table, "v(xcore.bdc)"), bench.column(table, "v(vdd)")
         alone, _ = bench.hold_time(times, worst_distance, well, supply, 0.0, rising, well_after)
         judged, _ = bench.hold_time(times, worst_distance, well, supply, margin, rising, well_after)
 
-        levels = session.table(nodes, f"hold{data}_nodes")
-        (corner.folder / f"{session.name}_hold{data}_nodes.txt").unlink()
+        levels = bench.final_levels(session, nodes, data)
         node = nearest({name: bench.column(levels, name)[-1] for name in nodes}, limit, rising)
         start_at = min(start_at, times[-1])
         start = bench.value_at(bench.column(levels, "time"), bench.column(levels, node), start_at)

@@ -728,6 +728,44 @@ def median_trip(columns):
     return middles[half] if len(middles) % 2 else 0.5 * (middles[half - 1] + middles[half])
 
 
+def hold_run(session, corner, data, controls, last, limit, median, step, outlive=None):
+    """One hold's transient: the write of CONTROLS, then a quiet hold until a node passes its stop.
+
+    LIMIT maps each held storage net to its trip. The hold runs on until every net could have
+    reached the word's MEDIAN trip as well, or to 1.02 OUTLIVE seconds after its start when given.
+    Returns the table of the running worst distance to the limit, the running level, the well,
+    VDD and the last write's word line, with the well's return and the hold's start in seconds.
+    """
+    # '0' rises toward the zero limit, '1' falls toward the one limit
+    rising = data == 0
+    nodes = list(limit)
+    stop = max(max(limit.values()), median) if rising else min(min(limit.values()), median)
+    well_after = (last + 15 + corner.logic_ns) * 1e-9
+    start_at = (last + 25 + corner.logic_ns) * 1e-9
+    arm = (last + 21 + corner.logic_ns) * 1e-9
+    length = start_at + (HOLD_BOUND if outlive is None else 1.02 * outlive)
+    # A stop on every node, not a behavioural observer: with 256 nodes in one expression
+    # the observer's derivatives doubled the time of every Newton step.
+    comparison = "gt" if rising else "lt"
+    commands = control_commands(controls, corner) + supply_commands(corner)
+    commands += ["delete all", "save " + " ".join(nodes + ["v(xcore.bdc)", "v(vdd)", WRITE_LINE])]
+    commands += [f"stop when time > {arm:.6e} when {node} {comparison} {stop:.6g}" for node in nodes]
+    commands.append(f"tran 100p {length:.6e} 0 {step:.3e}")
+    session.run(commands, f"hold{data}")
+    distances = [f"({node} - {limit[node]:.6g})" for node in nodes]
+    session.run(envelope("worst", distances, rising), f"hold{data} envelope")
+    session.run(envelope("level", nodes, rising), f"hold{data} level")
+    table = session.table(["worst", "level", "v(xcore.bdc)", "v(vdd)", WRITE_LINE], f"hold{data}")
+    return table, well_after, start_at
+
+
+def final_levels(session, nodes, data):
+    """Every held net's waveform of the last hold, read once and not kept on disk."""
+    levels = session.table(nodes, f"hold{data}_nodes")
+    (session.folder / f"{session.name}_hold{data}_nodes.txt").unlink()
+    return levels
+
+
 def hold(session, corner, columns, extreme=None):
     """Both holds, each cell judged at its own column's trip point less the read side's margin.
 
@@ -737,38 +775,19 @@ def hold(session, corner, columns, extreme=None):
     hold's end, its start level and its limit.
     """
     nodes = [dn(row, bit) for row in ROWS for bit in BITS]
-    step = HOLD_BOUND / HOLD_STEPS
     median = median_trip(columns)
     results = {}
 
     for data, rising in [(0, True), (1, False)]:
-        # '0' rises toward the zero limit, '1' falls toward the one limit
         limit = {dn(row, bit): columns[bit][data] for row in ROWS for bit in BITS}
         margin = -READ_MARGIN_V if rising else READ_MARGIN_V
-        # The hold runs on until every cell could have reached the word's median trip as well.
-        stop = max(max(limit.values()), median) if rising else min(min(limit.values()), median)
         controls, last = hold_controls(0xFFFF * data)
-        well_after = (last + 15 + corner.logic_ns) * 1e-9
-        start_at = (last + 25 + corner.logic_ns) * 1e-9
-        arm = (last + 21 + corner.logic_ns) * 1e-9
-        length = start_at + HOLD_BOUND
-        if data == 1:
-            # The row needs only the shorter hold, so the '1' may stop once it has outlived the '0'.
-            zero = results[0][:3]
-            if all(h.crossed for h in zero):
-                length = start_at + 1.02 * max(h.seconds for h in zero)
-        # A stop on every node, not a behavioural observer: with 256 nodes in one expression
-        # the observer's derivatives doubled the time of every Newton step.
-        comparison = "gt" if rising else "lt"
-        commands = control_commands(controls, corner) + supply_commands(corner)
-        commands += ["delete all", "save " + " ".join(nodes + ["v(xcore.bdc)", "v(vdd)", WRITE_LINE])]
-        commands += [f"stop when time > {arm:.6e} when {node} {comparison} {stop:.6g}" for node in nodes]
-        commands.append(f"tran 100p {length:.6e} 0 {step:.3e}")
-        session.run(commands, f"hold{data}")
-        distances = [f"({node} - {limit[node]:.6g})" for node in nodes]
-        session.run(envelope("worst", distances, rising), f"hold{data} envelope")
-        session.run(envelope("level", nodes, rising), f"hold{data} level")
-        table = session.table(["worst", "level", "v(xcore.bdc)", "v(vdd)", WRITE_LINE], f"hold{data}")
+        # The row needs only the shorter hold, so the '1' may stop once it has outlived the '0'.
+        outlive = None
+        if data == 1 and all(h.crossed for h in results[0][:3]):
+            outlive = max(h.seconds for h in results[0][:3])
+        table, well_after, start_at = hold_run(session, corner, data, controls, last, limit, median,
+                                               HOLD_BOUND / HOLD_STEPS, outlive)
         times, worst = column(table, "time"), column(table, "worst")
         well, supply = column(table, "v(xcore.bdc)"), column(table, "v(vdd)")
         judged, back = hold_time(times, worst, well, supply, margin, rising, well_after)
@@ -779,9 +798,7 @@ def hold(session, corner, columns, extreme=None):
         start_at = min(start_at, times[-1])
         results[data] = (judged, alone, common, back, value_at(times, column(table, "level"), start_at))
         if extreme is not None:
-            path = corner.folder / f"{session.name}_hold{data}_nodes.txt"
-            levels = session.table(nodes, f"hold{data}_nodes")
-            path.unlink()
+            levels = final_levels(session, nodes, data)
             pick = max if rising else min
             node = pick(nodes, key=lambda name: column(levels, name)[-1] - limit[name])
             extreme[data] = (node, value_at(column(levels, "time"), column(levels, node), start_at),
