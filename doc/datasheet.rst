@@ -136,15 +136,15 @@ The bench rails are ideal sources behind a series resistance: VDD 1 ohm, VBB and
 and VREF 10 kohm. VBB feeds only the well driver, and NVPP only the WWL shifters and their p-well.
 The controller runs from VDD.
 
-=================  ===================================  ===============================
+=================  ===================================  ==========================================
 Supply             At 50 MHz, alternating R and W, tt   Standby, after power-up
-=================  ===================================  ===============================
-VDD, core          145 uW (80 uA)                       17 nA at tt, 5.4 uA at ff_hot
-VBB                79 uW (32 uA)                        0.6 nA or less at tt, 0.7 to 1.7 nA at ff_hot
+=================  ===================================  ==========================================
+VDD, core          145 uW (80 uA)                       17 to 22 nA at tt, 5.4 to 6.8 uA at ff_hot
+VBB                79 uW (32 uA)                        0.05 nA or less at tt, 0.8 nA at ff_hot
 NVPP               14 uW (6.4 uA)                       0.07 nA at tt, 4.5 nA at ff_hot
 VDD, controller    241 uW (134 uA)                      not measured
 Macro              0.4784 mW
-=================  ===================================  ===============================
+=================  ===================================  ==========================================
 
 The core's figures come from ngspice on the extracted array with the periphery as schematics,
 and the controller's from OpenROAD's report_power on its own routed result (tt Liberty, the
@@ -156,7 +156,11 @@ the macro and is in neither figure. doc/power_breakdown.rst splits the core by b
 power-breakdown``), and doc/flop_energy.rst shows that a flip-flop's clock energy in the tt
 Liberty (40.3 fJ a cycle) matches a Magic extraction of the cell in ngspice (42.3 fJ), where
 the kit's schematic netlist gives 17.2 fJ (``make flop-energy``). The standby figures are each
-rail's settled draw in the ``powerup`` bench (``make crossings``), core only.
+rail's mean draw 1.1 to 1.3 us after power-up, where the VDD draw has settled, over the five rail
+orders of the ``powerup`` bench (doc/crossings.rst, ``benches/crossings.py --powerup``), core
+only. The core's VDD draw depends on the word that ``rdata`` holds: each column's output latch
+powers up either way, and the lower figure is with ``rdata`` at all ones, the higher with it at
+all zeros. Budget the higher.
 
 The rails can ramp in any order. With each of VDD, VBB and NVPP last in turn, with NVPP first, and
 with all together, the core reaches standby with every WWL and the well at VDD at tt, ss_cold and

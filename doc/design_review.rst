@@ -289,3 +289,8 @@ eased.
        fs_cold went from 3,981 to 5,268 us (doc/model.rst).
      - ``model_spread`` and ``model_agreement`` at every corner; the model's percentiles against
        the retention bench's samples in doc/model.rst.
+   * - U6
+     - Standby VDD was read 90 ns after the last ramp, with ``rdata`` at all ones, its lowest-draw word.
+     - standby figures a fifth to a quarter low
+     - A window 1.1 to 1.3 us at a 2 ns step; the bench counts ``rdata``'s ones.
+     - ``powerup``, doc/crossings.rst.

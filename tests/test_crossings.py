@@ -65,3 +65,31 @@ def test_failed_run_is_reported_not_dropped():
     line = "read ff_cold_hv mismatch: 1 of 2 runs failed: ngspice: exit code -9; see run.log\n"
     figures, _ = parse_output(line, ["read"])
     assert pick(figures, ("read", "ff_cold_hv", ""), ["access_ns", "bit_errors"]) == ["failed", "failed"]
+
+
+def powerup_lines(vdd_ua):
+    return "\n".join(f"powerup {corner} order={float(order)}: wwl_low_mv=0, well_offset_mv=0, "
+                     f"rdata_ones=16, vdd_ua={vdd_ua}, vbb_ua=0.0004, nvpp_ua=6.8e-05"
+                     for corner in crossings.POWERUP_CORNERS for order in crossings.POWERUP_ORDERS)
+
+
+def test_powerup_section_replaces_only_its_own_part():
+    above = "Crossings\n=========\n\nblock tables\n"
+    old = above + "\n".join(crossings.powerup_section(powerup_lines(0.0168), alone=False))
+    new = crossings.replace_powerup(old, crossings.powerup_section(powerup_lines(0.0221), alone=True))
+    assert new.startswith(above + "Power-up order\n")
+    assert "0.0221" in new and "0.0168" not in new
+    assert "later run" in new and "later run" not in old
+    assert new.count("Power-up order\n") == 1
+
+
+def test_report_without_powerup_section_fails():
+    with pytest.raises(CrossingError):
+        crossings.replace_powerup("Crossings\n=========\n\nblock tables\n",
+                                  crossings.powerup_section(powerup_lines(0.0221), alone=True))
+
+
+def test_powerup_section_with_an_order_missing_fails():
+    text = "\n".join(line for line in powerup_lines(0.0168).splitlines() if "ff_hot order=3.0" not in line)
+    with pytest.raises(CrossingError):
+        crossings.powerup_section(text, alone=True)
