@@ -67,7 +67,9 @@ def deck():
               f"meas tran supply find v(vdd) at={stop}n",
               f"meas tran well find v(xcore.bdc) at={stop}n",
               "let wwl_low_mv = 1000*(supply - vecmin(wwl))",
-              # each column's output latch powers up either way and draws more VDD holding '0'
+              # each column's output latch powers up either way and draws more VDD holding '0'; the bits
+              # are read at the last point rather than measured, since 16 more measures would push the
+              # currents past the end of the line that signoff sim prints
               "let last = length(time) - 1",
               "let rdata_ones = " + " + ".join(f"(v(rdata{bit})[last] gt supply/2)" for bit in BITS),
               "let well_offset_mv = 1000*abs(well - supply)",
